@@ -1,0 +1,1 @@
+"""Dual-rail clocked LVDCSL cells for IHP SG13G2."""
