@@ -1,0 +1,127 @@
+Design review
+=============
+
+ubdiff builds each dual-rail cell as an evaluation NMOS tree under the LVDCSL output stage, and runs the demonstrator block as three clocked levels fed by phase generators on CK, CK plus d and CK plus 2d. The plan was reviewed before any design work. Each finding was worked as a concrete failing case and the plan was changed to fix it. Every finding is kept here with the test or run that covers it, and a row says "not covered yet" until that test or run exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The input cell releases its rails only when ``CLK_N`` falls, 10 ps before ``CLK`` rises, but needs about 120 ps at ss. Level 1 samples too early, so the rail that should stay high drops to 0.46 VDD and a late input latches the wrong value.
+     - high
+     - The phase generator leaves an input window from ``CLK_N`` falling to ``CLK`` rising that covers the input cell and the level-1 setup at ss. The window counts in the demonstrator's delay.
+     - Not covered yet. Planned: levels 0 and 1 at ss with the window at its bound, over every vector of ``ubdiff_and2_1`` and ``ubdiff_xor2_1``, and the routed setup slack row.
+   * - 2
+     - ``cin`` went from its input cell straight to level 3. It was sampled 2d after ``a`` and ``b``, so a new ``cin`` could race into the previous pattern's ``c4`` and ``c8``.
+     - medium
+     - ``cin`` passes through an ``ubdiff_and2_1`` with one input tied true at levels 1 and 2.
+     - Not covered yet. Planned: the block bench with ``cin`` toggling between patterns, and the block function row.
+   * - 3
+     - ``CLK`` and ``CLK_N`` swapped are still a legal non-overlapping pair. Both gap rows pass, and the planted swap fault could never be caught.
+     - high
+     - A phase polarity row requires ``CLK`` to rise within a quarter period of CK rising. ``signoff``'s logic check of the phase generator also sees the swap.
+     - Not covered yet. Planned: the swap patch applied to a copy, which must fail the polarity row.
+   * - 4
+     - A gate still evaluates correctly with 100 ps of clock overlap, so a Liberty constraint for the non-overlap fails ``signoff``'s arc check, and ``signoff`` does not time a block built from cells.
+     - medium
+     - Liberty makes no claim on the clock order. Our own timing check of the routed block measures both gaps at every gate's pin pair.
+     - Not covered yet. Planned: the block timing check at both corners, with one path compared against a transistor-level run.
+   * - 5
+     - Timing-driven placement in ORFS removes buffers whose Liberty function is a plain buffer. The delay lines vanish, d drops to zero and all levels evaluate together.
+     - medium
+     - The delay-line buffers are marked dont-touch before global placement. The block timing check measures d.
+     - Not covered yet. Planned: the buffer count of the netlist against the placed database, and d from the block timing check.
+   * - 6
+     - On standby exit the gates can evaluate before BIAS has settled (about 4 ns with 48 headers). The headers are the only pull-up while ``CLK`` is high, so the high rail floats down to 0.47 VDD.
+     - high
+     - The bias cell drives READY, and the reset synchroniser holds PRE until READY and reset have been high for two CK edges.
+     - Not covered yet. Planned: the block bench, which starts with a standby exit, and the block function row.
+   * - 7
+     - One shared PRE fed all three phase generators. Its release gave late or runt first evaluations (a false vector read as true), and an assertion while ``CLK`` is high was outside the gap rows.
+     - medium
+     - Each generator retimes PRE on its own clock. The gap rows take the worst case over CK and PRE edges.
+     - Not covered yet. Planned: the phase bench with PRE released at CK rising plus 0.3 ns and at CK falling plus 0.1 ns, and asserted while ``CLK`` is high.
+   * - 8
+     - Wider tree devices dropped the spike to 0.43 VDD and failed the 5:1 load ratio. A tree built as two networks from its tops failed at 2:1. A spike row measured at equal loads missed a dip to 0.465 VDD at 1.5:1.
+     - medium
+     - Trees are rooted at VSS with one device for each shared literal, and a structure check enforces it. The spike figure is the worst over load ratios from 1:5 to 5:1. Wider trees are no longer used as a remedy.
+     - Not covered yet. Planned: tree width against load ratio at tt and ss for both tree forms, and the tests of the structure check.
+   * - 9
+     - A B-side device moved off its mirror position finds no free column at the 0.51 um contacted pitch, so the build stopped in the router before the symmetry check ran. A failed build does not count as a catch.
+     - medium
+     - The symmetry check runs on the placement, before routing. The fault is a command fault that expects the symmetry message.
+     - Not covered yet. Planned: the patch for each of T2, T6 and T8, which must print the symmetry message.
+   * - 10
+     - At the starting sizes the carry gate evaluates its kill-then-generates vector the wrong way at ss. B shares charge with three open chain nodes and stalls below threshold while T1 lifts A.
+     - high
+     - Sizing starts at ss with all 81 legal vectors at the lightest load and in both mismatch orders. A sweep of 288 sizings of this vector at ss found 108 that are correct with the high rail above 0.5 VDD at 1 fF and 5 fF. If sizing cannot fix the gate, the stage is changed and reviewed again.
+     - Not covered yet. Planned: the 81-vector run at tt and ss, and the spike depth and load mismatch rows.
+   * - 11
+     - The CI budget could not hold the transistor-level runs. 100 patterns on the block take 33 to 60 minutes, and a naive characterisation of the carry gate takes about 20 minutes per corner on one core.
+     - high
+     - The 100-pattern comparison runs outside landing CI with its results committed, and CI runs a short block bench. Characterisation sweeps the tables only for each arc's slowest state, with small tables.
+     - Not covered yet. Planned: the step times printed by every CI run, and a 10-pattern block run timed on 2 cores.
+   * - 12
+     - With 17 row cells ``signoff`` lays only 500 of the 595 abutment junctions, so full abutment could not be claimed.
+     - medium
+     - The first release has 15 row cells (465 junctions). A larger library is complete only in a release run, and every run states how many junctions it laid.
+     - Not covered yet. Planned: the abutment note in ``signoff``'s ``report.json``.
+   * - 13
+     - The plan said that a floating power-down gate settles near VSS. In the models gate tunnelling holds it at 0.7 to 0.9 V and the switch leaks 0.1 to 2.5 uA. The fault is still caught, but the stated mechanism was wrong.
+     - low
+     - The mechanism is now stated as found in the models.
+     - Not covered yet. Planned: the fault's run, which prints the standby current.
+   * - 14
+     - A 1 um diode PMOS reaches a BIAS near 0.4 V only at 20 to 50 uA. With BIAS at 0.6 to 0.7 V the high rail fell to 0.63 VDD at ss.
+     - medium
+     - The sizing study sizes the diode device and the reference current together and states the running current.
+     - Not covered yet. Planned: the bias cell's stated bench and the spike depth row.
+
+Second review
+-------------
+
+A second review of the plan found five more cases. Their rules are planned, and every one is listed in ``signoff/pending`` until the parts that carry it are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Planned rule
+     - Covered by
+   * - 1
+     - The block's ``ready`` output stays high through standby, because the synchroniser that carries READY is not clocked while CK is parked.
+     - medium
+     - ``ready`` is cleared asynchronously when standby is entered or READY falls, and set again only through the synchroniser.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - 2
+     - On PRE release the generators of the later levels can start evaluating one cycle before level 1 does.
+     - medium
+     - PRE is released in level order. A generator releases only after the generator of the level before it has released.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - 3
+     - The next level can sample a high rail that is still in its spike.
+     - high
+     - The level delay d is counted from the recovery of the rail that stays high, so the next ``CLK`` rises only after that rail is back above its threshold.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - 4
+     - The block setup slack is computed with the load of one rail only and ignores the load on the opposite rail.
+     - medium
+     - The timing check takes each input's arrival at the heavier of the two rail loads of the driving gate.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - 5
+     - The differential termination between a rail pair can pull down the high rail of the gate that drives it.
+     - medium
+     - The termination's resistance has a lower bound at which the high rail still meets the spike depth row at ss, and the spike bench includes the termination as a load.
+     - Not built yet. Listed in ``signoff/pending``.

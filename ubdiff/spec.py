@@ -1,0 +1,223 @@
+"""Cell description files."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import logic
+from .templates import lvdcsl
+
+TEMPLATES = {"lvdcsl": lvdcsl}
+MIN_WIDTH = 0.15
+MAX_WIDTH = 10.0
+RESERVED = {"CLK", "CLK_N", "BIAS", "VDD", "VSS"}
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+
+CELL_KEYS = {"cell": True, "template": True, "description": False, "inputs": True,
+             "legal": False, "stages": True, "sizes": True}
+STAGE_KEYS = {"output": True, "function": True, "true": True, "false": True}
+
+
+class SpecError(Exception):
+    def __init__(self, path, line, message):
+        super().__init__(f"{path}:{line}: {message}")
+        self.path = path
+        self.line = line
+
+
+@dataclass
+class Stage:
+    output: str
+    function: str
+    true: str
+    false: str
+    line: int = 0
+
+
+@dataclass
+class CellSpec:
+    name: str
+    template: str
+    description: str
+    inputs: list
+    legal: str
+    stages: list
+    sizes: dict
+    path: Path = field(default_factory=Path)
+
+
+def line_of(node):
+    return node.start_mark.line + 1
+
+
+class Reader:
+    def __init__(self, path):
+        self.path = Path(path)
+
+    def error(self, node, message):
+        return SpecError(self.path, line_of(node) if node is not None else 1, message)
+
+    def compose(self):
+        try:
+            text = self.path.read_text()
+        except OSError as error:
+            raise SpecError(self.path, 0, f"cannot read: {error.strerror or error}") from error
+        try:
+            root = yaml.compose(text, Loader=yaml.SafeLoader)
+        except yaml.MarkedYAMLError as error:
+            mark = error.problem_mark or error.context_mark
+            line = mark.line + 1 if mark else 1
+            message = f"YAML syntax: {error.problem or error.context}"
+            if error.context and error.context_mark and mark is not error.context_mark:
+                message += f" ({error.context} from line {error.context_mark.line + 1})"
+            raise SpecError(self.path, line, message) from error
+        except yaml.YAMLError as error:
+            raise SpecError(self.path, 1, f"YAML syntax: {error}") from error
+        if root is None:
+            raise SpecError(self.path, 1, "file is empty")
+        return root
+
+    def value(self, node):
+        return yaml.constructor.SafeConstructor().construct_object(node, deep=True)
+
+    def mapping(self, node, keys, what, item="key"):
+        """Key and value nodes of a mapping, checked against the known keys."""
+        if not isinstance(node, yaml.MappingNode):
+            raise self.error(node, f"{what} must be a mapping")
+        found = {}
+        for key_node, value_node in node.value:
+            # Read keys as written: YAML 1.1 would turn the stage keys true and false into booleans.
+            key = key_node.value if isinstance(key_node, yaml.ScalarNode) else None
+            if key is None:
+                raise self.error(key_node, f"{what} keys must be names")
+            if key in found:
+                raise self.error(key_node, f"duplicate key {key!r} in {what}")
+            if key not in keys:
+                raise self.error(key_node, f"unknown {item} {key!r} in {what}; expected one of {', '.join(keys)}")
+            found[key] = (key_node, value_node)
+        missing = [key for key, needed in keys.items() if needed and key not in found]
+        if missing:
+            raise self.error(node, f"{what} lacks required key {', '.join(missing)}")
+        return found
+
+    def text(self, node, what, empty=False):
+        value = self.value(node) if isinstance(node, yaml.ScalarNode) else None
+        if not isinstance(value, str):
+            raise self.error(node, f"{what} must be a string")
+        if not empty and not value.strip():
+            raise self.error(node, f"{what} is empty")
+        return value
+
+    def name(self, node, what):
+        value = self.text(node, what)
+        if not NAME.match(value):
+            raise self.error(node, f"{what} {value!r} is not a valid name")
+        return value
+
+    def expression(self, node, what, rails):
+        text = self.text(node, what)
+        try:
+            expr = logic.parse(text)
+        except logic.LogicError as error:
+            raise self.error(node, f"{what} {text!r}: {error}") from error
+        unknown = sorted(logic.literals(expr) - rails)
+        if unknown:
+            raise self.error(node, f"{what} uses {', '.join(unknown)}, which is not a declared input rail")
+        return text, expr
+
+    # cell
+
+    def load(self):
+        root = self.compose()
+        found = self.mapping(root, CELL_KEYS, "cell")
+
+        name = self.name(found["cell"][1], "cell")
+        template_node = found["template"][1]
+        template = self.text(template_node, "template")
+        if template not in TEMPLATES:
+            raise self.error(template_node, f"unknown template {template!r}; known: {', '.join(TEMPLATES)}")
+        description = self.text(found["description"][1], "description", empty=True) if "description" in found else ""
+
+        inputs = self.inputs(found["inputs"][1])
+        rails = set(inputs) | {f"{x}_N" for x in inputs}
+        legal = ""
+        if "legal" in found:
+            legal_node = found["legal"][1]
+            legal = self.text(legal_node, "legal", empty=True)
+            if legal.strip():
+                self.expression(legal_node, "legal", rails)
+
+        stages = self.stages(found["stages"][1], rails)
+        sizes = self.sizes(found["sizes"][1], TEMPLATES[template])
+        return CellSpec(name, template, description, inputs, legal, stages, sizes, self.path)
+
+    def inputs(self, node):
+        if not isinstance(node, yaml.SequenceNode) or not node.value:
+            raise self.error(node, "inputs must be a non-empty list of names")
+        inputs = []
+        for item in node.value:
+            name = self.name(item, "input")
+            if name in RESERVED:
+                raise self.error(item, f"input {name} clashes with a cell port")
+            if name in inputs:
+                raise self.error(item, f"input {name} is listed twice")
+            inputs.append(name)
+        for name in inputs:
+            if f"{name}_N" in inputs:
+                raise self.error(node, f"input {name}_N clashes with the false rail of {name}")
+        return inputs
+
+    def stages(self, node, rails):
+        if not isinstance(node, yaml.SequenceNode) or not node.value:
+            raise self.error(node, "stages must be a non-empty list")
+        stages = []
+        outputs = set()
+        for item in node.value:
+            found = self.mapping(item, STAGE_KEYS, "stage")
+            output_node = found["output"][1]
+            output = self.name(output_node, "output")
+            if output in outputs or output in rails or output in RESERVED or output.endswith("_N"):
+                raise self.error(output_node, f"output {output} clashes with another port")
+            outputs |= {output, f"{output}_N"}
+
+            function, _ = self.expression(found["function"][1], "function", rails)
+            sides = []
+            for side in ("true", "false"):
+                side_node = found[side][1]
+                text, expr = self.expression(side_node, side, rails)
+                try:
+                    logic.paths(expr)
+                except logic.LogicError as error:
+                    raise self.error(side_node, f"{side} {text!r}: {error}") from error
+                sides.append(text)
+            stages.append(Stage(output, function, sides[0], sides[1], line_of(item)))
+        return stages
+
+    def sizes(self, node, template):
+        if not isinstance(node, yaml.MappingNode):
+            raise self.error(node, "sizes must be a mapping")
+        keys = {key: True for key in template.SIZE_KEYS}
+        found = self.mapping(node, keys, "sizes", item="device")
+
+        sizes = {}
+        for key, (key_node, value_node) in found.items():
+            value = self.value(value_node) if isinstance(value_node, yaml.ScalarNode) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise self.error(value_node, f"size {key} must be a number in um")
+            if not value > 0:
+                raise self.error(value_node, f"size {key} must be positive, not {value}")
+            if not MIN_WIDTH <= value <= MAX_WIDTH:
+                raise self.error(value_node, f"size {key} = {value} um is outside {MIN_WIDTH} to {MAX_WIDTH} um")
+            sizes[key] = float(value)
+
+        for left, right in template.MIRROR_PAIRS:
+            if sizes[left] != sizes[right]:
+                raise self.error(found[right][0], f"mirror pair {left} and {right} differ: "
+                                                  f"{sizes[left]} against {sizes[right]} um")
+        return sizes
+
+
+def load(path):
+    return Reader(path).load()

@@ -1,0 +1,106 @@
+"""LVDCSL output stage with its evaluation tree."""
+
+from dataclasses import dataclass, field
+
+# mirror map of the output stage
+MIRROR_PAIRS = [("P1", "P2"), ("H3", "H4"), ("P3", "P4"), ("T3", "T4"), ("T1", "T2"), ("T7", "T8"), ("T5", "T6")]
+SIZE_KEYS = [name for pair in MIRROR_PAIRS for name in pair] + ["tree"]
+
+LENGTH = 0.13
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str            # "n" or "p"
+    gate: str
+    drain: str
+    source: str
+    width: float
+    strip: str           # "nlo", "plo" or "nhi"
+    stage: str = ""
+    role: str = ""       # "stage" or "tree"
+
+    @property
+    def body(self):
+        return "VSS" if self.kind == "n" else "VDD"
+
+    @property
+    def model(self):
+        return NMOS if self.kind == "n" else PMOS
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    mirror: dict = field(default_factory=dict)       # device name -> mirror device name
+    net_mirror: dict = field(default_factory=dict)   # net -> mirror net
+
+
+def stage_nets(output, prefix):
+    return {
+        "Y": output, "Y_N": f"{output}_N",
+        "SA": f"{prefix}sa", "SB": f"{prefix}sb",
+        "HY": f"{prefix}hy", "HN": f"{prefix}hn",
+        "XF": f"{prefix}xf", "XT": f"{prefix}xt",
+    }
+
+
+def output_stage(output, prefix, sizes):
+    """The stage of one dual-rail output; XF and XT are the tops of the false and true trees."""
+    net = stage_nets(output, prefix)
+    table = [
+        ("P1", "p", "CLK", net["Y"], "VDD", "plo"),
+        ("P2", "p", "CLK", net["Y_N"], "VDD", "plo"),
+        ("H3", "p", "BIAS", net["HY"], "VDD", "plo"),
+        ("H4", "p", "BIAS", net["HN"], "VDD", "plo"),
+        ("P3", "p", net["SB"], net["Y"], net["HY"], "plo"),
+        ("P4", "p", net["SA"], net["Y_N"], net["HN"], "plo"),
+        ("T3", "n", net["SB"], net["Y"], "VSS", "nlo"),
+        ("T4", "n", net["SA"], net["Y_N"], "VSS", "nlo"),
+        ("T1", "n", "CLK", net["Y"], net["SA"], "nlo"),
+        ("T2", "n", "CLK", net["Y_N"], net["SB"], "nlo"),
+        ("T7", "n", net["Y_N"], net["SA"], net["XF"], "nlo"),
+        ("T8", "n", net["Y"], net["SB"], net["XT"], "nlo"),
+        ("T5", "n", "CLK_N", net["SA"], "VSS", "nlo"),
+        ("T6", "n", "CLK_N", net["SB"], "VSS", "nlo"),
+    ]
+    devices = [Device(f"{prefix}{name}", kind, gate, drain, source, sizes[name], strip, output, "stage")
+               for name, kind, gate, drain, source, strip in table]
+    mirror = {}
+    for left, right in MIRROR_PAIRS:
+        mirror[f"{prefix}{left}"] = f"{prefix}{right}"
+        mirror[f"{prefix}{right}"] = f"{prefix}{left}"
+    nets = {}
+    for left, right in [("Y", "Y_N"), ("SA", "SB"), ("HY", "HN"), ("XF", "XT")]:
+        nets[net[left]] = net[right]
+        nets[net[right]] = net[left]
+    return devices, mirror, nets
+
+
+def circuit(spec, trees):
+    """Devices of a dual-rail cell from its spec and the trees built for each stage."""
+    ports = []
+    for name in spec.inputs:
+        ports += [name, f"{name}_N"]
+    ports += ["CLK", "CLK_N", "BIAS"]
+    for stage in spec.stages:
+        ports += [stage.output, f"{stage.output}_N"]
+    ports += ["VDD", "VSS"]
+
+    result = Circuit(spec.name, ports)
+    single = len(spec.stages) == 1
+    for stage, tree in zip(spec.stages, trees):
+        prefix = "" if single else f"{stage.output.lower()}_"
+        devices, mirror, nets = output_stage(stage.output, prefix, spec.sizes)
+        result.devices += devices
+        result.mirror.update(mirror)
+        result.net_mirror.update(nets)
+        for index, device in enumerate(tree.devices):
+            result.devices.append(Device(f"{prefix}M{index}", "n", device.gate, device.drain, device.source,
+                                         spec.sizes["tree"], "nhi", stage.output, "tree"))
+    return result
