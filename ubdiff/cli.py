@@ -1,0 +1,83 @@
+"""ubdiff command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import logic, netlist, spec
+from .templates import lvdcsl
+
+ROOT = Path.cwd()
+
+
+def cell_paths(names):
+    if names:
+        return [ROOT / "cells" / f"{name}.yaml" for name in names]
+    return sorted((ROOT / "cells").glob("*.yaml"))
+
+
+def check(cell):
+    trees = []
+    for stage in cell.stages:
+        prefix = "" if len(cell.stages) == 1 else f"{stage.output.lower()}_"
+        tree = logic.build_tree(stage.true, stage.false, prefix)
+        logic.check_function(tree, stage.function, cell.inputs, cell.legal, cell.name)
+        problems = logic.structure_check(tree.devices)
+        if problems:
+            raise logic.LogicError(f"{cell.name}: structure check: " + "; ".join(problems[:4]))
+        trees.append(tree)
+    return trees
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def build(path, views, layout=True):
+    cell = spec.load(path)
+    trees = check(cell)
+    circuit = lvdcsl.circuit(cell, trees)
+    text = netlist.cdl(circuit, f"cells/{path.name}")
+    for folder in views:
+        write(folder / "cdl" / f"{cell.name}.cdl", text)
+    if layout:
+        from . import draw, kit as kits, lef
+        kit = kits.load()
+        drawn = draw.build(kit, circuit)
+        drawn.write_gds(ROOT / "build" / "gds" / f"{cell.name}.gds")
+        for folder in views:
+            write(folder / "lef" / f"{cell.name}.lef", lef.cell_lef(drawn))
+            write(folder / "lef" / "ubdiff_site.lef", lef.site_lef())
+        print(f"{cell.name}: {drawn.columns} sites wide")
+    return circuit
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ubdiff")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("build", "check"):
+        command = commands.add_parser(name)
+        command.add_argument("cells", nargs="*")
+        command.add_argument("--all", action="store_true")
+    command = commands.add_parser("cdl")
+    command.add_argument("cells", nargs="*")
+    arguments = parser.parse_args(argv)
+
+    try:
+        for path in cell_paths(arguments.cells):
+            if arguments.command == "check":
+                check(spec.load(path))
+                print(f"{path.stem}: function and structure checks pass")
+            elif arguments.command == "cdl":
+                build(path, [ROOT / "views", ROOT / "build" / "views"], layout=False)
+            else:
+                build(path, [ROOT / "views", ROOT / "build" / "views"])
+    except (spec.SpecError, logic.LogicError) as error:
+        print(f"ubdiff: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
