@@ -1,0 +1,89 @@
+"""CP-SAT placement of devices in the diffusion strips."""
+
+from dataclasses import dataclass
+
+from ortools.sat.python import cp_model
+
+SEED = 1
+CONFLICT_LIMIT = 200000
+ABUT = 2      # gate slots between devices that share a contact
+APART = 4     # gate slots between devices on separate diffusions
+EDGE = 2      # first gate slot, leaving slot 0 free of diffusion
+
+
+class PlacementError(Exception):
+    pass
+
+
+@dataclass
+class Placed:
+    device: object
+    slot: int          # gate column
+    flipped: bool      # drain on the left
+
+    @property
+    def left(self):
+        return self.device.drain if self.flipped else self.device.source
+
+    @property
+    def right(self):
+        return self.device.source if self.flipped else self.device.drain
+
+
+def solver(limit):
+    engine = cp_model.CpSolver()
+    engine.parameters.num_workers = 1
+    engine.parameters.random_seed = SEED
+    engine.parameters.max_number_of_conflicts = limit
+    return engine
+
+
+def terminals(device, flipped):
+    return (device.drain, device.source) if flipped else (device.source, device.drain)
+
+
+def place(circuit, limit=CONFLICT_LIMIT):
+    """{device name: Placed} and the cell width in slots; the mirror pairs sit symmetric about the centre."""
+    model = cp_model.CpModel()
+    devices = circuit.devices
+    most = sum(APART for _ in devices) + 2 * EDGE + 2
+    width = model.NewIntVar(0, most, "width")
+    slot = {d.name: model.NewIntVar(EDGE, most, f"slot_{d.name}") for d in devices}
+    flip = {d.name: model.NewBoolVar(f"flip_{d.name}") for d in devices}
+
+    for device in devices:
+        model.Add(slot[device.name] + EDGE <= width - 1)
+
+    # no overlap within a strip
+    strips = {}
+    for device in devices:
+        strips.setdefault(device.strip, []).append(device)
+    for members in strips.values():
+        for i, first in enumerate(members):
+            for second in members[i + 1:]:
+                first_left = model.NewBoolVar(f"order_{first.name}_{second.name}")
+                for left, right, before in ((first, second, first_left), (second, first, first_left.Not())):
+                    share = model.NewBoolVar(f"share_{left.name}_{right.name}")
+                    model.AddImplication(share, before)
+                    model.Add(slot[right.name] - slot[left.name] >= ABUT).OnlyEnforceIf(before)
+                    model.Add(slot[right.name] - slot[left.name] >= APART).OnlyEnforceIf([before, share.Not()])
+                    for left_flip in (False, True):
+                        for right_flip in (False, True):
+                            if terminals(left, left_flip)[1] != terminals(right, right_flip)[0]:
+                                model.AddBoolOr([share.Not(),
+                                                 flip[left.name].Not() if left_flip else flip[left.name],
+                                                 flip[right.name].Not() if right_flip else flip[right.name]])
+
+    # mirror pairs
+    for name, other in circuit.mirror.items():
+        if name < other:
+            model.Add(slot[name] + slot[other] == width - 1)
+            model.Add(flip[name] != flip[other])
+
+    model.Minimize(width)
+    engine = solver(limit)
+    status = engine.Solve(model)
+    if status != cp_model.OPTIMAL:
+        raise PlacementError(f"{circuit.name}: placement ended {engine.StatusName(status)}, not OPTIMAL")
+    placed = {d.name: Placed(d, engine.Value(slot[d.name]), bool(engine.Value(flip[d.name]))) for d in devices}
+    return placed, engine.Value(width)
