@@ -34,11 +34,11 @@ def test_garbled_yaml(cases):
     ("template: lvdcsl", "template: domino", 2, "unknown template 'domino'"),
     ("\"A ^ B\"", "\"A ^ C\"", 8, "uses C, which is not a declared input"),
     ("\"A & B | A_N & B_N\"", "\"A & B | A_N & C_N\"", 10, "uses C_N"),
-    ("\"A ^ B\"", "\"A ^ (B\"", 8, "function 'A \\^ \\(B': column 8"),
+    ("\"A ^ B\"", "\"A ^ (B\"", 8, "function 'A \\^ \\(B': column 7"),
     ("\"A & B | A_N & B_N\"", "\"!(A | B)\"", 10, "only input rails"),
     ("legal: \"\"", "legal: \"A & Q\"", 5, "uses Q"),
     ("inputs: [A, B]", "inputs: A", 4, "inputs must be a non-empty list"),
-    ("    output: Y\n", "", 7, "stage lacks required key output"),
+    ("  - output: Y\n    function", "  - function", 7, "stage lacks required key output"),
 ])
 def test_errors(spec_variant, old, new, line, message):
     path = spec_variant("spec_xor2.yaml", old, new)

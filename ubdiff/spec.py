@@ -82,7 +82,7 @@ class Reader:
     def value(self, node):
         return yaml.constructor.SafeConstructor().construct_object(node, deep=True)
 
-    def mapping(self, node, keys, what, item="key"):
+    def mapping(self, node, keys, what, item="key", owner=None):
         """Key and value nodes of a mapping, checked against the known keys."""
         if not isinstance(node, yaml.MappingNode):
             raise self.error(node, f"{what} must be a mapping")
@@ -99,11 +99,13 @@ class Reader:
             found[key] = (key_node, value_node)
         missing = [key for key, needed in keys.items() if needed and key not in found]
         if missing:
-            raise self.error(node, f"{what} lacks required key {', '.join(missing)}")
+            raise self.error(owner or node, f"{what} lacks required key {', '.join(missing)}")
         return found
 
     def text(self, node, what, empty=False):
         value = self.value(node) if isinstance(node, yaml.ScalarNode) else None
+        if value is None and empty:
+            return ""
         if not isinstance(value, str):
             raise self.error(node, f"{what} must be a string")
         if not empty and not value.strip():
@@ -150,7 +152,7 @@ class Reader:
                 self.expression(legal_node, "legal", rails)
 
         stages = self.stages(found["stages"][1], rails)
-        sizes = self.sizes(found["sizes"][1], TEMPLATES[template])
+        sizes = self.sizes(*found["sizes"], TEMPLATES[template])
         return CellSpec(name, template, description, inputs, legal, stages, sizes, self.path)
 
     def inputs(self, node):
@@ -195,11 +197,11 @@ class Reader:
             stages.append(Stage(output, function, sides[0], sides[1], line_of(item)))
         return stages
 
-    def sizes(self, node, template):
+    def sizes(self, owner, node, template):
         if not isinstance(node, yaml.MappingNode):
             raise self.error(node, "sizes must be a mapping")
         keys = {key: True for key in template.SIZE_KEYS}
-        found = self.mapping(node, keys, "sizes", item="device")
+        found = self.mapping(node, keys, "sizes", item="device", owner=owner)
 
         sizes = {}
         for key, (key_node, value_node) in found.items():
