@@ -4,9 +4,9 @@ CONFIG := signoff/ubdiff.toml
 
 .PHONY: lib pytest signoff test clean
 
+# The layout writer is not in yet: the library is built as CDL only.
 lib:
-	$(PYTHON) -m ubdiff.cli build --all
-	$(SIGNOFF) extract $(CONFIG)
+	$(PYTHON) -m ubdiff.cli cdl --all
 
 pytest:
 	$(PYTHON) -m pytest -q tests

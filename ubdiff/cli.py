@@ -62,6 +62,7 @@ def main(argv=None):
         command.add_argument("--all", action="store_true")
     command = commands.add_parser("cdl")
     command.add_argument("cells", nargs="*")
+    command.add_argument("--all", action="store_true")
     arguments = parser.parse_args(argv)
 
     try:
