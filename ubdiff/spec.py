@@ -10,6 +10,8 @@ from . import logic
 from .templates import lvdcsl
 
 TEMPLATES = {"lvdcsl": lvdcsl}
+PHYSICAL = ["tap", "fill"]
+MAX_SITES = 16
 MIN_WIDTH = 0.15
 MAX_WIDTH = 10.0
 RESERVED = {"CLK", "CLK_N", "BIAS", "VDD", "VSS"}
@@ -18,6 +20,7 @@ NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 CELL_KEYS = {"cell": True, "template": True, "description": False, "inputs": True,
              "legal": False, "stages": True, "sizes": True}
 STAGE_KEYS = {"output": True, "function": True, "true": True, "false": True}
+PHYSICAL_KEYS = {"cell": True, "template": True, "description": False, "width": True}
 
 
 class SpecError(Exception):
@@ -46,6 +49,8 @@ class CellSpec:
     stages: list
     sizes: dict
     path: Path = field(default_factory=Path)
+    width: int = 0                              # sites, physical cells only
+    lines: dict = field(default_factory=dict)   # key -> line, physical cells only
 
 
 def line_of(node):
@@ -133,13 +138,16 @@ class Reader:
 
     def load(self):
         root = self.compose()
+        if self.peek(root, "template") in PHYSICAL:
+            return self.physical(root)
         found = self.mapping(root, CELL_KEYS, "cell")
 
         name = self.name(found["cell"][1], "cell")
         template_node = found["template"][1]
         template = self.text(template_node, "template")
         if template not in TEMPLATES:
-            raise self.error(template_node, f"unknown template {template!r}; known: {', '.join(TEMPLATES)}")
+            known = ", ".join([*TEMPLATES, *PHYSICAL])
+            raise self.error(template_node, f"unknown template {template!r}; known: {known}")
         description = self.text(found["description"][1], "description", empty=True) if "description" in found else ""
 
         inputs = self.inputs(found["inputs"][1])
@@ -154,6 +162,32 @@ class Reader:
         stages = self.stages(found["stages"][1], rails)
         sizes = self.sizes(*found["sizes"], TEMPLATES[template])
         return CellSpec(name, template, description, inputs, legal, stages, sizes, self.path)
+
+    def peek(self, root, key):
+        """A scalar value of the top mapping, read before its keys are checked."""
+        if not isinstance(root, yaml.MappingNode):
+            return None
+        for key_node, value_node in root.value:
+            if isinstance(key_node, yaml.ScalarNode) and key_node.value == key:
+                if isinstance(value_node, yaml.ScalarNode):
+                    return value_node.value
+        return None
+
+    def physical(self, root):
+        found = self.mapping(root, PHYSICAL_KEYS, "cell")
+        name = self.name(found["cell"][1], "cell")
+        template = self.text(found["template"][1], "template")
+        description = self.text(found["description"][1], "description", empty=True) if "description" in found else ""
+
+        width_node = found["width"][1]
+        width = self.value(width_node) if isinstance(width_node, yaml.ScalarNode) else None
+        if isinstance(width, bool) or not isinstance(width, int):
+            raise self.error(width_node, "width must be a whole number of sites")
+        if not 1 <= width <= MAX_SITES:
+            raise self.error(width_node, f"width {width} is outside 1 to {MAX_SITES} sites")
+
+        lines = {key: line_of(value_node) for key, (_, value_node) in found.items()}
+        return CellSpec(name, template, description, [], "", [], {}, self.path, width, lines)
 
     def inputs(self, node):
         if not isinstance(node, yaml.SequenceNode) or not node.value:
