@@ -4,9 +4,14 @@ CONFIG := signoff/ubdiff.toml
 
 .PHONY: lib pytest signoff test clean
 
-# The layout writer is not in yet: the library is built as CDL only.
+# Cells whose layout the build draws. ubdiff_xor2_1 joins once its routing
+# completes; until then its layout items stay in signoff/pending.
+LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1
+
 lib:
 	$(PYTHON) -m ubdiff.cli cdl --all
+	$(PYTHON) -m ubdiff.cli build $(LAYOUT_CELLS)
+	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,8 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import logic, netlist, spec
-from .templates import lvdcsl
+from . import draw, kit as kits, lef, logic, netlist, place, route, spec
+from .templates import lvdcsl, physical
 
 ROOT = Path.cwd()
 
@@ -36,21 +36,25 @@ def write(path, text):
 
 def build(path, views, layout=True):
     cell = spec.load(path)
-    trees = check(cell)
-    circuit = lvdcsl.circuit(cell, trees)
-    text = netlist.cdl(circuit, f"cells/{path.name}")
+    if cell.template in spec.PHYSICAL:
+        text = physical.cdl(cell)
+        drawn = physical.build(kits.load(), cell) if layout else None
+    else:
+        trees = check(cell)
+        circuit = lvdcsl.circuit(cell, trees)
+        text = netlist.cdl(circuit, f"cells/{path.name}")
+        drawn = draw.build(kits.load(), circuit) if layout else None
+
     for folder in views:
         write(folder / "cdl" / f"{cell.name}.cdl", text)
-    if layout:
-        from . import draw, kit as kits, lef
-        kit = kits.load()
-        drawn = draw.build(kit, circuit)
-        drawn.write_gds(ROOT / "build" / "gds" / f"{cell.name}.gds")
-        for folder in views:
-            write(folder / "lef" / f"{cell.name}.lef", lef.cell_lef(drawn))
-            write(folder / "lef" / "ubdiff_site.lef", lef.site_lef())
-        print(f"{cell.name}: {drawn.columns} sites wide")
-    return circuit
+    if drawn is None:
+        return cell
+    drawn.write_gds(kits.load(), ROOT / "build" / "gds" / f"{cell.name}.gds")
+    for folder in views:
+        write(folder / "lef" / f"{cell.name}.lef", lef.cell_lef(drawn))
+        write(folder / "lef" / "ubdiff_site.lef", lef.site_lef())
+    print(f"{cell.name}: {drawn.columns} sites wide")
+    return cell
 
 
 def main(argv=None):
@@ -68,13 +72,18 @@ def main(argv=None):
     try:
         for path in cell_paths(arguments.cells):
             if arguments.command == "check":
-                check(spec.load(path))
+                cell = spec.load(path)
+                if cell.template in spec.PHYSICAL:
+                    print(f"{path.stem}: physical cell, no logic to check")
+                    continue
+                check(cell)
                 print(f"{path.stem}: function and structure checks pass")
             elif arguments.command == "cdl":
                 build(path, [ROOT / "views", ROOT / "build" / "views"], layout=False)
             else:
                 build(path, [ROOT / "views", ROOT / "build" / "views"])
-    except (spec.SpecError, logic.LogicError) as error:
+    except (spec.SpecError, logic.LogicError, kits.KitError, place.PlacementError, route.RoutingError,
+            draw.LayoutError) as error:
         print(f"ubdiff: {error}", file=sys.stderr)
         return 1
     return 0

@@ -108,6 +108,7 @@ class Sizes:
     gate_pad1: tuple    # Metal1 over a gate contact
     poly_pad: float     # GatPoly under a gate contact
     active_end: float   # active beyond a contact column centre
+    via: float          # Via1 and Via2 cut
 
     @classmethod
     def make(cls, rules):
@@ -122,6 +123,7 @@ class Sizes:
             gate_pad1=(0.36, snap(rules.contact + 2 * rules.metal1_end)),
             poly_pad=poly_pad,
             active_end=snap(rules.contact / 2 + rules.contact_in_active),
+            via=rules.via,
         )
 
 

@@ -73,8 +73,12 @@ class Drawn:
                 pin = layout.layer(*kit.layer(layer, "pin"))
                 text = layout.layer(*kit.layer(layer, "text"))
                 cell.shapes(pin).insert(shapes)
-                anchor = label_point(shapes)
-                cell.shapes(text).insert(db.Text(port, db.Trans(anchor)))
+
+                # every rail piece carries its own label, because the row joins them
+                pieces = list(shapes.each()) if port in ("VDD", "VSS") else [None]
+                for piece in pieces:
+                    anchor = label_point(shapes if piece is None else db.Region(piece))
+                    cell.shapes(text).insert(db.Text(port, db.Trans(anchor)))
                 break
         return layout, cell
 

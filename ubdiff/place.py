@@ -74,16 +74,43 @@ def place(circuit, limit=CONFLICT_LIMIT):
                                                  flip[left.name].Not() if left_flip else flip[left.name],
                                                  flip[right.name].Not() if right_flip else flip[right.name]])
 
-    # mirror pairs
+    # mirror pairs, with the Y side of the stage on the left
     for name, other in circuit.mirror.items():
         if name < other:
             model.Add(slot[name] + slot[other] == width - 1)
             model.Add(flip[name] != flip[other])
+    for name in circuit.left:
+        model.Add(2 * slot[name] < width - 1)
 
+    # least width first, then the least net spans at that width
     model.Minimize(width)
     engine = solver(limit)
     status = engine.Solve(model)
     if status != cp_model.OPTIMAL:
         raise PlacementError(f"{circuit.name}: placement ended {engine.StatusName(status)}, not OPTIMAL")
+    least = engine.Value(width)
+    model.Add(width == least)
+
+    spans = []
+    touching = {}
+    for device in devices:
+        for net in (device.gate, device.drain, device.source):
+            if net not in ("VDD", "VSS"):
+                touching.setdefault(net, set()).add(device.name)
+    for net, names in sorted(touching.items()):
+        if len(names) < 2:
+            continue
+        low = model.NewIntVar(0, most, f"low_{net}")
+        high = model.NewIntVar(0, most, f"high_{net}")
+        model.AddMinEquality(low, [slot[name] for name in sorted(names)])
+        model.AddMaxEquality(high, [slot[name] for name in sorted(names)])
+        spans.append(high - low)
+    model.ClearObjective()
+    model.Minimize(sum(spans))
+    engine = solver(limit)
+    status = engine.Solve(model)
+    if status != cp_model.OPTIMAL:
+        raise PlacementError(f"{circuit.name}: placement of the net spans ended {engine.StatusName(status)}, "
+                             "not OPTIMAL")
     placed = {d.name: Placed(d, engine.Value(slot[d.name]), bool(engine.Value(flip[d.name]))) for d in devices}
     return placed, engine.Value(width)

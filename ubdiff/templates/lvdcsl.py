@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass, field
 
-# mirror map of the output stage
-MIRROR_PAIRS = [("P1", "P2"), ("H3", "H4"), ("P3", "P4"), ("T3", "T4"), ("T1", "T2"), ("T7", "T8"), ("T5", "T6")]
-SIZE_KEYS = [name for pair in MIRROR_PAIRS for name in pair] + ["tree"]
+# mirror map of the output stage; the first of each pair is on the side of node A (sa)
+MIRROR_PAIRS = [("P1", "P2"), ("H4", "H3"), ("P4", "P3"), ("T4", "T3"), ("T1", "T2"), ("T7", "T8"), ("T5", "T6")]
+SIZE_KEYS = ["P1", "P2", "H3", "H4", "P3", "P4", "T3", "T4", "T1", "T2", "T7", "T8", "T5", "T6", "tree"]
 
 LENGTH = 0.13
 NMOS = "sg13_lv_nmos"
@@ -39,6 +39,7 @@ class Circuit:
     devices: list = field(default_factory=list)
     mirror: dict = field(default_factory=dict)       # device name -> mirror device name
     net_mirror: dict = field(default_factory=dict)   # net -> mirror net
+    left: list = field(default_factory=list)         # devices of the Y side, placed left of the centre
 
 
 def stage_nets(output, prefix):
@@ -79,7 +80,7 @@ def output_stage(output, prefix, sizes):
     for left, right in [("Y", "Y_N"), ("SA", "SB"), ("HY", "HN"), ("XF", "XT")]:
         nets[net[left]] = net[right]
         nets[net[right]] = net[left]
-    return devices, mirror, nets
+    return devices, mirror, nets, [f"{prefix}{left}" for left, _ in MIRROR_PAIRS]
 
 
 def circuit(spec, trees):
@@ -96,10 +97,11 @@ def circuit(spec, trees):
     single = len(spec.stages) == 1
     for stage, tree in zip(spec.stages, trees):
         prefix = "" if single else f"{stage.output.lower()}_"
-        devices, mirror, nets = output_stage(stage.output, prefix, spec.sizes)
+        devices, mirror, nets, left = output_stage(stage.output, prefix, spec.sizes)
         result.devices += devices
         result.mirror.update(mirror)
         result.net_mirror.update(nets)
+        result.left += left
         for index, device in enumerate(tree.devices):
             result.devices.append(Device(f"{prefix}M{index}", "n", device.gate, device.drain, device.source,
                                          spec.sizes["tree"], "nhi", stage.output, "tree"))

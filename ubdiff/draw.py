@@ -1,0 +1,68 @@
+"""Layout of a dual-rail cell: placement, devices, routing and the shapes written with klayout.db."""
+
+import klayout.db as db
+
+from . import devices, frame, place, route, symmetry
+from .layout import DBU, box
+
+
+class LayoutError(Exception):
+    pass
+
+
+def fixed_shapes(drawn):
+    result = []
+    for (net, layer), region in drawn.shapes.items():
+        if layer not in ("Metal1", "Metal2", "Metal3"):
+            continue
+        for polygon in region.each():
+            bbox = polygon.bbox()
+            result.append((net, layer, (bbox.left * DBU, bbox.bottom * DBU, bbox.right * DBU, bbox.top * DBU)))
+    return result
+
+
+def directions(circuit):
+    outputs = {device.drain for device in circuit.devices if device.role == "stage"} & set(circuit.ports)
+    return {port: ("OUTPUT" if port in outputs else "INOUT" if port in ("VDD", "VSS") else "INPUT")
+            for port in circuit.ports}
+
+
+def fill_notches(drawn, rules):
+    """Close gaps narrower than the spacing within each net, which the deck would flag as notches."""
+    for (net, layer), region in list(drawn.shapes.items()):
+        if layer not in ("Metal1", "Metal2") or not net:
+            continue
+        space = rules.metal1_space if layer == "Metal1" else rules.metal2_space
+        grow = round(space / 2 / DBU) + 1
+        closed = region.merged().sized(grow).sized(-grow)
+        drawn.shapes[(net, layer)] = (closed + region).merged()
+
+
+def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONFLICT_LIMIT):
+    rules = frame.Rules.read(kit)
+    sizes = frame.Sizes.make(rules)
+    widths = {}
+    for device in circuit.devices:
+        widths[device.strip] = max(widths.get(device.strip, 0), device.width)
+    problems = frame.check(rules, widths)
+    if problems:
+        raise LayoutError(f"{circuit.name}: " + "; ".join(problems))
+
+    placed, columns = place.place(circuit, place_limit)
+    problems = symmetry.placement(circuit, placed, columns)
+    if problems:
+        raise LayoutError("; ".join(problems))
+
+    layout = devices.draw(circuit, placed, columns, rules, sizes, directions(circuit))
+    drawn = layout.drawn
+    problem = route.Problem(circuit.name, columns, layout.terminals, fixed_shapes(drawn), circuit.ports,
+                            sizes, rules, symmetry.mirrored_nets(circuit))
+    routed = problem.solve(route_limit)
+    for net, elements in routed.wires.items():
+        for element in elements:
+            for layer, left, bottom, right, top in route.element_shapes(element, sizes):
+                drawn.add(net, layer, box(left, bottom, right, top))
+    fill_notches(drawn, rules)
+    drawn.placed = placed
+    drawn.routed = routed
+    return drawn
