@@ -54,12 +54,12 @@ First review
      - Wider tree devices dropped the spike to 0.43 VDD and failed the 5:1 load ratio. A tree built as two networks from its tops failed at 2:1. A spike row measured at equal loads missed a dip to 0.465 VDD at 1.5:1.
      - medium
      - Trees are rooted at VSS with one device for each shared literal, and a structure check enforces it. The spike figure is the worst over load ratios from 1:5 to 5:1. Wider trees are no longer used as a remedy.
-     - Not covered yet. Planned: tree width against load ratio at tt and ss for both tree forms, and the tests of the structure check.
+     - Partly. The structure check is covered by ``tests/test_logic.py``. The sweep of tree width against load ratio belongs to the sizing study and is not run yet.
    * - 9
      - A B-side device moved off its mirror position finds no free column at the 0.51 um contacted pitch, so the build stopped in the router before the symmetry check ran. A failed build does not count as a catch.
      - medium
      - The symmetry check runs on the placement, before routing. The fault is a command fault that expects the symmetry message.
-     - Not covered yet. Planned: the patch for each of T2, T6 and T8, which must print the symmetry message.
+     - Partly. ``tests/test_place.py::test_device_off_its_mirror`` moves each of T2, T6 and T8 one column in the placement of ``ubdiff_xor2_1`` and gets the symmetry message. The command fault under ``tests/faults/`` is not planted yet (``todo:fault:b_off_mirror``).
    * - 10
      - At the starting sizes the carry gate evaluates its kill-then-generates vector the wrong way at ss. B shares charge with three open chain nodes and stalls below threshold while T1 lifts A.
      - high
@@ -89,7 +89,7 @@ First review
 Second review
 -------------
 
-A second review of the plan found five more cases. Their rules are planned, and every one is listed in ``signoff/pending`` until the parts that carry it are built.
+A second review of the plan found five more cases, none of them simulated yet. Their rules are planned, and every one stays open in ``signoff/pending`` under the row of the part that carries it until that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -104,24 +104,24 @@ A second review of the plan found five more cases. Their rules are planned, and 
      - The block's ``ready`` output stays high through standby, because the synchroniser that carries READY is not clocked while CK is parked.
      - medium
      - ``ready`` is cleared asynchronously when standby is entered or READY falls, and set again only through the synchroniser.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not built yet. Open under ``todo:cell:ubdiff_sync2_1``, ``todo:cell:ubdiff_rstsync_1`` and ``ubdiff:spec:block_function``.
    * - 2
      - On PRE release the generators of the later levels can start evaluating one cycle before level 1 does.
      - medium
      - PRE is released in level order. A generator releases only after the generator of the level before it has released.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not built yet. Open under ``todo:cell:ubdiff_phase_1`` and ``ubdiff:spec:block_function``.
    * - 3
      - The next level can sample a high rail that is still in its spike.
      - high
      - The level delay d is counted from the recovery of the rail that stays high, so the next ``CLK`` rises only after that rail is back above its threshold.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not built yet. Open under ``todo:check:block_timing`` and ``ubdiff:spec:block_setup_slack``.
    * - 4
      - The block setup slack is computed with the load of one rail only and ignores the load on the opposite rail.
      - medium
      - The timing check takes each input's arrival at the heavier of the two rail loads of the driving gate.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not built yet. Open under ``todo:check:block_timing`` and ``ubdiff:spec:block_setup_slack``.
    * - 5
      - The differential termination between a rail pair can pull down the high rail of the gate that drives it.
      - medium
      - The termination's resistance has a lower bound at which the high rail still meets the spike depth row at ss, and the spike bench includes the termination as a load.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not built yet. Open under ``todo:cell:ubdiff_term_1`` and ``ubdiff:spec:spike_depth``.

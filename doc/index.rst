@@ -6,4 +6,5 @@ These documents describe the design of the ubdiff cell kit and how it is checked
 .. toctree::
    :maxdepth: 1
 
+   layout
    design_review

@@ -29,7 +29,12 @@ def test_rails_and_well(sg13g2, name, sites):
     drawn = build(sg13g2, name)
     assert (drawn.columns, drawn.ports) == (sites, ["VDD", "VSS"])
     width = drawn.width
-    assert (drawn.region("Metal1", "VSS") ^ (rail(0.0, width) + rail(frame.HEIGHT, width))).is_empty()
+    # the tap's contact pads may reach just inside the rail's edge, never beyond the cell
+    vss = drawn.region("Metal1", "VSS")
+    assert ((rail(0.0, width) + rail(frame.HEIGHT, width)) - vss).is_empty()
+    pads = vss - rail(0.0, width) - rail(frame.HEIGHT, width)
+    assert (pads - db.Region(box(0, 0, width, frame.HEIGHT))).is_empty()
+    assert pads.is_empty() == (name == "ubdiff_fill_1")
     assert (drawn.region("Metal1", "VDD") ^ rail(frame.VDD_Y, width)).is_empty()
 
     well = drawn.region("NWell").bbox()

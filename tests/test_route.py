@@ -1,7 +1,6 @@
 import pytest
 
-from ubdiff import cli, devices, draw, frame, kit, place, route, spec, symmetry
-from ubdiff.templates import lvdcsl
+from ubdiff import devices, frame, kit, route
 
 
 @pytest.fixture(scope="module")
@@ -24,10 +23,9 @@ def test_two_points_join(grid, pdk_root):
 def test_pin_is_a_metal2_run(grid, pdk_root):
     routed = problem(grid, [devices.Terminal("A", [(3, 2)])], ports=["A", "VDD", "VSS"]).solve()
     column, first = routed.pins["A"]
-    assert column == 3
+    assert (column, first) == (3, frame.HALF)
     runs = [("v2", column, row) for row in range(first, first + route.PIN_ROWS - 1)]
     assert set(runs) <= set(routed.wires["A"])
-    assert ("via1", 3, 2) in routed.wires["A"]
 
 
 def test_wall_of_another_net_fails(grid, pdk_root):
@@ -62,15 +60,16 @@ def test_via_pads_follow_rules(grid):
     assert round(top - bottom, 3) == round(rules.via + 2 * rules.via_end, 3)
 
 
-def test_conflict_limit_fails(pdk_root):
-    cell = spec.load(cli.ROOT / "cells" / "ubdiff_xor2_1.yaml")
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
-    the_kit = kit.load()
-    rules = frame.Rules.read(the_kit)
-    sizes = frame.Sizes.make(rules)
-    placed, columns = place.place(circuit)
-    layout = devices.draw(circuit, placed, columns, rules, sizes)
-    case = route.Problem(circuit.name, columns, layout.terminals, draw.fixed_shapes(layout.drawn), circuit.ports,
-                         sizes, rules, symmetry.mirrored_nets(circuit))
-    with pytest.raises(route.RoutingError, match=r"ubdiff_xor2_1: routing of sa, sb ended UNKNOWN"):
-        case.solve(limit=1)
+def test_node_limit_fails(grid, pdk_root):
+    # six nets that must all cross each other, which SCIP cannot close at its root node
+    columns = 9
+    terminals = []
+    for index in range(6):
+        row = index // 4 * 6
+        terminals.append(devices.Terminal(f"N{index}", [(2 * (index % 4) + index // 4, row)]))
+        terminals.append(devices.Terminal(f"N{index}", [(columns - 1 - 2 * (index % 4) - index // 4, row + 3)]))
+    case = problem(grid, terminals, columns=columns)
+    case.shapes = {element: route.element_shapes(element, grid[1]) for element in route.all_elements(columns)}
+    nets = [f"N{index}" for index in range(6)]
+    with pytest.raises(route.RoutingError, match=r"case: routing of N0, .* ended (ABNORMAL|NOT_SOLVED|UNKNOWN)"):
+        case.solve_group(nets, [], 1)

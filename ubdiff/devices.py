@@ -37,8 +37,9 @@ def draw(circuit, placed, columns, rules, sizes, directions=None):
     drawn.add("", "NWell", box(0, frame.NWELL[0], width, frame.NWELL[1]))
     plo = [item for item in placed.values() if item.device.strip == "plo"]
     if plo:
-        bottom = min(frame.active_span("plo", item.device.width)[0] for item in plo) - rules.psd_enclosure
-        top = frame.PLO_EDGE + rules.psd_enclosure
+        margin = max(rules.psd_enclosure, rules.psd_gate)
+        bottom = min(frame.active_span("plo", item.device.width)[0] for item in plo) - margin
+        top = frame.PLO_EDGE + margin
         drawn.add("", "pSD", box(0, snap(bottom), width, snap(max(top, 2 * frame.VDD_Y - bottom))))
     if "BIAS" in circuit.ports:
         drawn.add("BIAS", "Metal3", box(0, frame.BIAS_Y - frame.BIAS_WIDTH / 2, width,
@@ -70,9 +71,10 @@ def draw(circuit, placed, columns, rules, sizes, directions=None):
             span = columns_used.get(key)
             if span and span[0] != net:
                 raise ValueError(f"{circuit.name}: nets {span[0]} and {net} share diffusion column {column}")
+            low, high = bottom, top
             if span:
-                bottom, top = min(bottom, span[1]), max(top, span[2])
-            columns_used[key] = (net, bottom, top, device.name)
+                low, high = min(low, span[1]), max(high, span[2])
+            columns_used[key] = (net, low, high, device.name)
 
     # source and drain columns
     for (strip_name, column), (net, bottom, top, owner) in sorted(columns_used.items()):

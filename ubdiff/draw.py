@@ -38,7 +38,28 @@ def fill_notches(drawn, rules):
         drawn.shapes[(net, layer)] = (closed + region).merged()
 
 
-def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONFLICT_LIMIT):
+def fill_areas(drawn, rules):
+    """Widen a piece of metal under the least area, which only a single short Metal2 hop between two vias is."""
+    for (net, layer), region in list(drawn.shapes.items()):
+        if layer not in ("Metal1", "Metal2") or not net:
+            continue
+        least = (rules.metal1_area if layer == "Metal1" else rules.metal2_area) / DBU / DBU
+        result = db.Region()
+        for polygon in region.merged().each():
+            result.insert(polygon)
+            area = polygon.area()
+            if area >= least:
+                continue
+            bbox = polygon.bbox()
+            grow = int(-(-(least - area) // (2 * bbox.height())))
+            grow = -(-grow // 5) * 5
+            if grow > 20:
+                raise LayoutError(f"{drawn.name}: a {layer} piece of {net} at {bbox} is far under the least area")
+            result.insert(db.Box(bbox.left - grow, bbox.bottom, bbox.right + grow, bbox.top))
+        drawn.shapes[(net, layer)] = result.merged()
+
+
+def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.NODE_LIMIT):
     rules = frame.Rules.read(kit)
     sizes = frame.Sizes.make(rules)
     widths = {}
@@ -63,6 +84,7 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
             for layer, left, bottom, right, top in route.element_shapes(element, sizes):
                 drawn.add(net, layer, box(left, bottom, right, top))
     fill_notches(drawn, rules)
+    fill_areas(drawn, rules)
     drawn.placed = placed
     drawn.routed = routed
     return drawn

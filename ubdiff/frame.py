@@ -65,6 +65,9 @@ class Rules:
     via_side1: float
     via_side2: float
     psd_enclosure: float
+    psd_gate: float
+    metal1_area: float
+    metal2_area: float
     nwell_enclosure: float
     nwell_space: float
 
@@ -91,6 +94,9 @@ class Rules:
             via_side1=kit.rule("V1_c"),
             via_side2=kit.rule("Vn_c"),
             psd_enclosure=kit.rule("pSD_c"),
+            psd_gate=kit.rule("pSD_i"),
+            metal1_area=kit.rule("M1_d"),
+            metal2_area=kit.rule("Mn_d"),
             nwell_enclosure=kit.rule("NW_c"),
             nwell_space=kit.rule("NW_d"),
         )

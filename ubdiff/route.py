@@ -5,17 +5,18 @@ import os
 from collections import defaultdict, deque
 from dataclasses import dataclass
 
-from ortools.sat.python import cp_model
+from ortools.linear_solver import pywraplp
 
 from . import frame
 from .frame import column_x
 
 SEED = 1
-CONFLICT_LIMIT = 400000
+NODE_LIMIT = 20000
 ALLOWED = ("OPTIMAL", "FEASIBLE")
 MARGIN = 2          # columns a net may stray beyond its terminals
-ROW_MARGIN = 3      # rows likewise
+ROW_MARGIN = 6      # rows likewise
 WIDEST_SPACE = 0.3
+PIN_TRIES = 6       # pin places tried for each port
 PIN_ROWS = 3        # grid points in a Metal2 pin
 BIAS_ROW = frame.ROWS.index(frame.BIAS_Y)
 
@@ -24,6 +25,53 @@ COST = {"h1": 10, "v1": 10, "h2": 12, "v2": 12, "via1": 20, "via2": 20}
 
 class RoutingError(Exception):
     pass
+
+
+class Model:
+    """A MIP on SCIP with one thread, a fixed seed and a limit on branch-and-bound nodes."""
+
+    STATUS = {pywraplp.Solver.OPTIMAL: "OPTIMAL", pywraplp.Solver.FEASIBLE: "FEASIBLE",
+              pywraplp.Solver.INFEASIBLE: "INFEASIBLE", pywraplp.Solver.UNBOUNDED: "UNBOUNDED",
+              pywraplp.Solver.ABNORMAL: "ABNORMAL", pywraplp.Solver.MODEL_INVALID: "MODEL_INVALID",
+              pywraplp.Solver.NOT_SOLVED: "NOT_SOLVED"}
+
+    def __init__(self):
+        self.solver = pywraplp.Solver.CreateSolver("SCIP")
+        if self.solver is None:
+            raise RoutingError("SCIP is not in this build of OR-Tools")
+        self.count = 0
+
+    def bool(self, name=""):
+        self.count += 1
+        return self.solver.BoolVar(name or f"b{self.count}")
+
+    def real(self, name=""):
+        self.count += 1
+        return self.solver.NumVar(0.0, 1.0, name or f"r{self.count}")
+
+    def add(self, constraint):
+        self.solver.Add(constraint)
+
+    def implication(self, first, second):
+        self.solver.Add(first <= second)
+
+    def exactly_one(self, variables):
+        self.solver.Add(sum(variables) == 1)
+
+    def minimize(self, expression):
+        self.solver.Minimize(expression)
+
+    def solve(self, limit):
+        self.solver.SetNumThreads(1)
+        self.solver.SetSolverSpecificParametersAsString(
+            f"limits/nodes = {limit}\nrandomization/randomseedshift = {SEED}\n"
+            "parallel/maxnthreads = 1\nlp/threads = 1\n")
+        if os.environ.get("UBDIFF_SOLVER_LOG"):
+            self.solver.EnableOutput()
+        return self.STATUS.get(self.solver.Solve(), "UNKNOWN")
+
+    def value(self, variable):
+        return round(variable.solution_value())
 
 
 @dataclass
@@ -274,23 +322,33 @@ class Problem:
 
         def weight(group):
             low, high, _, _ = self.span(group[0])
-            count = sum(len(self.terminals[net]) + (net in self.ports) for net in group)
-            return (0 if group[0] in self.mirror else 1, -count * (high - low + 1), group)
+            count = max(len(self.terminals[net]) + (net in self.ports) for net in group)
+            return (-count * (high - low + 1), group)
 
         return sorted(result, key=weight)
 
-    def solve(self, limit=CONFLICT_LIMIT):
+    def solve(self, limit=NODE_LIMIT):
         """Route the groups one after another; a group that fails goes first and the routing starts again."""
         self.shapes = {element: element_shapes(element, self.sizes) for element in all_elements(self.columns)}
         order = self.groups()
-        for attempt in range(len(order) + 1):
+        moved = set()
+        solved = {}
+        for attempt in range(2 * len(self.nets) + 1):
             fixed = list(self.fixed)
             wires, pins, statuses = {}, {}, []
             failed = None
             for group in order:
+                if os.environ.get("UBDIFF_ROUTE_LOG"):
+                    print(f"route {self.name}: {' '.join(group)} ...", flush=True)
+                key = (tuple(group), tuple(sorted((net, tuple(items)) for net, items in wires.items())))
                 try:
-                    routed = self.solve_group(group, fixed, limit)
+                    if key not in solved:
+                        solved[key] = self.solve_group(group, fixed, limit)
+                    routed = solved[key]
+                    if isinstance(routed, RoutingError):
+                        raise routed
                 except RoutingError as error:
+                    solved[key] = error
                     failed = (group, error)
                     if os.environ.get("UBDIFF_ROUTE_LOG"):
                         print(f"route {self.name}: {error}", flush=True)
@@ -309,16 +367,65 @@ class Problem:
                 result = Routed(wires, pins, status)
                 self.check_connected(result)
                 return result
+            # a group that fails goes first; when it fails again it is routed together with the groups
+            # before it that share its area
             group, error = failed
-            if order[0] == group:
+            position = order.index(group)
+            if tuple(group) not in moved and position > 0:
+                moved.add(tuple(group))
+                order = [group] + [item for item in order if item != group]
+                continue
+            blockers = [item for item in order[:position] if self.overlap(item, group)]
+            if not blockers:
                 raise error
-            order = [group] + [item for item in order if item != group]
-        raise RoutingError(f"{self.name}: no order of the nets routes")
+            merged = sorted(set(group).union(*blockers))
+            first = order.index(blockers[0])
+            order = [item for item in order[:first]] + [merged] + \
+                [item for item in order[first:] if item != group and item not in blockers]
+        raise RoutingError(f"{self.name}: the nets do not route within {len(self.nets)} merges")
+
+    def overlap(self, first, second):
+        ranges = self.ranges()
+        for one in first:
+            for two in second:
+                a, b = ranges[one], ranges[two]
+                if a[0] <= b[1] and b[0] <= a[1] and a[2] <= b[3] and b[2] <= a[3]:
+                    return True
+        return False
+
+    def pin_candidates(self, net):
+        """Metal2 runs on the net's own columns, in the free band above VDD for the output stage's nets."""
+        places = [place for terminal in self.terminals[net] for place in terminal.entries]
+        if max(row for _, row in places) < frame.HALF:
+            firsts = [frame.HALF]
+        else:
+            firsts = [frame.HALF + 2, frame.HALF + 3]
+        result = []
+        for first in firsts:
+            for column, _ in places:
+                if (column, first) not in result:
+                    result.append((column, first))
+        return result[:PIN_TRIES]
 
     def solve_group(self, nets, fixed, limit):
-        model = cp_model.CpModel()
+        ports = [net for net in nets if net in self.ports]
+        lists = {net: self.pin_candidates(net) for net in ports}
+        tries = max([len(items) for items in lists.values()] or [1])
+        error = None
+        for index in range(tries):
+            self.pin_choice = {net: items[min(index, len(items) - 1)] for net, items in lists.items() if items}
+            if len(self.pin_choice) < len(ports):
+                raise RoutingError(f"{self.name}: no room for a pin of {', '.join(ports)}")
+            try:
+                return self.solve_pinned(nets, fixed, limit)
+            except RoutingError as failure:
+                error = failure
+        raise error
+
+    def solve_pinned(self, nets, fixed, limit):
+        model = Model()
         allowed = self.allowed(nets, fixed)
-        use = {net: {element: model.NewBoolVar(f"u_{net}_{element[0]}_{element[1]}_{element[2]}")
+        use = {net: {element: model.bool(f"u_{net}_{element[0]}_{element[1]}_{element[2]}")
                      for element in sorted(allowed[net])} for net in nets}
         self.fixed_now = fixed
 
@@ -332,8 +439,8 @@ class Problem:
             if len(owners) == 1:
                 occupied[element] = owners[0][1]
             else:
-                variable = model.NewBoolVar(f"occ_{element[0]}_{element[1]}_{element[2]}")
-                model.Add(variable == sum(owner for _, owner in owners))
+                variable = model.bool(f"occ_{element[0]}_{element[1]}_{element[2]}")
+                model.add(variable == sum(owner for _, owner in owners))
                 occupied[element] = variable
 
         # spacing between nets
@@ -342,9 +449,9 @@ class Problem:
                 for net, variable in holders[one]:
                     same = use[net].get(two)
                     if same is None:
-                        model.Add(variable + occupied[two] <= 1)
+                        model.add(variable + occupied[two] <= 1)
                     else:
-                        model.Add(variable + occupied[two] - same <= 1)
+                        model.add(variable + occupied[two] - same <= 1)
 
         # mirror images
         for net, other in self.mirror.items():
@@ -353,32 +460,23 @@ class Problem:
             for element, variable in use[net].items():
                 image = use[other].get(mirror_element(element, self.columns))
                 if image is None:
-                    model.Add(variable == 0)
+                    model.add(variable == 0)
                 else:
-                    model.Add(variable == image)
+                    model.add(variable == image)
 
         pins = {}
         for net in nets:
             pins[net] = self.connect(model, net, use[net])
 
-        model.Minimize(sum(COST[element[0]] * variable
+        model.minimize(sum(COST[element[0]] * variable
                            for net in nets for element, variable in use[net].items()))
-        engine = cp_model.CpSolver()
-        engine.parameters.num_workers = 1
-        engine.parameters.random_seed = SEED
-        engine.parameters.max_number_of_conflicts = limit
-        engine.parameters.log_search_progress = bool(os.environ.get("UBDIFF_SOLVER_LOG"))
-        status = engine.StatusName(engine.Solve(model))
+        status = model.solve(limit)
         if status not in ALLOWED:
             raise RoutingError(f"{self.name}: routing of {', '.join(nets)} ended {status}, not OPTIMAL or FEASIBLE")
 
-        wires = {net: sorted(element for element, variable in use[net].items() if engine.Value(variable))
+        wires = {net: sorted(element for element, variable in use[net].items() if model.value(variable))
                  for net in nets}
-        chosen = {}
-        for net, candidates in pins.items():
-            for place, variable in candidates.items():
-                if engine.Value(variable):
-                    chosen[net] = place
+        chosen = {net: place for net, candidates in pins.items() for place in candidates}
         return Routed(wires, chosen, status)
 
     def connect(self, model, net, use):
@@ -391,23 +489,14 @@ class Problem:
                                for _, column, row in [element]])
         pins = {}
         if net in self.ports:
-            rows = len(frame.ROWS)
-            for column in self.pin_columns(net):
-                for first in range(rows - PIN_ROWS + 1):
-                    edges = [("v2", column, row) for row in range(first, first + PIN_ROWS - 1)]
-                    if all(edge in use for edge in edges):
-                        variable = model.NewBoolVar(f"pin_{net}_{column}_{first}")
-                        for edge in edges:
-                            model.AddImplication(variable, use[edge])
-                        pins[column, first] = variable
-            if not pins:
-                raise RoutingError(f"{self.name}: no room for a pin of {net}")
-            model.AddExactlyOne(pins.values())
-            entries = defaultdict(list)
-            for (column, first), variable in pins.items():
-                for row in range(first, first + PIN_ROWS):
-                    entries[(2, column, row)].append(variable)
-            sources.append([(node, ("pin", tuple(variables))) for node, variables in entries.items()])
+            column, first = self.pin_choice[net]
+            edges = [("v2", column, row) for row in range(first, first + PIN_ROWS - 1)]
+            if not all(edge in use for edge in edges):
+                raise RoutingError(f"{self.name}: the pin of {net} at column {column} row {first} is blocked")
+            for edge in edges:
+                model.add(use[edge] == 1)
+            pins[column, first] = None
+            sources.append([((2, column, row), None) for row in range(first, first + PIN_ROWS)])
 
         # vias need wire on both sides to meet the least metal areas
         fixed = self.fixed_metal(net)
@@ -422,10 +511,10 @@ class Problem:
                 _, column, row = element
                 for level in (1, 2):
                     if (level, column, row) not in fixed:
-                        model.Add(sum(incident[(level, column, row)]) >= variable)
+                        model.add(sum(incident[(level, column, row)]) >= variable)
             if element[0] == "via2":
                 _, column, row = element
-                model.Add(sum(incident[(2, column, row)]) >= variable)
+                model.add(sum(incident[(2, column, row)]) >= variable)
 
         # one unit of flow from the first terminal to each other, so the relaxation stays tight
         count = len(sources)
@@ -437,38 +526,38 @@ class Problem:
             first, second = element_ends(element)
             if second is None:
                 continue
-            forward = model.NewBoolVar("")
-            backward = model.NewBoolVar("")
-            model.Add(forward + backward <= variable)
+            forward = model.bool()
+            backward = model.bool()
+            model.add(forward + backward <= variable)
             directed[element] = (first, second, forward, backward)
         for sink in range(1, count):
             balance = defaultdict(list)
             for element, (first, second, way, back) in directed.items():
-                forward = model.NewBoolVar("")
-                backward = model.NewBoolVar("")
-                model.AddImplication(forward, way)
-                model.AddImplication(backward, back)
+                forward = model.real()
+                backward = model.real()
+                model.implication(forward, way)
+                model.implication(backward, back)
                 balance[first] += [(-1, forward), (1, backward)]
                 balance[second] += [(1, forward), (-1, backward)]
             for index, entries in enumerate(sources):
                 terminal = ("terminal", index)
                 for node, gate in entries:
-                    forward = model.NewBoolVar("")
-                    backward = model.NewBoolVar("")
+                    forward = model.real()
+                    backward = model.real()
                     if gate is not None and gate[0] == "pin":
-                        model.Add(forward + backward <= sum(gate[1]))
+                        model.add(forward + backward <= sum(gate[1]))
                     elif gate is not None:
-                        model.Add(forward + backward <= use[gate])
+                        model.add(forward + backward <= use[gate])
                     balance[terminal] += [(-1, forward), (1, backward)]
                     balance[node] += [(1, forward), (-1, backward)]
             for node, terms in balance.items():
                 total = sum(sign * variable for sign, variable in terms)
                 if node == ("terminal", 0):
-                    model.Add(total == -1)
+                    model.add(total == -1)
                 elif node == ("terminal", sink):
-                    model.Add(total == 1)
+                    model.add(total == 1)
                 else:
-                    model.Add(total == 0)
+                    model.add(total == 0)
         return pins
 
     def check_connected(self, routed):

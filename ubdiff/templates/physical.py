@@ -144,11 +144,11 @@ def frame_problems(rules):
     problems = []
     half = tie_height(rules) / 2
     strip_gap = min(frame.NLO_EDGE, frame.HEIGHT - frame.NHI_EDGE)
-    if strip_gap - psd_half(rules) < rules.psd_to_nactive - 1e-9:
-        problems.append("substrate tie pSD comes within pSD_d of the N strips")
-    if strip_gap - half < rules.active_space - 1e-9:
-        problems.append("substrate tie comes within Act_b of the N strips")
-    if frame.NWELL[0] - half < rules.nwell_to_tie - 1e-9:
+    if strip_gap - rules.psd_enclosure < rules.psd_to_nactive - 1e-9:
+        problems.append("substrate tie pSD comes within pSD_d of the next row's N strip")
+    if strip_gap < rules.active_space - 1e-9:
+        problems.append("substrate tie comes within Act_b of the next row's N strip")
+    if frame.NWELL[0] - 2 * half < rules.nwell_to_tie - 1e-9:
         problems.append("substrate tie comes within NW_f of the NWell")
     if frame.VDD_Y - half - frame.PLO_EDGE < rules.active_space - 1e-9:
         problems.append("NWell tie comes within Act_b of the P strip")
@@ -166,12 +166,20 @@ def ties(drawn, rules):
     columns = contact_columns(drawn.columns)
     substrate, nwell = tie_spans(rules, drawn.columns)
 
-    # substrate ties, centred on the VSS rails so the flipped row shares them
-    for y in (0.0, frame.HEIGHT):
-        drawn.add("VSS", "Activ", box(substrate[0], y - height / 2, substrate[1], y + height / 2))
-        drawn.add("", "pSD", box(0, y - psd_half(rules), drawn.width, y + psd_half(rules)))
+    # Substrate ties lie inside the cell against its top and bottom edges. The flipped row's tie then
+    # abuts ours, and only the pSD enclosure reaches into the next row, clear of its NMOS gates.
+    for y, inward in ((0.0, 1), (frame.HEIGHT, -1)):
+        # contacts of the two abutting ties keep Cnt_b across the edge
+        middle = y + inward * max(height / 2, (rules.contact + rules.contact_space) / 2)
+        inner = middle + inward * (rules.contact / 2 + rules.contact_in_active)
+        outer = y - inward * rules.psd_enclosure
+        top = inner + inward * rules.psd_enclosure
+        drawn.add("VSS", "Activ", box(substrate[0], min(y, inner), substrate[1], max(y, inner)))
+        drawn.add("", "pSD", box(0, min(outer, top), drawn.width, max(outer, top)))
+        reach = middle + inward * (rules.contact / 2 + rules.metal1_end)
         for x in columns:
-            drawn.add("VSS", "Cont", centred(x, y, rules.contact, rules.contact))
+            drawn.add("VSS", "Cont", centred(x, middle, rules.contact, rules.contact))
+            drawn.add("VSS", "Metal1", box(x - rules.contact / 2, min(y, reach), x + rules.contact / 2, max(y, reach)))
 
     # NWell tie under VDD, no pSD
     drawn.add("VDD", "Activ", box(nwell[0], frame.VDD_Y - height / 2, nwell[1], frame.VDD_Y + height / 2))

@@ -36,7 +36,7 @@ make test    # pytest, then make lib, then signoff run
 | OpenROAD | place and route of the demonstrator block |
 | Python 3.11 | with PyYAML, OR-Tools and the `klayout` module |
 
-OR-Tools serves both solvers. Placement is a CP-SAT model, and the intra-cell routing ILP is solved with CP-SAT as well. Every package named for the project was available, so none has been replaced.
+OR-Tools serves both solvers. Placement is a CP-SAT model. The intra-cell routing ILP is solved with SCIP, which comes with the OR-Tools wheel, because CP-SAT on one thread found no first solution for it (see the layout document). Every package named for the project was available, so none has been replaced.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -72,4 +72,4 @@ GDS, extraction output, waveforms and routed results are built in `build/` and n
 
 ## Status
 
-The first cell is `ubdiff_xor2_1`. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
+The tap and fill cells are drawn and pass `signoff`'s DRC, LVS, LEF and abutment checks. The first logic cell, `ubdiff_xor2_1`, is placed, but its routing does not complete yet, so `make lib` builds only its CDL. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
