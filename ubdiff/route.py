@@ -63,9 +63,11 @@ class Model:
 
     def solve(self, limit):
         self.solver.SetNumThreads(1)
-        self.solver.SetSolverSpecificParametersAsString(
+        accepted = self.solver.SetSolverSpecificParametersAsString(
             f"limits/nodes = {limit}\nrandomization/randomseedshift = {SEED}\n"
             "parallel/maxnthreads = 1\nlp/threads = 1\n")
+        if not accepted:
+            raise RoutingError("SCIP refused the node limit, seed or thread settings")
         if os.environ.get("UBDIFF_SOLVER_LOG"):
             self.solver.EnableOutput()
         return self.STATUS.get(self.solver.Solve(), "UNKNOWN")

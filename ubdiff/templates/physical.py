@@ -24,6 +24,7 @@ class TieRules:
     active_area: float
     psd_width: float
     psd_enclosure: float
+    psd_space: float
     psd_to_nactive: float
     nwell_width: float
     nwell_tie_enclosure: float
@@ -42,6 +43,7 @@ class TieRules:
             active_area=kit.rule("Act_d"),
             psd_width=kit.rule("pSD_a"),
             psd_enclosure=kit.rule("pSD_c1"),
+            psd_space=kit.rule("pSD_b"),
             psd_to_nactive=kit.rule("pSD_d"),
             nwell_width=kit.rule("NW_a"),
             nwell_tie_enclosure=kit.rule("NW_e"),
@@ -143,12 +145,8 @@ def frame_problems(rules):
     """Clearances that the tie needs from the frame's strips and well, whatever the width."""
     problems = []
     half = tie_height(rules) / 2
-    strip_gap = min(frame.NLO_EDGE, frame.HEIGHT - frame.NHI_EDGE)
-    if strip_gap - rules.psd_enclosure < rules.psd_to_nactive - 1e-9:
-        problems.append("substrate tie pSD comes within pSD_d of the next row's N strip")
-    if strip_gap < rules.active_space - 1e-9:
-        problems.append("substrate tie comes within Act_b of the next row's N strip")
-    if frame.NWELL[0] - 2 * half < rules.nwell_to_tie - 1e-9:
+    tie_top = up(rules.psd_space / 2) + rules.psd_enclosure + 2 * half
+    if frame.NWELL[0] - tie_top < rules.nwell_to_tie - 1e-9:
         problems.append("substrate tie comes within NW_f of the NWell")
     if frame.VDD_Y - half - frame.PLO_EDGE < rules.active_space - 1e-9:
         problems.append("NWell tie comes within Act_b of the P strip")
@@ -166,16 +164,16 @@ def ties(drawn, rules):
     columns = contact_columns(drawn.columns)
     substrate, nwell = tie_spans(rules, drawn.columns)
 
-    # Substrate ties lie inside the cell against its top and bottom edges. The flipped row's tie then
-    # abuts ours, and only the pSD enclosure reaches into the next row, clear of its NMOS gates.
+    # Substrate ties and their pSD stay inside the cell, half the pSD space from its top and bottom
+    # edges, so a tap in the next row keeps pSD_b and Act_b and no cell there meets our pSD.
     for y, inward in ((0.0, 1), (frame.HEIGHT, -1)):
-        # contacts of the two abutting ties keep Cnt_b across the edge
-        middle = y + inward * max(height / 2, (rules.contact + rules.contact_space) / 2)
-        inner = middle + inward * (rules.contact / 2 + rules.contact_in_active)
-        outer = y - inward * rules.psd_enclosure
-        top = inner + inward * rules.psd_enclosure
-        drawn.add("VSS", "Activ", box(substrate[0], min(y, inner), substrate[1], max(y, inner)))
-        drawn.add("", "pSD", box(0, min(outer, top), drawn.width, max(outer, top)))
+        psd_edge = y + inward * up(rules.psd_space / 2)
+        outer = psd_edge + inward * rules.psd_enclosure
+        inner = outer + inward * height
+        middle = (outer + inner) / 2
+        psd_far = inner + inward * rules.psd_enclosure
+        drawn.add("VSS", "Activ", box(substrate[0], min(outer, inner), substrate[1], max(outer, inner)))
+        drawn.add("", "pSD", box(0, min(psd_edge, psd_far), drawn.width, max(psd_edge, psd_far)))
         reach = middle + inward * (rules.contact / 2 + rules.metal1_end)
         for x in columns:
             drawn.add("VSS", "Cont", centred(x, middle, rules.contact, rules.contact))
