@@ -61,7 +61,7 @@ def test_via_pads_follow_rules(grid):
 
 
 def test_node_limit_fails(grid, pdk_root):
-    # six nets that must all cross each other, which SCIP cannot close at its root node
+    # six nets that must all cross each other, with no branch-and-bound node allowed
     columns = 9
     terminals = []
     for index in range(6):
@@ -72,4 +72,4 @@ def test_node_limit_fails(grid, pdk_root):
     case.shapes = {element: route.element_shapes(element, grid[1]) for element in route.all_elements(columns)}
     nets = [f"N{index}" for index in range(6)]
     with pytest.raises(route.RoutingError, match=r"case: routing of N0, .* ended (ABNORMAL|NOT_SOLVED|UNKNOWN)"):
-        case.solve_group(nets, [], 1)
+        case.solve_group(nets, [], 0)

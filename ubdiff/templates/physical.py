@@ -25,7 +25,6 @@ class TieRules:
     psd_width: float
     psd_enclosure: float
     psd_space: float
-    psd_to_nactive: float
     nwell_width: float
     nwell_tie_enclosure: float
     nwell_to_tie: float
@@ -44,7 +43,6 @@ class TieRules:
             psd_width=kit.rule("pSD_a"),
             psd_enclosure=kit.rule("pSD_c1"),
             psd_space=kit.rule("pSD_b"),
-            psd_to_nactive=kit.rule("pSD_d"),
             nwell_width=kit.rule("NW_a"),
             nwell_tie_enclosure=kit.rule("NW_e"),
             nwell_to_tie=kit.rule("NW_f"),
@@ -136,9 +134,8 @@ def minimum_sites(rules):
     return f"more than {MAX_SITES}"
 
 
-def psd_half(rules):
-    return up(max(tie_height(rules) / 2 + rules.psd_enclosure, rules.psd_width / 2,
-                  rules.contact / 2 + rules.contact_in_psd))
+def psd_height(rules):
+    return tie_height(rules) + 2 * rules.psd_enclosure
 
 
 def frame_problems(rules):
@@ -146,6 +143,10 @@ def frame_problems(rules):
     problems = []
     half = tie_height(rules) / 2
     tie_top = up(rules.psd_space / 2) + rules.psd_enclosure + 2 * half
+    if psd_height(rules) < rules.psd_width - 1e-9:
+        problems.append("substrate tie pSD is narrower than pSD_a")
+    if psd_height(rules) / 2 - rules.contact / 2 < rules.contact_in_psd - 1e-9:
+        problems.append("substrate tie pSD encloses its contacts by less than Cnt_g2")
     if frame.NWELL[0] - tie_top < rules.nwell_to_tie - 1e-9:
         problems.append("substrate tie comes within NW_f of the NWell")
     if frame.VDD_Y - half - frame.PLO_EDGE < rules.active_space - 1e-9:
