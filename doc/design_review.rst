@@ -125,3 +125,26 @@ A second review of the plan found five more cases, none of them simulated yet. T
      - medium
      - The termination's resistance has a lower bound at which the high rail still meets the spike depth row at ss, and the spike bench includes the termination as a load.
      - Not built yet. Open under ``todo:cell:ubdiff_term_1`` and ``ubdiff:spec:spike_depth``.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - Mirror images cannot be used for the outputs or the clocks. Two nets that are mirror images of each other and both cross the centre line would meet on it, so routing them as exact images is infeasible.
+     - medium
+     - Only nets that stay on one side are routed as images (A and B, and the header nodes). Placement puts the A side of every mirror pair left of the centre.
+     - ``tests/test_place.py::test_only_one_sided_nets_are_mirrored`` and ``test_mirror_pairs_and_sides``.
+   * - B2
+     - On one thread, CP-SAT found no first solution for the routing ILP of ``ubdiff_xor2_1`` in 12 minutes.
+     - high
+     - The ILP is solved by SCIP from the OR-Tools wheel, with one thread, a fixed seed and a node limit, and the net groups are routed in turn. The cell still does not route in the build, so its layout items stay in ``signoff/pending``. SCIP's result at a small node limit was seen to differ between two runs, so the router's repeatability is not shown yet.
+     - ``tests/test_route.py``. The repeatability is not covered yet.
