@@ -36,20 +36,21 @@ def write(path, text):
 
 def build(path, views, layout=True):
     cell = spec.load(path)
+    kit = kits.load() if layout else None
     if cell.template in spec.PHYSICAL:
         text = physical.cdl(cell)
-        drawn = physical.build(kits.load(), cell) if layout else None
+        drawn = physical.build(kit, cell) if layout else None
     else:
         trees = check(cell)
         circuit = lvdcsl.circuit(cell, trees)
         text = netlist.cdl(circuit, f"cells/{path.name}")
-        drawn = draw.build(kits.load(), circuit) if layout else None
+        drawn = draw.build(kit, circuit) if layout else None
 
     for folder in views:
         write(folder / "cdl" / f"{cell.name}.cdl", text)
     if drawn is None:
         return cell
-    drawn.write_gds(kits.load(), ROOT / "build" / "gds" / f"{cell.name}.gds")
+    drawn.write_gds(kit, ROOT / "build" / "gds" / f"{cell.name}.gds")
     for folder in views:
         write(folder / "lef" / f"{cell.name}.lef", lef.cell_lef(drawn))
         write(folder / "lef" / "ubdiff_site.lef", lef.site_lef())

@@ -51,9 +51,6 @@ class Drawn:
                 result += shapes
         return result.merged()
 
-    def nets(self, layer):
-        return sorted({owner for (owner, name) in self.shapes if name == layer and owner})
-
     def to_layout(self, kit):
         layout = db.Layout()
         layout.dbu = DBU

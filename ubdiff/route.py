@@ -55,9 +55,6 @@ class Model:
     def implication(self, first, second):
         self.solver.Add(first <= second)
 
-    def exactly_one(self, variables):
-        self.solver.Add(sum(variables) == 1)
-
     def minimize(self, expression):
         self.solver.Minimize(expression)
 
@@ -217,14 +214,6 @@ class Problem:
                 result[other] = (self.columns - 1 - high, self.columns - 1 - low, bottom, top)
         return result
 
-    def pin_columns(self, net):
-        columns = {column for terminal in self.terminals[net] for column, _ in terminal.entries}
-        other = self.mirror.get(net)
-        if other:
-            columns |= {self.columns - 1 - column for terminal in self.terminals[other]
-                        for column, _ in terminal.entries}
-        return sorted(columns)
-
     def allowed(self, nets, fixed):
         """{net: set of elements} that keep clear of the fixed shapes of other nets."""
         shapes = self.shapes
@@ -295,10 +284,10 @@ class Problem:
                             pairs.add(key)
         return pairs
 
-    def fixed_metal(self, net):
+    def fixed_metal(self, net, fixed):
         """Metal1 and Metal2 grid nodes covered by a fixed shape of the net."""
         nodes = set()
-        for owner, layer, rect in self.fixed_now:
+        for owner, layer, rect in fixed:
             if owner != net or layer not in ("Metal1", "Metal2"):
                 continue
             level = 1 if layer == "Metal1" else 2
@@ -429,7 +418,6 @@ class Problem:
         allowed = self.allowed(nets, fixed)
         use = {net: {element: model.bool(f"u_{net}_{element[0]}_{element[1]}_{element[2]}")
                      for element in sorted(allowed[net])} for net in nets}
-        self.fixed_now = fixed
 
         # one net for each element
         holders = defaultdict(list)
@@ -468,7 +456,7 @@ class Problem:
 
         pins = {}
         for net in nets:
-            pins[net] = self.connect(model, net, use[net])
+            pins[net] = self.connect(model, net, use[net], fixed)
 
         model.minimize(sum(COST[element[0]] * variable
                            for net in nets for element, variable in use[net].items()))
@@ -481,7 +469,7 @@ class Problem:
         chosen = {net: place for net, candidates in pins.items() for place in candidates}
         return Routed(wires, chosen, status)
 
-    def connect(self, model, net, use):
+    def connect(self, model, net, use, fixed):
         """Flow from the first terminal to every other; returns the pin choices of a port."""
         sources = []
         for terminal in self.terminals[net]:
@@ -501,7 +489,7 @@ class Problem:
             sources.append([((2, column, row), None) for row in range(first, first + PIN_ROWS)])
 
         # vias need wire on both sides to meet the least metal areas
-        fixed = self.fixed_metal(net)
+        covered = self.fixed_metal(net, fixed)
         incident = defaultdict(list)
         for element, variable in use.items():
             if element[0] in ("via1", "via2"):
@@ -512,7 +500,7 @@ class Problem:
             if element[0] == "via1":
                 _, column, row = element
                 for level in (1, 2):
-                    if (level, column, row) not in fixed:
+                    if (level, column, row) not in covered:
                         model.add(sum(incident[(level, column, row)]) >= variable)
             if element[0] == "via2":
                 _, column, row = element
