@@ -1,7 +1,27 @@
 import pytest
 
 from ubdiff import cli, place, spec, symmetry
+from ubdiff.logic import build_tree
 from ubdiff.templates import lvdcsl
+
+from test_logic import CARRY_FALSE, CARRY_TRUE
+
+
+def strip(*diffusions):
+    """Tree devices in one strip, each given as (source, drain)."""
+    return [lvdcsl.Device(f"M{index}", "n", f"g{index}", drain, source, 1.0, "nhi", "Y", "tree")
+            for index, (source, drain) in enumerate(diffusions)]
+
+
+def assert_no_overlap(placed):
+    strips = {}
+    for item in placed.values():
+        strips.setdefault(item.device.strip, []).append(item)
+    for members in strips.values():
+        members.sort(key=lambda item: item.slot)
+        for left, right in zip(members, members[1:]):
+            gap = right.slot - left.slot
+            assert gap >= place.APART or (gap >= place.ABUT and left.right == right.left)
 
 
 @pytest.fixture(scope="module")
@@ -26,14 +46,7 @@ def test_mirror_pairs_and_sides(circuit, placement):
 
 def test_strips_do_not_overlap(placement):
     placed, _ = placement
-    strips = {}
-    for item in placed.values():
-        strips.setdefault(item.device.strip, []).append(item)
-    for members in strips.values():
-        members.sort(key=lambda item: item.slot)
-        for left, right in zip(members, members[1:]):
-            gap = right.slot - left.slot
-            assert gap >= place.APART or (gap >= place.ABUT and left.right == right.left)
+    assert_no_overlap(placed)
 
 
 def test_conflict_limit_fails(circuit):
@@ -63,3 +76,53 @@ def test_same_facing_pair(circuit, placement):
 def test_only_one_sided_nets_are_mirrored(circuit):
     nets = symmetry.mirrored_nets(circuit)
     assert nets == {"sa": "sb", "sb": "sa", "hn": "hy", "hy": "hn"}
+
+
+# strip bound
+
+def test_path_is_one_chain():
+    devices = strip(("VSS", "n0"), ("n0", "n1"), ("n1", "xt"))
+    assert place.chains(devices) == 1
+    assert place.least_span(devices) == 2 * place.ABUT
+
+
+def test_branch_needs_a_second_chain():
+    devices = strip(("VSS", "n0"), ("n0", "n1"), ("n1", "xt"), ("n0", "xf"))
+    assert place.chains(devices) == 2
+    assert place.least_span(devices) == 3 * place.ABUT + place.APART - place.ABUT
+
+
+def test_separate_parts_are_separate_chains():
+    # a parallel pair has no odd nets and still takes one chain
+    devices = strip(("n0", "n1"), ("n1", "n0"), ("VSS", "xt"))
+    assert place.chains(devices) == 2
+    assert place.least_span(devices) == 2 * place.ABUT + place.APART - place.ABUT
+
+
+def test_single_device():
+    devices = strip(("VSS", "xt"))
+    assert place.chains(devices) == 1
+    assert place.least_span(devices) == 0
+
+
+def test_empty_strip_fails():
+    with pytest.raises(place.PlacementError, match="without devices"):
+        place.least_span([])
+
+
+def test_device_without_drain_fails():
+    devices = strip(("VSS", "n0"), ("n0", ""))
+    with pytest.raises(place.PlacementError, match="M1 has no source or drain net"):
+        place.least_span(devices)
+
+
+def test_carry_tree_alone():
+    tree = build_tree(CARRY_TRUE, CARRY_FALSE)
+    circuit = lvdcsl.Circuit("carry_tree", [], [
+        lvdcsl.Device(device.name, "n", device.gate, device.drain, device.source, 1.0, "nhi", "Y", "tree")
+        for device in tree.devices])
+    assert place.chains(circuit.devices) == 1
+
+    placed, columns = place.place(circuit)
+    assert columns == place.least_span(circuit.devices) + 2 * place.EDGE + 1 == 31
+    assert_no_overlap(placed)

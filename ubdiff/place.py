@@ -42,6 +42,42 @@ def terminals(device, flipped):
     return (device.drain, device.source) if flipped else (device.source, device.drain)
 
 
+def chains(devices):
+    """Least number of abutted chains that hold the devices of one strip."""
+    degree = {}
+    joined = {}
+    for device in devices:
+        if not device.source or not device.drain:
+            raise PlacementError(f"{device.name} has no source or drain net")
+        for net, other in ((device.source, device.drain), (device.drain, device.source)):
+            degree[net] = degree.get(net, 0) + 1
+            joined.setdefault(net, set()).add(other)
+
+    # Every chain is a trail in the diffusion graph, with nets as nodes and devices as edges.
+    # A connected part with k odd nets needs max(1, k / 2) trails.
+    count = 0
+    seen = set()
+    for start in sorted(joined):
+        if start in seen:
+            continue
+        seen.add(start)
+        part = [start]
+        for net in part:
+            for other in sorted(joined[net] - seen):
+                seen.add(other)
+                part.append(other)
+        odd = sum(degree[net] % 2 for net in part)
+        count += max(1, odd // 2)
+    return count
+
+
+def least_span(devices):
+    """Least distance from the first to the last gate slot of one strip, ABUT within a chain and APART between."""
+    if not devices:
+        raise PlacementError("a strip without devices has no span")
+    return ABUT * (len(devices) - 1) + (APART - ABUT) * (chains(devices) - 1)
+
+
 def place(circuit, limit=CONFLICT_LIMIT):
     """{device name: Placed} and the cell width in slots; the mirror pairs sit symmetric about the centre."""
     model = cp_model.CpModel()
@@ -82,13 +118,22 @@ def place(circuit, limit=CONFLICT_LIMIT):
     for name in circuit.left:
         model.Add(2 * slot[name] < width - 1)
 
-    # least width first, then the least net spans at that width
-    model.Minimize(width)
+    # least width, with a bound from each strip
+    # Pairwise ordering alone cannot prove the width of a long chain, so we add the strip bounds.
+    # They go into a copy only. At a fixed width they are redundant, but in the span solve they
+    # would change which of several equal placements comes back.
+    sized = model.clone()
+    sized_width = sized.get_int_var_from_proto_index(width.Index())
+    for strip in sorted(strips):
+        sized.Add(sized_width >= least_span(strips[strip]) + 2 * EDGE + 1)
+    sized.Minimize(sized_width)
     engine = solver(limit)
-    status = engine.Solve(model)
+    status = engine.Solve(sized)
     if status != cp_model.OPTIMAL:
         raise PlacementError(f"{circuit.name}: placement ended {engine.StatusName(status)}, not OPTIMAL")
-    least = engine.Value(width)
+    least = engine.Value(sized_width)
+
+    # least net spans at that width
     model.Add(width == least)
 
     spans = []
@@ -105,7 +150,6 @@ def place(circuit, limit=CONFLICT_LIMIT):
         model.AddMinEquality(low, [slot[name] for name in sorted(names)])
         model.AddMaxEquality(high, [slot[name] for name in sorted(names)])
         spans.append(high - low)
-    model.ClearObjective()
     model.Minimize(sum(spans))
     engine = solver(limit)
     status = engine.Solve(model)
