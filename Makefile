@@ -1,26 +1,49 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/ubdiff.toml
 
-.PHONY: lib pytest signoff test clean
+.PHONY: venv lib views pytest signoff test bench clean
 
-# Cells whose layout the build draws. ubdiff_xor2_1 joins once its routing
-# completes; until then its layout items stay in signoff/pending.
-LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1
+# The virtual environment is made and filled only for the default PYTHON.
+# Another interpreter given on the command line is used as it is.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+SETUP := $(VENV)/.installed
+endif
 
-lib:
+# A failed venv leaves a python without pip behind (Debian without
+# python3-venv), so it is removed for the next run to try again.
+$(VENV)/bin/python:
+	python3 -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+
+$(VENV)/.installed: pyproject.toml | $(VENV)/bin/python
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
+
+venv: $(VENV)/.installed
+
+# cells whose layout the build draws
+LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1 ubdiff_xor2_1
+
+lib: $(SETUP)
 	$(PYTHON) -m ubdiff.cli cdl --all
 	$(PYTHON) -m ubdiff.cli build $(LAYOUT_CELLS)
 	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
 
-pytest:
+# The build writes build/views only, so that signoff can compare the committed
+# views with fresh ones. This copies fresh views over the committed ones.
+views: lib
+	cp build/views/cdl/*.cdl views/cdl/
+	cp build/views/lef/*.lef views/lef/
+
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # A failed step still prints its time, and the later steps are not run.
-test:
+test: $(SETUP)
 	@for step in pytest lib signoff; do \
 		start=$$(date +%s); \
 		status=0; \
@@ -32,6 +55,9 @@ test:
 		fi; \
 		echo "step $$step: $$elapsed s"; \
 	done
+
+bench: $(SETUP)
+	$(PYTHON) -m ubdiff.bench
 
 clean:
 	rm -rf build/

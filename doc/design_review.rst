@@ -144,7 +144,47 @@ Found while building
      - Only nets that stay on one side are routed as images (A and B, and the header nodes). Placement puts the A side of every mirror pair left of the centre.
      - ``tests/test_place.py::test_only_one_sided_nets_are_mirrored`` and ``test_mirror_pairs_and_sides``.
    * - B2
-     - On one thread, CP-SAT found no first solution for the routing ILP of ``ubdiff_xor2_1`` in 12 minutes.
+     - On one thread, CP-SAT found no first solution for the first routing ILP of ``ubdiff_xor2_1`` (one flow for every terminal over the whole grid) in 12 minutes, and SCIP in its place had not finished after 25 minutes.
      - high
-     - The ILP is solved by SCIP from the OR-Tools wheel, with one thread, a fixed seed and a node limit, and the net groups are routed in turn. The cell still does not route in the build, so its layout items stay in ``signoff/pending``. SCIP's result at a small node limit was seen to differ between two runs, so the router's repeatability is not shown yet.
-     - ``tests/test_route.py``. The repeatability is not covered yet.
+     - The router was redesigned and reviewed again (R1 to R5 below). Negotiation finds a complete routing, and a CP-SAT ILP selects one whole-net candidate for each net and must prove it OPTIMAL. The flow model is gone. ``ubdiff_xor2_1`` now routes in 4 rounds with 39 candidates and a selection that proves OPTIMAL in 0 conflicts.
+     - ``tests/test_route.py``, ``tests/test_draw.py`` and the ``make bench`` table in the layout document. Repeatability is covered by ``tests/test_draw.py::test_same_layout_under_two_hash_seeds`` and by ``signoff``'s rebuilt check of the committed LEF.
+
+Review of the placement and routing redesign
+--------------------------------------------
+
+The redesign of placement and routing was reviewed by a reviewer who had only the requirements, the plan, the landed code and the probe figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Alone in its strip, the carry gate's 14-device generate tree stopped FEASIBLE at 31 columns with a proved bound of 9, although 31 is its least width. Pairwise ordering cannot prove a pigeonhole bound.
+     - high
+     - The width solve carries a lower bound for each strip from its diffusion graph (one break for each extra chain). The tree now ends OPTIMAL at 31 columns in about 2,200 conflicts.
+     - ``tests/test_place.py::test_carry_tree_alone`` and the bound's own tests in the same file.
+   * - R2
+     - On the grid the tree's inner nodes are far larger than the sizing sweep assumed. The open side of the kill-then-generates vector holds about 6.4 um2 of junction against under 0.5 um2 in the sweep, which pushes that vector toward the wrong value.
+     - high
+     - A series node that joins exactly two devices is bare diffusion at one column. The sizing study uses the template's junction areas, and the 81-vector run on the extracted carry gate is the proof.
+     - Not covered yet. It comes with the carry gate (``todo:cell:ubdiff_pg8_1``) and the sizing study (``todo:study:output_stage_sizing``).
+   * - R3
+     - The stage block cannot hold P3 and P4 at 1.2 um (the frame check stops at the gate contact row), and a fixed stage has no room for fingers.
+     - medium
+     - A device wider than its strip is drawn as repeated fingers, mirror-paired, and the stage is generated from each cell's sizes.
+     - Not covered yet. It comes with the carry gate (``todo:cell:ubdiff_pg8_1``).
+   * - R4
+     - Limits by count do not make layouts repeatable across solver versions. OR-Tools 9.10 and 9.15 placed xor2 OPTIMAL at 25 columns in different places, and the router's constraint order depended on Python's string hashing.
+     - medium
+     - OR-Tools and KLayout are pinned to exact versions, checked when the tool starts and named in the first line of every generated view. Sets are sorted wherever they order constraints, nets or shapes.
+     - ``tests/test_versions.py`` (a made-up OR-Tools version), ``tests/test_draw.py::test_same_layout_under_two_hash_seeds`` and ``signoff``'s rebuilt check of the committed LEF.
+   * - R5
+     - Accepting FEASIBLE from selection lets a timeout through, an answer held when the count runs out.
+     - medium
+     - Selection must end OPTIMAL. Whole-net candidates keep the model small, and the clear round is the hint. The counts are 60 negotiation rounds and 200,000 conflicts, and ``ubdiff_xor2_1`` uses 4 rounds and 0 conflicts.
+     - ``tests/test_route.py::test_selection_stopped_at_its_count_fails`` and ``test_selection_proves_the_least_cost``.

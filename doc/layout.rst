@@ -42,18 +42,46 @@ Placement
 
 ``ubdiff/place.py`` is a CP-SAT model with one thread, seed 1 and a limit of 200,000 conflicts. Each device gets a column and an orientation in its strip. The mirror pairs of the output stage (P1/P2, H4/H3, P4/P3, T4/T3, T1/T2, T7/T8, T5/T6) sit symmetric about the cell's centre line and face opposite ways, and the device of each pair that touches node A (``sa``) is placed left of the centre. The model first finds the least width, then, at that width, the least sum of net spans. Both solves must end OPTIMAL. ``ubdiff/symmetry.py`` then checks every mirror pair on the placement, so a device moved off its mirror position stops the build with a symmetry message before routing starts.
 
+Pairwise ordering alone cannot prove a strip's least width, because it cannot count. The width solve therefore carries a lower bound for each strip from its diffusion graph, whose nodes are nets and whose edges are devices. A connected part with k odd-degree nets needs at least max(1, k/2) chains, every device takes two columns after the first in its chain, and each break between chains costs two more. The carry gate's 14-device generate tree, placed alone, is one chain, so its bound is 31 columns, and the solve proves 31 OPTIMAL in about 2,200 conflicts where it stopped FEASIBLE before (``tests/test_place.py::test_carry_tree_alone``). The bound is left out of the second solve, which runs at a fixed width.
+
 With these rules ``ubdiff_xor2_1`` is 25 sites (12.0 um) wide. Without the side rule it was 21 sites, but A and B then crossed the centre line.
 
 Routing
 -------
 
-``ubdiff/route.py`` routes on a grid of Metal1 and Metal2 points: the routing columns by the twelve routing rows. Metal1 never crosses the VDD rail. Every wire segment, via and via pad is an element, and each element belongs to at most one net. Two elements of different nets closer than the layer's space in the rule table may not both be used, and an element too close to a fixed shape of another net (a rail, a contact column, a gate contact) is left out for that net. Each net is connected by one unit of flow from its first terminal to every other terminal over directed copies of its wires. A via needs a wire on both of its metals, to meet the least metal areas. Each port gets a pin, a Metal2 run over three grid points on one column, tried in turn over the net's own terminals. BIAS reaches its Metal3 track through a Via2 on row y = 2.10 um.
+``ubdiff/route.py`` routes on a grid of Metal1 and Metal2 points: the routing columns by the twelve routing rows. Metal1 never crosses the VDD rail. Every wire segment and via is an element, with the via pads drawn as part of the via. An element that comes closer than the kit's spacing to a fixed shape of another net (a rail, a contact column, a gate contact) is taken out of that net's grid, and only BIAS may use a Via2, which takes it up to its Metal3 track on row y = 2.10 um over a Metal2 wire (a bare stack of Via1 and Via2 would leave Metal2 under its least area). Each port gets a pin, a Metal2 run over three grid points on one column.
 
-A and B (``sa`` and ``sb``) and the header nodes (``hn`` and ``hy``) are routed as exact mirror images. The outputs are not, because they cross from one side to the other. Two nets that are mirror images of each other and both cross the centre line would have to meet on it.
+Routing runs in two steps.
 
-The ILP is solved with SCIP through OR-Tools, on one thread with a fixed seed and a limit of 20,000 branch-and-bound nodes. CP-SAT, the solver the plan named, did not find a first solution for the whole XOR2 model in 12 minutes on one thread, and it took up to 100 s to prove a single net optimal. SCIP proves a single net in about a second. Nets are routed in groups (a net with its mirror image, or a net alone), the longest first. A group that fails is moved to the front once, and if it fails again it is merged with the earlier groups whose area it shares. Any solver status other than OPTIMAL or FEASIBLE stops the build with the cell, the nets and the status. After the last group every net is walked again from its first terminal, so that a net left open is reported even if the solver said otherwise.
+Negotiation finds a complete routing quickly. Each net gets a Steiner tree by the shortest-path heuristic: starting from its first terminal, the cheapest path to the nearest part not yet joined (a terminal, the pin or the BIAS track) is added until every part is in. The nets are routed in a fixed order, longest first, and every round rips up and reroutes all of them. An element costs more while another net uses it or an element closer than the spacing to it (the present cost, which grows by 1.6 times each round), and it keeps a history cost from every round in which it was contested, as in PathFinder (McMurchie and Ebeling, FPGA 1995). A and B (``sa`` and ``sb``) and the header nodes are routed in one search as exact mirror images. Every tree of every round is kept as a candidate of its net. Negotiation stops at its first round with no contested element, and fails with the nets still in conflict when 60 rounds pass without one.
+
+Selection is an ILP on CP-SAT. It has one boolean for each candidate, exactly one candidate for each net, the mirror equalities, and for every pair of elements closer than the spacing (an element with itself included) a constraint that no two nets hold them. The cost is the length of the chosen trees with vias weighted double. The clear round is the hint. The solver runs on one thread with seed 1 and a limit of 200,000 conflicts, and must end OPTIMAL: an answer that is only FEASIBLE when the count runs out is a timeout and stops the build with the cell, the status and the nets. After selection every net is walked again from its first terminal, so a part left out or a via with bare metal on one side is reported even if the solver said otherwise.
+
+Candidates are whole trees, so the model stays small (39 candidates for ``ubdiff_xor2_1``) and the proof is cheap. Both steps depend only on counts and on sorted orders, never on Python's string hashing, so a rebuild gives the same layout on any machine with the pinned OR-Tools and KLayout.
+
+The outputs and clocks are not routed as mirror images, because they cross from one side to the other, and two nets that are mirror images of each other and both cross the centre line would meet on it.
+
+Benchmark
+---------
+
+``make bench`` places and routes every drawn logic cell and prints the rounds to a clear negotiation, the number of candidates, the selection status, the conflicts the selection used and the wall time. It is a benchmark, not a test. The table is its output on one core (``taskset -c 0 make bench``) at commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Rounds
+     - Candidates
+     - Selection
+     - Conflicts
+     - Routing (s)
+     - Whole build (s)
+BENCH_ROWS
+
+The goal for ``ubdiff_xor2_1`` is under 30 s of routing on one core. The whole build includes placement, whose second solve (the least net spans) takes most of the time.
 
 Status
 ------
 
-The tap cell (2 sites) and the fill cell (1 site) pass the kit's DRC, LVS, LEF and abutment checks in ``signoff run``. ``ubdiff_xor2_1`` is placed and checked for symmetry, but its routing does not complete yet. In the build the groups fail in turn and merge until one group holds most of the nets, which SCIP does not finish. One earlier run, with the pins in the free band above VDD and before the contact columns of two devices of unequal width were fixed, did route the cell in about 9 minutes. That layout, with the contact fix applied to the devices but its old wires, was clean in the kit's DRC deck except for the latch-up rules of a cell without taps, and it passed ``signoff run --only drc,lvs,lef,original,abutment``. Its layout items stay open in ``signoff/pending`` until the build itself routes the cell.
+The tap cell (2 sites), the fill cell (1 site) and ``ubdiff_xor2_1`` (25 sites, 12.0 um by 7.56 um, 90.7 um2) pass the kit's DRC, LVS, LEF, extraction, originality and abutment checks in ``signoff run``. For comparison, the kit's ``sg13g2_xor2_1`` covers 27.2 um2. Our gate holds 20 transistors on a 0.96 um gate pitch and gives XNOR2 on Y_N as well.

@@ -15,7 +15,7 @@ def cases():
 def pdk_root():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     if not (root / "ihp-sg13g2").is_dir():
-        pytest.skip(f"no ihp-sg13g2 kit under {root}")
+        pytest.fail(f"no ihp-sg13g2 kit under {root}: the layout tests cannot run without it")
     return root
 
 

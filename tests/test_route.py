@@ -1,3 +1,5 @@
+import random
+
 import pytest
 
 from ubdiff import devices, frame, kit, route
@@ -9,40 +11,96 @@ def grid():
     return rules, frame.Sizes.make(rules)
 
 
-def problem(grid, terminals, fixed=(), ports=(), columns=8):
+def problem(grid, terminals, fixed=(), ports=(), columns=8, mirror=None):
     rules, sizes = grid
-    return route.Problem("case", columns, terminals, list(fixed), list(ports), sizes, rules)
+    return route.Problem("case", columns, terminals, list(fixed), list(ports), sizes, rules, mirror)
 
+
+def terminal(net, *entries):
+    return devices.Terminal(net, list(entries))
+
+
+# negotiation and the drawn answer
 
 def test_two_points_join(grid, pdk_root):
-    routed = problem(grid, [devices.Terminal("N", [(1, 2)]), devices.Terminal("N", [(5, 2)])]).solve()
+    routed = problem(grid, [terminal("N", (1, 2)), terminal("N", (5, 2))]).solve()
     assert routed.status == "OPTIMAL"
     assert routed.wires["N"] == [("h1", column, 2) for column in range(1, 5)]
+    assert routed.stats["rounds"] == 1
 
 
 def test_pin_is_a_metal2_run(grid, pdk_root):
-    routed = problem(grid, [devices.Terminal("A", [(3, 2)])], ports=["A", "VDD", "VSS"]).solve()
+    routed = problem(grid, [terminal("A", (3, 2))], ports=["A", "VDD", "VSS"]).solve()
     column, first = routed.pins["A"]
-    assert (column, first) == (3, frame.HALF)
-    runs = [("v2", column, row) for row in range(first, first + route.PIN_ROWS - 1)]
-    assert set(runs) <= set(routed.wires["A"])
+    assert column == 3 and first <= 2 < first + route.PIN_ROWS
+    assert set(route.pin_run(column, first)) <= set(routed.wires["A"])
+    assert ("via1", 3, 2) in routed.wires["A"]
+
+
+def test_bias_reaches_metal3_over_a_metal2_wire(grid, pdk_root):
+    routed = problem(grid, [terminal("BIAS", (2, 0))]).solve()
+    wires = routed.wires["BIAS"]
+    vias = [element for element in wires if element[0] == "via2"]
+    assert len(vias) == 1 and vias[0][2] == route.BIAS_ROW
+    assert any(element[0] in ("h2", "v2") and (2, *vias[0][1:]) in route.element_ends(element)
+               for element in wires)
+
+
+def test_crossing_nets_share_no_element(grid, pdk_root):
+    terminals = [terminal("N1", (0, 3)), terminal("N1", (6, 3)), terminal("N2", (3, 0)), terminal("N2", (3, 5))]
+    case = problem(grid, terminals)
+    routed = case.solve()
+    first, second = set(routed.wires["N1"]), set(routed.wires["N2"])
+    assert not any(set(case.conflicts[element]) & second for element in first)
 
 
 def test_wall_of_another_net_fails(grid, pdk_root):
     # a Metal1 and Metal2 wall across the whole grid between the two points
-    height = (0.0, 7.56)
-    wall = [("X", layer, (2.5, height[0], 2.7, height[1])) for layer in ("Metal1", "Metal2")]
-    terminals = [devices.Terminal("N", [(1, 2)]), devices.Terminal("N", [(7, 2)])]
-    with pytest.raises(route.RoutingError, match="case: routing of N ended INFEASIBLE"):
+    wall = [("X", layer, (2.5, 0.0, 2.7, 7.56)) for layer in ("Metal1", "Metal2")]
+    terminals = [terminal("N", (1, 2)), terminal("N", (7, 2))]
+    with pytest.raises(route.RoutingError, match="case: net N cannot reach its part terminal"):
         problem(grid, terminals, wall).solve()
 
 
+def test_negotiation_that_cannot_clear_names_the_nets(grid, pdk_root):
+    # Metal2 of another net over the whole cell leaves only Metal1, where the two nets must cross
+    blanket = [("X", "Metal2", (0.0, 0.0, 2.4, 7.56))]
+    terminals = [terminal("N1", (0, 3)), terminal("N1", (4, 3)), terminal("N2", (2, 0)), terminal("N2", (2, 5))]
+    with pytest.raises(route.RoutingError, match=r"negotiation ended its 6 rounds with nets still in conflict: "
+                                                 r"N1, N2"):
+        problem(grid, terminals, blanket, columns=5).solve(rounds=6)
+
+
 def test_broken_net_is_caught(grid, pdk_root):
-    case = problem(grid, [devices.Terminal("N", [(1, 2)]), devices.Terminal("N", [(5, 2)])])
+    case = problem(grid, [terminal("N", (1, 2)), terminal("N", (5, 2))])
     routed = case.solve()
     routed.wires["N"].remove(("h1", 3, 2))
     with pytest.raises(route.RoutingError, match="net N is not connected"):
         case.check_connected(routed)
+
+
+def test_bare_via_is_caught(grid, pdk_root):
+    case = problem(grid, [terminal("N", (1, 2)), terminal("N", (1, 8))])
+    routed = case.solve()
+    vias = [element for element in routed.wires["N"] if element[0] == "via1"]
+    assert vias
+    routed.wires["N"] = [element for element in routed.wires["N"] if element[0] == "via1"]
+    with pytest.raises(route.RoutingError, match="net N has a via at .* with no wire"):
+        case.check_connected(routed)
+
+
+def test_mirror_pair_is_routed_as_images(grid, pdk_root):
+    columns = 9
+    terminals = [terminal("L", (1, 1)), terminal("L", (3, 4)), terminal("R", (7, 1)), terminal("R", (5, 4))]
+    routed = problem(grid, terminals, columns=columns, mirror={"L": "R", "R": "L"}).solve()
+    assert routed.wires["L"]
+    assert sorted(route.mirror_element(element, columns) for element in routed.wires["L"]) == routed.wires["R"]
+
+
+def test_mirror_pair_that_is_not_an_image_fails(grid, pdk_root):
+    terminals = [terminal("L", (1, 1)), terminal("L", (3, 4)), terminal("R", (7, 1)), terminal("R", (4, 4))]
+    with pytest.raises(route.RoutingError, match="nets L and R are not mirror images"):
+        problem(grid, terminals, columns=9, mirror={"L": "R", "R": "L"}).solve()
 
 
 def test_mirror_element():
@@ -60,16 +118,36 @@ def test_via_pads_follow_rules(grid):
     assert round(top - bottom, 3) == round(rules.via + 2 * rules.via_end, 3)
 
 
-def test_node_limit_fails(grid, pdk_root):
-    # six nets that must all cross each other, with no branch-and-bound node allowed
-    columns = 9
-    terminals = []
-    for index in range(6):
-        row = index // 4 * 6
-        terminals.append(devices.Terminal(f"N{index}", [(2 * (index % 4) + index // 4, row)]))
-        terminals.append(devices.Terminal(f"N{index}", [(columns - 1 - 2 * (index % 4) - index // 4, row + 3)]))
-    case = problem(grid, terminals, columns=columns)
-    case.shapes = {element: route.element_shapes(element, grid[1]) for element in route.all_elements(columns)}
-    nets = [f"N{index}" for index in range(6)]
-    with pytest.raises(route.RoutingError, match=r"case: routing of N0, .* ended (ABNORMAL|NOT_SOLVED|UNKNOWN)"):
-        case.solve_group(nets, [], 0)
+# selection
+
+def selection_case(grid):
+    """Twelve nets with a dear, disjoint candidate each and eight cheap ones drawn at random."""
+    case = problem(grid, [], columns=20)
+    points = [("via1", column, row) for column in range(20) for row in range(0, len(frame.ROWS), 2)]
+    draw = random.Random(0)
+    pool = list(points)
+    draw.shuffle(pool)
+    case.nets = [f"N{index}" for index in range(12)]
+    candidates = {}
+    for index, net in enumerate(case.nets):
+        items = [route.Candidate(frozenset(pool[10 * index:10 * (index + 1)]))]
+        items += [route.Candidate(frozenset(draw.sample(points, 2 + count % 4))) for count in range(8)]
+        candidates[net] = items
+    return case, candidates, {net: 0 for net in case.nets}
+
+
+def test_selection_proves_the_least_cost(grid, pdk_root):
+    case, candidates, hint = selection_case(grid)
+    chosen, stats = case.select(candidates, hint, limit=10)
+    assert stats["status"] == "OPTIMAL" and stats["conflicts"] <= 10
+    assert stats["objective"] < sum(candidates[net][0].cost for net in case.nets)
+    used = [element for candidate in chosen.values() for element in candidate.elements]
+    assert len(used) == len(set(used))
+
+
+@pytest.mark.parametrize("limit", [0, 1])
+def test_selection_stopped_at_its_count_fails(grid, pdk_root, limit):
+    case, candidates, hint = selection_case(grid)
+    with pytest.raises(route.RoutingError, match=f"case: selection ended FEASIBLE, not OPTIMAL, at its count of "
+                                                 f"{limit} conflicts, which is a timeout"):
+        case.select(candidates, hint, limit=limit)

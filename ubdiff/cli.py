@@ -4,8 +4,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import draw, kit as kits, lef, logic, netlist, place, route, spec
-from .templates import lvdcsl, physical
+from . import versions
+
+# place and route import OR-Tools, so a missing package stops the import
+# before main() can check the versions
+try:
+    from . import draw, kit as kits, lef, logic, netlist, place, route, spec
+    from .templates import lvdcsl, physical
+except ModuleNotFoundError as error:
+    if error.name not in versions.PINS:
+        raise
+    sys.exit(f"ubdiff: {versions.absent(error.name)}")
 
 ROOT = Path.cwd()
 
@@ -71,6 +80,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.command in ("build", "cdl"):
+            versions.check()
         for path in cell_paths(arguments.cells):
             if arguments.command == "check":
                 cell = spec.load(path)
@@ -80,11 +91,11 @@ def main(argv=None):
                 check(cell)
                 print(f"{path.stem}: function and structure checks pass")
             elif arguments.command == "cdl":
-                build(path, [ROOT / "views", ROOT / "build" / "views"], layout=False)
+                build(path, [ROOT / "build" / "views"], layout=False)
             else:
-                build(path, [ROOT / "views", ROOT / "build" / "views"])
+                build(path, [ROOT / "build" / "views"])
     except (spec.SpecError, logic.LogicError, kits.KitError, place.PlacementError, route.RoutingError,
-            draw.LayoutError) as error:
+            draw.LayoutError, versions.VersionError) as error:
         print(f"ubdiff: {error}", file=sys.stderr)
         return 1
     return 0

@@ -59,7 +59,7 @@ def fill_areas(drawn, rules):
         drawn.shapes[(net, layer)] = result.merged()
 
 
-def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.NODE_LIMIT):
+def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONFLICT_LIMIT):
     rules = frame.Rules.read(kit)
     sizes = frame.Sizes.make(rules)
     widths = {}

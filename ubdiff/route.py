@@ -1,87 +1,57 @@
-"""Routing of a cell on a grid of Metal1 and Metal2 points, solved as an ILP with CP-SAT."""
+"""Routing of a cell on a grid of Metal1 and Metal2 points: negotiation, then a selection ILP on CP-SAT."""
 
+import heapq
 import math
-import os
-from collections import defaultdict, deque
-from dataclasses import dataclass
+import time
+from collections import Counter, defaultdict, deque
+from dataclasses import dataclass, field
 
-from ortools.linear_solver import pywraplp
+from ortools.sat.python import cp_model
 
 from . import frame
 from .frame import column_x
 
 SEED = 1
-NODE_LIMIT = 20000
-ALLOWED = ("OPTIMAL", "FEASIBLE")
-MARGIN = 2          # columns a net may stray beyond its terminals
-ROW_MARGIN = 6      # rows likewise
+ROUNDS = 60                 # negotiation rounds at most
+CONFLICT_LIMIT = 200000     # selection
+PIN_ROWS = 3                # grid points in a Metal2 pin
 WIDEST_SPACE = 0.3
-PIN_TRIES = 6       # pin places tried for each port
-PIN_ROWS = 3        # grid points in a Metal2 pin
 BIAS_ROW = frame.ROWS.index(frame.BIAS_Y)
 
 COST = {"h1": 10, "v1": 10, "h2": 12, "v2": 12, "via1": 20, "via2": 20}
+
+# PathFinder costs: present sharing grows each round, history stays
+PRESENT_FIRST = 0.5
+PRESENT_GROWTH = 1.6
+HISTORY_STEP = 4
 
 
 class RoutingError(Exception):
     pass
 
 
-class Model:
-    """A MIP on SCIP with one thread, a fixed seed and a limit on branch-and-bound nodes."""
-
-    STATUS = {pywraplp.Solver.OPTIMAL: "OPTIMAL", pywraplp.Solver.FEASIBLE: "FEASIBLE",
-              pywraplp.Solver.INFEASIBLE: "INFEASIBLE", pywraplp.Solver.UNBOUNDED: "UNBOUNDED",
-              pywraplp.Solver.ABNORMAL: "ABNORMAL", pywraplp.Solver.MODEL_INVALID: "MODEL_INVALID",
-              pywraplp.Solver.NOT_SOLVED: "NOT_SOLVED"}
-
-    def __init__(self):
-        self.solver = pywraplp.Solver.CreateSolver("SCIP")
-        if self.solver is None:
-            raise RoutingError("SCIP is not in this build of OR-Tools")
-        self.count = 0
-
-    def bool(self, name=""):
-        self.count += 1
-        return self.solver.BoolVar(name or f"b{self.count}")
-
-    def real(self, name=""):
-        self.count += 1
-        return self.solver.NumVar(0.0, 1.0, name or f"r{self.count}")
-
-    def add(self, constraint):
-        self.solver.Add(constraint)
-
-    def implication(self, first, second):
-        self.solver.Add(first <= second)
-
-    def minimize(self, expression):
-        self.solver.Minimize(expression)
-
-    def solve(self, limit):
-        self.solver.SetNumThreads(1)
-        accepted = self.solver.SetSolverSpecificParametersAsString(
-            f"limits/nodes = {limit}\nrandomization/randomseedshift = {SEED}\n"
-            "parallel/maxnthreads = 1\nlp/threads = 1\n")
-        if not accepted:
-            raise RoutingError("SCIP refused the node limit, seed or thread settings")
-        if os.environ.get("UBDIFF_SOLVER_LOG"):
-            self.solver.EnableOutput()
-        return self.STATUS.get(self.solver.Solve(), "UNKNOWN")
-
-    def value(self, variable):
-        return round(variable.solution_value())
-
-
 @dataclass
 class Routed:
-    wires: dict          # net -> list of elements
-    pins: dict           # net -> (column, first row)
+    wires: dict                  # net -> sorted elements
+    pins: dict                   # net -> (column, first row)
     status: str
+    stats: dict = field(default_factory=dict)
 
+
+@dataclass(frozen=True)
+class Candidate:
+    elements: frozenset
+    pin: tuple = None            # (column, first row) of a port's Metal2 run
+
+    @property
+    def cost(self):
+        return sum(COST[element[0]] for element in self.elements)
+
+
+# grid elements
 
 def element_ends(element):
-    """The two grid nodes an element joins, as (layer, column, row)."""
+    """The grid nodes an element joins, as (layer, column, row); a Via2 has only its Metal2 node."""
     kind, column, row = element
     if kind == "h1":
         return (1, column, row), (1, column + 1, row)
@@ -123,6 +93,11 @@ def mirror_element(element, columns):
     return (kind, columns - 1 - column, row)
 
 
+def mirror_node(node, columns):
+    layer, column, row = node
+    return (layer, columns - 1 - column, row)
+
+
 def distance(first, second):
     dx = max(0.0, max(first[0], second[0]) - min(first[2], second[2]))
     dy = max(0.0, max(first[1], second[1]) - min(first[3], second[3]))
@@ -146,24 +121,18 @@ def all_elements(columns):
     return result
 
 
+def pin_run(column, first):
+    return tuple(("v2", column, row) for row in range(first, first + PIN_ROWS - 1))
+
+
 def bucket_keys(layer, rect, margin):
     for gx in range(int((rect[0] - margin) // 1.0), int((rect[2] + margin) // 1.0) + 1):
         for gy in range(int((rect[1] - margin) // 1.0), int((rect[3] + margin) // 1.0) + 1):
             yield layer, gx, gy
 
 
-def rows_of(element):
-    kind, _, row = element
-    return (row, row + 1) if kind in ("v1", "v2") else (row, row)
-
-
-def columns_of(element):
-    kind, column, _ = element
-    return (column, column + 1) if kind in ("h1", "h2") else (column, column)
-
-
 class Problem:
-    """The routing model of one cell."""
+    """The routing of one cell: terminals, the shapes already drawn and the grid between them."""
 
     def __init__(self, name, columns, terminals, fixed, ports, sizes, rules, mirror=None):
         self.name = name
@@ -173,7 +142,7 @@ class Problem:
         self.spacing = {"Metal1": rules.metal1_space, "Metal2": rules.metal2_space,
                         "Via1": rules.via_space, "Via2": rules.via_space, "Metal3": rules.metal2_space}
         self.fixed = fixed              # list of (net, layer, (l, b, r, t))
-        self.mirror = mirror or {}      # net -> mirror net, for nets routed as mirror images
+        self.mirror = dict(mirror or {})
 
         self.terminals = defaultdict(list)
         for terminal in terminals:
@@ -183,111 +152,69 @@ class Problem:
         self.ports = [port for port in ports if port not in ("VDD", "VSS", "BIAS")]
         self.nets = sorted(set(self.terminals) | set(self.ports))
 
-    # net ranges
+        self.elements = all_elements(columns)
+        self.shapes = {element: element_shapes(element, sizes) for element in self.elements}
+        self.usable = self.clear_of_fixed()
+        self.conflicts = self.neighbours()
+        self.covered = {net: self.fixed_metal(net) | {(1, column, row) for terminal in self.terminals[net]
+                                                      for column, row in terminal.entries}
+                        for net in self.nets}
+        self.adjacent = defaultdict(list)
+        for element in self.elements:
+            first, second = element_ends(element)
+            if second is not None:
+                self.adjacent[first].append((element, second))
+                self.adjacent[second].append((element, first))
 
-    def span(self, net):
-        """(first column, last column, first row, last row) a net may use."""
-        places = [place for terminal in self.terminals[net] for place in terminal.entries]
-        if net == "BIAS":
-            places += [(0, BIAS_ROW), (self.columns - 1, BIAS_ROW)]
-        if not places:
-            return 0, self.columns - 1, 0, len(frame.ROWS) - 1
-        columns = [column for column, _ in places]
-        rows = [row for _, row in places]
-        low_row = max(0, min(rows) - ROW_MARGIN)
-        high_row = min(len(frame.ROWS) - 1, max(rows) + ROW_MARGIN)
-        if net in self.ports and high_row - low_row + 1 < PIN_ROWS + 1:
-            high_row = min(len(frame.ROWS) - 1, low_row + PIN_ROWS)
-            low_row = max(0, high_row - PIN_ROWS)
-        return (max(0, min(columns) - MARGIN), min(self.columns - 1, max(columns) + MARGIN), low_row, high_row)
+    # grid preparation
 
-    def ranges(self):
-        result = {net: self.span(net) for net in self.nets}
-        for net, other in self.mirror.items():
-            if net in result and other in result:
-                low, high, bottom, top = result[net]
-                other_low, other_high, other_bottom, other_top = result[other]
-                low = min(low, self.columns - 1 - other_high)
-                high = max(high, self.columns - 1 - other_low)
-                bottom, top = min(bottom, other_bottom), max(top, other_top)
-                result[net] = (low, high, bottom, top)
-                result[other] = (self.columns - 1 - high, self.columns - 1 - low, bottom, top)
-        return result
-
-    def allowed(self, nets, fixed):
+    def clear_of_fixed(self):
         """{net: set of elements} that keep clear of the fixed shapes of other nets."""
-        shapes = self.shapes
         buckets = defaultdict(list)
-        for owner, layer, rect in fixed:
+        for index, (owner, layer, rect) in enumerate(self.fixed):
             for key in bucket_keys(layer, rect, WIDEST_SPACE):
-                buckets[key].append((owner, rect))
+                buckets[key].append(index)
         foreign = defaultdict(set)
-        for element, parts in shapes.items():
-            for layer, *rect in parts:
-                seen = set()
-                for key in bucket_keys(layer, rect, 0.0):
-                    for owner, fixed_rect in buckets.get(key, ()):
-                        if id(fixed_rect) in seen:
-                            continue
-                        seen.add(id(fixed_rect))
-                        space = self.spacing[layer]
-                        if layer == "Metal1" and min(fixed_rect[2] - fixed_rect[0],
-                                                     fixed_rect[3] - fixed_rect[1]) > 0.3:
-                            space = self.rules.metal1_wide_space
-                        if distance(rect, fixed_rect) < space - 1e-6:
-                            foreign[element].add(owner)
-
-        ranges = self.ranges()
+        for element in self.elements:
+            for layer, *rect in self.shapes[element]:
+                near = sorted({index for key in bucket_keys(layer, rect, 0.0) for index in buckets.get(key, ())})
+                for index in near:
+                    owner, _, fixed_rect = self.fixed[index]
+                    space = self.spacing[layer]
+                    if layer == "Metal1" and min(fixed_rect[2] - fixed_rect[0],
+                                                 fixed_rect[3] - fixed_rect[1]) > WIDEST_SPACE:
+                        space = self.rules.metal1_wide_space
+                    if distance(rect, fixed_rect) < space - 1e-6:
+                        foreign[element].add(owner)
         result = {}
-        for net in nets:
-            low, high, bottom, top = ranges[net]
-            usable = set()
-            for element in shapes:
-                first, last = columns_of(element)
-                if first < low or last > high:
-                    continue
-                lowest, highest = rows_of(element)
-                if lowest < bottom or highest > top:
-                    continue
-                if element[0] == "via2" and net != "BIAS":
-                    continue
-                if foreign[element] - {net}:
-                    continue
-                usable.add(element)
-            result[net] = usable
+        for net in self.nets:
+            result[net] = {element for element in self.elements
+                           if not (foreign[element] - {net}) and (element[0] != "via2" or net == "BIAS")}
         return result
 
-    def neighbours(self, elements):
-        """Pairs of elements whose shapes come closer than the spacing of a shared layer."""
-        buckets = defaultdict(list)
-        for element in elements:
-            for layer, *rect in self.shapes[element]:
-                buckets[layer].append((element, rect))
-        pairs = set()
-        for layer, items in buckets.items():
-            space = self.spacing[layer]
+    def neighbours(self):
+        """{element: elements whose shapes come closer than the spacing of a shared layer}, itself included."""
+        result = {element: {element} for element in self.elements}
+        for layer, space in self.spacing.items():
+            items = [(element, rect) for element in self.elements
+                     for name, *rect in self.shapes[element] if name == layer]
             grid = defaultdict(list)
-            for index, (element, rect) in enumerate(items):
-                for gx in range(int((rect[0] - space) // 1.0), int((rect[2] + space) // 1.0) + 1):
-                    for gy in range(int((rect[1] - space) // 1.0), int((rect[3] + space) // 1.0) + 1):
-                        grid[gx, gy].append(index)
+            for index, (_, rect) in enumerate(items):
+                for key in bucket_keys(layer, rect, space):
+                    grid[key].append(index)
             for members in grid.values():
-                for i, first in enumerate(members):
-                    for second in members[i + 1:]:
+                for position, first in enumerate(members):
+                    for second in members[position + 1:]:
                         one, two = items[first], items[second]
-                        if one[0] == two[0]:
-                            continue
-                        key = (one[0], two[0]) if one[0] < two[0] else (two[0], one[0])
-                        if key in pairs:
-                            continue
-                        if distance(one[1], two[1]) < space - 1e-6:
-                            pairs.add(key)
-        return pairs
+                        if one[0] != two[0] and distance(one[1], two[1]) < space - 1e-6:
+                            result[one[0]].add(two[0])
+                            result[two[0]].add(one[0])
+        return {element: tuple(sorted(near)) for element, near in result.items()}
 
-    def fixed_metal(self, net, fixed):
+    def fixed_metal(self, net):
         """Metal1 and Metal2 grid nodes covered by a fixed shape of the net."""
         nodes = set()
-        for owner, layer, rect in fixed:
+        for owner, layer, rect in self.fixed:
             if owner != net or layer not in ("Metal1", "Metal2"):
                 continue
             level = 1 if layer == "Metal1" else 2
@@ -300,274 +227,309 @@ class Problem:
                         nodes.add((level, column, row))
         return nodes
 
+    # what each net must reach
+
+    def targets(self, net, usable):
+        """The parts a net joins: each a list of (node, elements added on arrival, name)."""
+        result = []
+        for terminal in self.terminals[net]:
+            nodes = [(1, column, row) for column, row in terminal.entries]
+            result.append([(node, (), ("terminal", tuple(nodes))) for node in nodes])
+        if net == "BIAS":
+            # a Via2 up to the Metal3 track, always with a Metal2 wire under it for the least area
+            entries = []
+            for column in range(self.columns):
+                via = ("via2", column, BIAS_ROW)
+                if via not in usable:
+                    continue
+                for element, other in self.adjacent[(2, column, BIAS_ROW)]:
+                    if element in usable and element[0] in ("h2", "v2"):
+                        entries.append((other, (element, via), ("bias", column)))
+            result.append(entries)
+        if net in self.ports:
+            entries = []
+            for column in range(self.columns):
+                for first in range(len(frame.ROWS) - PIN_ROWS + 1):
+                    run = pin_run(column, first)
+                    if all(element in usable for element in run):
+                        for row in range(first, first + PIN_ROWS):
+                            entries.append(((2, column, row), run, ("pin", (column, first))))
+            result.append(entries)
+        return result
+
+    def tree(self, net, usable, cost):
+        """A Steiner tree by the shortest-path heuristic: join the nearest part to the tree until all are in."""
+        targets = self.targets(net, usable)
+        if any(not entries for entries in targets):
+            raise RoutingError(f"{self.name}: net {net} has a part with no usable grid point")
+        if len(targets) < 2:
+            return Candidate(frozenset())
+        nodes = {node for node, _, _ in targets[0]}
+        elements = set()
+        pin = None
+        remaining = list(range(1, len(targets)))
+        while remaining:
+            goals = defaultdict(list)
+            for index in remaining:
+                for node, extra, name in targets[index]:
+                    goals[node].append((sum(cost(element) for element in extra), index, extra, name))
+            found = self.search(nodes, usable, cost, goals)
+            if found is None:
+                names = [targets[index][0][2] for index in remaining]
+                raise RoutingError(f"{self.name}: net {net} cannot reach its part {names[0][0]} "
+                                   f"{names[0][1]} on the grid")
+            path, (_, index, extra, name) = found
+            for element in path + list(extra):
+                elements.add(element)
+                nodes.update(node for node in element_ends(element) if node is not None)
+            if name[0] == "terminal":
+                nodes.update(name[1])
+            if name[0] == "pin":
+                pin = name[1]
+            remaining.remove(index)
+        return Candidate(frozenset(elements), pin)
+
+    def search(self, sources, usable, cost, goals):
+        """Dijkstra from the tree to the cheapest goal; ties broken on the grid order."""
+        best = {}
+        heap = []
+        for node in sorted(sources):
+            best[node] = 0.0
+            heapq.heappush(heap, (0.0, node, None, None))
+        came = {}
+        done = set()
+        result = None
+        while heap:
+            distance_so_far, node, element, previous = heapq.heappop(heap)
+            if result is not None and distance_so_far >= result[0]:
+                break
+            if node in done:
+                continue
+            done.add(node)
+            if element is not None:
+                came[node] = (element, previous)
+            for extra_cost, index, extra, name in goals.get(node, ()):
+                total = distance_so_far + extra_cost
+                if result is None or (total, index) < (result[0], result[1][1]):
+                    result = (total, (extra_cost, index, extra, name), node)
+            for element, other in self.adjacent[node]:
+                if other in done or element not in usable:
+                    continue
+                step = distance_so_far + cost(element)
+                if step < best.get(other, math.inf):
+                    best[other] = step
+                    heapq.heappush(heap, (step, other, element, node))
+        if result is None:
+            return None
+        _, goal, node = result
+        path = []
+        while node in came:
+            element, node = came[node]
+            path.append(element)
+        return path, goal
+
+    # negotiation
+
     def groups(self):
-        """Nets routed together: a net with its mirror image, or a net alone; hardest first."""
+        """Nets routed in one search: a net with its mirror image, or a net alone, in a fixed order."""
         result, done = [], set()
         for net in self.nets:
             if net in done:
                 continue
             other = self.mirror.get(net)
-            group = sorted({net, other}) if other in self.nets else [net]
+            group = (net, other) if other in self.nets else (net,)
             done.update(group)
             result.append(group)
 
         def weight(group):
-            low, high, _, _ = self.span(group[0])
-            count = max(len(self.terminals[net]) + (net in self.ports) for net in group)
-            return (-count * (high - low + 1), group)
+            net = group[0]
+            places = [place for terminal in self.terminals[net] for place in terminal.entries]
+            columns = [column for column, _ in places] or [0]
+            return (-(len(self.terminals[net]) + (net in self.ports)) * (max(columns) - min(columns) + 1), group)
 
         return sorted(result, key=weight)
 
-    def solve(self, limit=NODE_LIMIT):
-        """Route the groups one after another; a group that fails goes first and the routing starts again."""
-        self.shapes = {element: element_shapes(element, self.sizes) for element in all_elements(self.columns)}
+    def mirror_usable(self, net, other):
+        """Elements of net whose image is usable by its mirror net, and which stay clear of their own image."""
+        image_usable = self.usable[other]
+        result = set()
+        for element in self.usable[net]:
+            image = mirror_element(element, self.columns)
+            if image not in image_usable:
+                continue
+            if image in self.conflicts[element]:
+                continue
+            result.add(element)
+        mirrored = sorted((mirror_node((1, column, row), self.columns)[1:]
+                           for terminal in self.terminals[net] for column, row in terminal.entries))
+        own = sorted((column, row) for terminal in self.terminals[other] for column, row in terminal.entries)
+        if mirrored != own or (net in self.ports) != (other in self.ports):
+            raise RoutingError(f"{self.name}: nets {net} and {other} are not mirror images, so they cannot be "
+                               "routed as images")
+        return result
+
+    def negotiate(self, rounds=ROUNDS):
+        """PathFinder rounds; returns every net's candidates, the clear round's choice and the rounds used."""
         order = self.groups()
-        moved = set()
-        solved = {}
-        for attempt in range(2 * len(self.nets) + 1):
-            fixed = list(self.fixed)
-            wires, pins, statuses = {}, {}, []
-            failed = None
-            for group in order:
-                if os.environ.get("UBDIFF_ROUTE_LOG"):
-                    print(f"route {self.name}: {' '.join(group)} ...", flush=True)
-                key = (tuple(group), tuple(sorted((net, tuple(items)) for net, items in wires.items())))
-                try:
-                    if key not in solved:
-                        solved[key] = self.solve_group(group, fixed, limit)
-                    routed = solved[key]
-                    if isinstance(routed, RoutingError):
-                        raise routed
-                except RoutingError as error:
-                    solved[key] = error
-                    failed = (group, error)
-                    if os.environ.get("UBDIFF_ROUTE_LOG"):
-                        print(f"route {self.name}: {error}", flush=True)
-                    break
-                if os.environ.get("UBDIFF_ROUTE_LOG"):
-                    print(f"route {self.name}: {' '.join(group)} {routed.status}", flush=True)
-                wires.update(routed.wires)
-                pins.update(routed.pins)
-                statuses.append(routed.status)
-                for net in group:
-                    for element in routed.wires[net]:
-                        for layer, *rect in self.shapes[element]:
-                            fixed.append((net, layer, tuple(rect)))
-            if failed is None:
-                status = "OPTIMAL" if all(item == "OPTIMAL" for item in statuses) else "FEASIBLE"
-                result = Routed(wires, pins, status)
-                self.check_connected(result)
-                return result
-            # a group that fails goes first; when it fails again it is routed together with the groups
-            # before it that share its area
-            group, error = failed
-            position = order.index(group)
-            if tuple(group) not in moved and position > 0:
-                moved.add(tuple(group))
-                order = [group] + [item for item in order if item != group]
-                continue
-            blockers = [item for item in order[:position] if self.overlap(item, group)]
-            if not blockers:
-                raise error
-            merged = sorted(set(group).union(*blockers))
-            first = order.index(blockers[0])
-            order = [item for item in order[:first]] + [merged] + \
-                [item for item in order[first:] if item != group and item not in blockers]
-        raise RoutingError(f"{self.name}: the nets do not route within {len(self.nets)} merges")
-
-    def overlap(self, first, second):
-        ranges = self.ranges()
-        for one in first:
-            for two in second:
-                a, b = ranges[one], ranges[two]
-                if a[0] <= b[1] and b[0] <= a[1] and a[2] <= b[3] and b[2] <= a[3]:
-                    return True
-        return False
-
-    def pin_candidates(self, net):
-        """Metal2 runs on the net's own columns, in the free band above VDD for the output stage's nets."""
-        places = [place for terminal in self.terminals[net] for place in terminal.entries]
-        if max(row for _, row in places) < frame.HALF:
-            firsts = [frame.HALF]
-        else:
-            firsts = [frame.HALF + 2, frame.HALF + 3]
-        result = []
-        for first in firsts:
-            for column, _ in places:
-                if (column, first) not in result:
-                    result.append((column, first))
-        return result[:PIN_TRIES]
-
-    def solve_group(self, nets, fixed, limit):
-        ports = [net for net in nets if net in self.ports]
-        lists = {net: self.pin_candidates(net) for net in ports}
-        tries = max([len(items) for items in lists.values()] or [1])
-        error = None
-        for index in range(tries):
-            self.pin_choice = {net: items[min(index, len(items) - 1)] for net, items in lists.items() if items}
-            if len(self.pin_choice) < len(ports):
-                raise RoutingError(f"{self.name}: no room for a pin of {', '.join(ports)}")
-            try:
-                return self.solve_pinned(nets, fixed, limit)
-            except RoutingError as failure:
-                error = failure
-        raise error
-
-    def solve_pinned(self, nets, fixed, limit):
-        model = Model()
-        allowed = self.allowed(nets, fixed)
-        use = {net: {element: model.bool(f"u_{net}_{element[0]}_{element[1]}_{element[2]}")
-                     for element in sorted(allowed[net])} for net in nets}
-
-        # one net for each element
-        holders = defaultdict(list)
-        for net in nets:
-            for element, variable in use[net].items():
-                holders[element].append((net, variable))
-        occupied = {}
-        for element, owners in holders.items():
-            if len(owners) == 1:
-                occupied[element] = owners[0][1]
+        history = Counter()
+        pressure = defaultdict(Counter)      # element -> nets using it or a neighbour
+        trees = {}
+        candidates = {net: [] for net in self.nets}
+        usable = {}
+        for group in order:
+            if len(group) == 2:
+                usable[group] = self.mirror_usable(*group)
             else:
-                variable = model.bool(f"occ_{element[0]}_{element[1]}_{element[2]}")
-                model.add(variable == sum(owner for _, owner in owners))
-                occupied[element] = variable
+                usable[group] = self.usable[group[0]]
 
-        # spacing between nets
-        for first, second in self.neighbours(list(holders)):
-            for one, two in ((first, second), (second, first)):
-                for net, variable in holders[one]:
-                    same = use[net].get(two)
-                    if same is None:
-                        model.add(variable + occupied[two] <= 1)
-                    else:
-                        model.add(variable + occupied[two] - same <= 1)
+        def occupy(net, elements, sign):
+            for element in elements:
+                for near in self.conflicts[element]:
+                    pressure[near][net] += sign
+                    if pressure[near][net] == 0:
+                        del pressure[near][net]
 
-        # mirror images
-        for net, other in self.mirror.items():
-            if net not in use or other not in use:
-                continue
-            for element, variable in use[net].items():
-                image = use[other].get(mirror_element(element, self.columns))
-                if image is None:
-                    model.add(variable == 0)
-                else:
-                    model.add(variable == image)
+        present = PRESENT_FIRST
+        for number in range(1, rounds + 1):
+            for group in order:
+                for net in group:
+                    if net in trees:
+                        occupy(net, trees[net].elements, -1)
 
-        pins = {}
-        for net in nets:
-            pins[net] = self.connect(model, net, use[net], fixed)
+                def cost(element, group=group):
+                    total = 0.0
+                    for net, item in zip(group, (element, mirror_element(element, self.columns))):
+                        others = sum(1 for owner in pressure[item] if owner not in group)
+                        total += (COST[item[0]] + history[item]) * (1 + present * others)
+                    return total
 
-        model.minimize(sum(COST[element[0]] * variable
-                           for net in nets for element, variable in use[net].items()))
-        status = model.solve(limit)
-        if status not in ALLOWED:
-            raise RoutingError(f"{self.name}: routing of {', '.join(nets)} ended {status}, not OPTIMAL or FEASIBLE")
+                found = self.tree(group[0], usable[group], cost)
+                trees[group[0]] = found
+                if len(group) == 2:
+                    image = frozenset(mirror_element(element, self.columns) for element in found.elements)
+                    pin = None
+                    if found.pin is not None:
+                        pin = (self.columns - 1 - found.pin[0], found.pin[1])
+                    trees[group[1]] = Candidate(image, pin)
+                for net in group:
+                    occupy(net, trees[net].elements, +1)
 
-        wires = {net: sorted(element for element, variable in use[net].items() if model.value(variable))
-                 for net in nets}
-        chosen = {net: place for net, candidates in pins.items() for place in candidates}
-        return Routed(wires, chosen, status)
+            # record the round, then charge history where nets still meet
+            for net in self.nets:
+                if trees[net] not in candidates[net]:
+                    candidates[net].append(trees[net])
+            clashing = set()
+            for net in self.nets:
+                for element in trees[net].elements:
+                    if any(owner != net for owner in pressure[element]):
+                        history[element] += HISTORY_STEP
+                        clashing.add(net)
+            if not clashing:
+                choice = {net: candidates[net].index(trees[net]) for net in self.nets}
+                return candidates, choice, number
+            present *= PRESENT_GROWTH
+        raise RoutingError(f"{self.name}: negotiation ended its {rounds} rounds with nets still in conflict: "
+                           f"{', '.join(sorted(clashing))}")
 
-    def connect(self, model, net, use, fixed):
-        """Flow from the first terminal to every other; returns the pin choices of a port."""
-        sources = []
-        for terminal in self.terminals[net]:
-            sources.append([((1, column, row), None) for column, row in terminal.entries])
-        if net == "BIAS":
-            sources.insert(0, [((2, column, row), element) for element in use if element[0] == "via2"
-                               for _, column, row in [element]])
-        pins = {}
-        if net in self.ports:
-            column, first = self.pin_choice[net]
-            edges = [("v2", column, row) for row in range(first, first + PIN_ROWS - 1)]
-            if not all(edge in use for edge in edges):
-                raise RoutingError(f"{self.name}: the pin of {net} at column {column} row {first} is blocked")
-            for edge in edges:
-                model.add(use[edge] == 1)
-            pins[column, first] = None
-            sources.append([((2, column, row), None) for row in range(first, first + PIN_ROWS)])
+    # selection
 
-        # vias need wire on both sides to meet the least metal areas
-        covered = self.fixed_metal(net, fixed)
-        incident = defaultdict(list)
-        for element, variable in use.items():
-            if element[0] in ("via1", "via2"):
-                continue
-            for node in element_ends(element):
-                incident[node].append(variable)
-        for element, variable in use.items():
-            if element[0] == "via1":
-                _, column, row = element
-                for level in (1, 2):
-                    if (level, column, row) not in covered:
-                        model.add(sum(incident[(level, column, row)]) >= variable)
-            if element[0] == "via2":
-                _, column, row = element
-                model.add(sum(incident[(2, column, row)]) >= variable)
+    def select(self, candidates, hint, limit=CONFLICT_LIMIT):
+        """The least-cost choice of one candidate for each net, with no element shared or too close."""
+        model = cp_model.CpModel()
+        choose = {net: [model.NewBoolVar(f"{net}_{index}") for index in range(len(items))]
+                  for net, items in candidates.items()}
+        for net in self.nets:
+            model.AddExactlyOne(choose[net])
+        for net, other in sorted(self.mirror.items()):
+            if net < other and net in choose and other in choose:
+                for first, second in zip(choose[net], choose[other]):
+                    model.Add(first == second)
 
-        # one unit of flow from the first terminal to each other, so the relaxation stays tight
-        count = len(sources)
-        if count < 2:
-            return pins
-        # directed copies of each wire, so the relaxation is the bidirected cut one
-        directed = {}
-        for element, variable in use.items():
-            first, second = element_ends(element)
-            if second is None:
-                continue
-            forward = model.bool()
-            backward = model.bool()
-            model.add(forward + backward <= variable)
-            directed[element] = (first, second, forward, backward)
-        for sink in range(1, count):
-            balance = defaultdict(list)
-            for element, (first, second, way, back) in directed.items():
-                forward = model.real()
-                backward = model.real()
-                model.implication(forward, way)
-                model.implication(backward, back)
-                balance[first] += [(-1, forward), (1, backward)]
-                balance[second] += [(1, forward), (-1, backward)]
-            for index, entries in enumerate(sources):
-                terminal = ("terminal", index)
-                for node, gate in entries:
-                    forward = model.real()
-                    backward = model.real()
-                    if gate is not None and gate[0] == "pin":
-                        model.add(forward + backward <= sum(gate[1]))
-                    elif gate is not None:
-                        model.add(forward + backward <= use[gate])
-                    balance[terminal] += [(-1, forward), (1, backward)]
-                    balance[node] += [(1, forward), (-1, backward)]
-            for node, terms in balance.items():
-                total = sum(sign * variable for sign, variable in terms)
-                if node == ("terminal", 0):
-                    model.add(total == -1)
-                elif node == ("terminal", sink):
-                    model.add(total == 1)
-                else:
-                    model.add(total == 0)
-        return pins
+        # occupancy of each element by each net
+        uses = defaultdict(lambda: defaultdict(list))
+        for net in self.nets:
+            for index, candidate in enumerate(candidates[net]):
+                for element in candidate.elements:
+                    uses[element][net].append(choose[net][index])
+        for element in sorted(uses):
+            for near in self.conflicts[element]:
+                if near < element or near not in uses:
+                    continue
+                for net in sorted(uses[element]):
+                    others = [variable for owner in sorted(uses[near]) if owner != net
+                              for variable in uses[near][owner]]
+                    if others:
+                        model.Add(sum(uses[element][net]) + sum(others) <= 1)
+
+        model.Minimize(sum(candidate.cost * choose[net][index] for net in self.nets
+                           for index, candidate in enumerate(candidates[net])))
+        for net in self.nets:
+            for index, variable in enumerate(choose[net]):
+                model.AddHint(variable, index == hint[net])
+
+        engine = cp_model.CpSolver()
+        engine.parameters.num_workers = 1
+        engine.parameters.random_seed = SEED
+        engine.parameters.max_number_of_conflicts = limit
+        status = engine.Solve(model)
+        name = engine.StatusName(status)
+        if status == cp_model.FEASIBLE:
+            raise RoutingError(f"{self.name}: selection ended FEASIBLE, not OPTIMAL, at its count of {limit} "
+                               f"conflicts, which is a timeout (nets {', '.join(self.nets)})")
+        if status != cp_model.OPTIMAL:
+            raise RoutingError(f"{self.name}: selection ended {name}, not OPTIMAL, after {engine.NumConflicts()} "
+                               f"of {limit} conflicts (nets {', '.join(self.nets)})")
+        chosen = {net: candidates[net][next(index for index, variable in enumerate(choose[net])
+                                            if engine.Value(variable))] for net in self.nets}
+        return chosen, {"status": name, "conflicts": engine.NumConflicts(), "objective": engine.ObjectiveValue()}
+
+    def solve(self, limit=CONFLICT_LIMIT, rounds=ROUNDS):
+        start = time.perf_counter()
+        candidates, hint, used = self.negotiate(rounds)
+        chosen, stats = self.select(candidates, hint, limit)
+        stats.update(rounds=used, candidates=sum(len(items) for items in candidates.values()),
+                     seconds=time.perf_counter() - start)
+        routed = Routed({net: sorted(chosen[net].elements) for net in self.nets},
+                        {net: chosen[net].pin for net in self.nets if chosen[net].pin is not None},
+                        stats["status"], stats)
+        self.check_connected(routed)
+        return routed
+
+    # the answer, walked again
 
     def check_connected(self, routed):
-        """Walk the wires of each net from its first terminal and fail on any part left out."""
+        """Walk each net from its first part and fail on a part left out or a via with bare metal."""
         for net in self.nets:
-            graph = defaultdict(set)
             wires = routed.wires[net]
+            graph = defaultdict(set)
+            metal = set()
             for element in wires:
                 first, second = element_ends(element)
                 if second is not None:
                     graph[first].add(second)
                     graph[second].add(first)
+                    if element[0] != "via1":
+                        metal.update((first, second))
                 else:
-                    graph[first].add(("M3", 0, 0))
-                    graph[("M3", 0, 0)].add(first)
+                    graph[first].add(("Metal3",))
+                    graph[("Metal3",)].add(first)
+            for element in wires:
+                if element[0] in ("via1", "via2"):
+                    first, second = element_ends(element)
+                    for node in (first, second):
+                        if node is not None and node not in metal and node not in self.covered[net]:
+                            raise RoutingError(f"{self.name}: net {net} has a via at {element[1:]} with no "
+                                               "wire on one of its metals")
+
             groups = [[(1, column, row) for column, row in terminal.entries] for terminal in self.terminals[net]]
             if net == "BIAS":
-                groups.insert(0, [("M3", 0, 0)])
-            if net in routed.pins:
+                groups.insert(0, [("Metal3",)])
+            if net in self.ports:
+                if net not in routed.pins:
+                    raise RoutingError(f"{self.name}: port {net} has no pin")
                 column, first = routed.pins[net]
+                if not set(pin_run(column, first)) <= set(wires):
+                    raise RoutingError(f"{self.name}: the pin of {net} is not drawn")
                 groups.append([(2, column, row) for row in range(first, first + PIN_ROWS)])
             if len(groups) < 2:
                 continue
