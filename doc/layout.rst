@@ -64,7 +64,7 @@ The outputs and clocks are not routed as mirror images, because they cross from 
 Benchmark
 ---------
 
-``make bench`` places and routes every drawn logic cell and prints the rounds to a clear negotiation, the number of candidates, the selection status, the conflicts the selection used and the wall time. It is a benchmark, not a test. The table is its output on one core (``taskset -c 0 make bench``) at commit COMMIT.
+``make bench`` places and routes every drawn logic cell and prints the rounds to a clear negotiation, the number of candidates, the selection status, the conflicts the selection used and the wall time. It is a benchmark, not a test. The table is its output on one core (``taskset -c 0 make bench``) at commit f14e4fd.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,14 @@ Benchmark
      - Conflicts
      - Routing (s)
      - Whole build (s)
-BENCH_ROWS
+   * - ``ubdiff_xor2_1``
+     - 25
+     - 4
+     - 39
+     - OPTIMAL
+     - 0
+     - 0.2
+     - 2.5
 
 The goal for ``ubdiff_xor2_1`` is under 30 s of routing on one core. The whole build includes placement, whose second solve (the least net spans) takes most of the time.
 
