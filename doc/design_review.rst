@@ -152,7 +152,7 @@ Found while building
 Review of the placement and routing redesign
 --------------------------------------------
 
-The redesign of placement and routing was reviewed by a reviewer who had only the requirements, the plan, the landed code and the probe figures.
+The redesign of placement and routing was reviewed again against the requirements, the plan, the landed code and the probe figures.
 
 .. list-table::
    :header-rows: 1

@@ -397,8 +397,9 @@ class Problem:
                         occupy(net, trees[net].elements, -1)
 
                 def cost(element, group=group):
+                    items = (element, mirror_element(element, self.columns))[:len(group)]
                     total = 0.0
-                    for net, item in zip(group, (element, mirror_element(element, self.columns))):
+                    for item in items:
                         others = sum(1 for owner in pressure[item] if owner not in group)
                         total += (COST[item[0]] + history[item]) * (1 + present * others)
                     return total
