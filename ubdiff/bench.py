@@ -3,14 +3,13 @@
 import sys
 import time
 
-from . import cli, draw, kit as kits, spec
+from . import cli, draw, kit as kits, spec, versions
 from .templates import lvdcsl
 
 COLUMNS = ["cell", "sites", "rounds", "candidates", "selection", "conflicts", "routing s", "build s"]
 
 
-def measure(kit, path):
-    cell = spec.load(path)
+def measure(kit, cell):
     circuit = lvdcsl.circuit(cell, cli.check(cell))
     start = time.perf_counter()
     drawn = draw.build(kit, circuit)
@@ -22,13 +21,14 @@ def measure(kit, path):
 
 def main(argv=None):
     names = sys.argv[1:] if argv is None else argv
+    versions.check()
     kit = kits.load()
     rows = []
     for path in cli.cell_paths(names):
         cell = spec.load(path)
         if cell.template in spec.PHYSICAL:
             continue
-        rows.append(measure(kit, path))
+        rows.append(measure(kit, cell))
 
     widths = [max(len(row[index]) for row in rows + [COLUMNS]) for index in range(len(COLUMNS))]
     for row in [COLUMNS] + rows:
