@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/ubdiff.toml
 
-.PHONY: venv lib views pytest signoff test bench clean
+.PHONY: venv cells lib views pytest signoff test bench clean
 
 # The virtual environment is made and filled only for the default PYTHON.
 # Another interpreter given on the command line is used as it is.
@@ -25,16 +25,20 @@ venv: $(VENV)/.installed
 # cells whose layout the build draws
 LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1 ubdiff_xor2_1
 
-lib: $(SETUP)
+cells: $(SETUP)
 	$(PYTHON) -m ubdiff.cli cdl --all
 	$(PYTHON) -m ubdiff.cli build $(LAYOUT_CELLS)
+
+# extraction checks the layout against the committed schematic
+lib: cells
 	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
 
 # The build writes build/views only, so that signoff can compare the committed
 # views with fresh ones. This copies fresh views over the committed ones.
-views: lib
+views: cells
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
+	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests

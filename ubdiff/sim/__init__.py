@@ -1,0 +1,1 @@
+"""Transistor-level benches run in ngspice."""

@@ -1,0 +1,152 @@
+"""Specification benches of the dual-rail cells, run by signoff on its extracted netlists."""
+
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import logic, spec
+from . import dualrail, measure, ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Context:
+    corner: ngspice.Corner
+    header: str
+    netlist: Path
+    folder: Path
+
+
+def context(environ=None):
+    environ = os.environ if environ is None else environ
+    corner = ngspice.corner_from_env(environ)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not environ.get(key):
+            raise BenchError(f"{key} is not set; run this bench from signoff")
+    header = Path(environ["SIGNOFF_HEADER"])
+    # every run works in its own folder, so the netlist path must be absolute
+    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} not found")
+    return Context(corner, header.read_text(), netlist, Path(environ["SIGNOFF_DIR"]))
+
+
+def subckts(text):
+    """Name and port list of every subcircuit, in file order; continuation lines are joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in joined.splitlines():
+        match = SUBCKT.match(line)
+        if match:
+            ports = [word for word in match.group(2).split() if "=" not in word]
+            found.append((match.group(1), ports))
+    return found
+
+
+def dual_rail_targets(netlist, cells_dir=None):
+    """Targets of every dual-rail cell in the netlist; other cells are left out."""
+    cells_dir = Path(cells_dir or ROOT / "cells")
+    targets = []
+    for name, ports in subckts(Path(netlist).read_text()):
+        path = cells_dir / f"{name}.yaml"
+        if not path.is_file():
+            continue
+        cell = spec.load(path)
+        if cell.template != "lvdcsl":
+            continue
+        expected = set(logic_ports(cell))
+        if set(ports) != expected:
+            raise BenchError(f"{name}: netlist ports {' '.join(ports)} differ from the description's "
+                             f"{' '.join(sorted(expected))}")
+        targets.append(dualrail.target(cell, ports))
+    if not targets:
+        raise BenchError(f"no dual-rail cell in {netlist}")
+    return targets
+
+
+def logic_ports(cell):
+    ports = [rail for name in cell.inputs for rail in (name, f"{name}_N")]
+    ports += ["CLK", "CLK_N", "BIAS"]
+    ports += [rail for stage in cell.stages for rail in (stage.output, f"{stage.output}_N")]
+    return ports + ["VDD", "VSS"]
+
+
+def load_cases(target, ratios):
+    cases = []
+    for bits in dualrail.vectors(target):
+        for ratio in ratios:
+            for heavy_true in ([True] if ratio == 1 else [True, False]):
+                loads = dualrail.loads(target, ratio, heavy_true)
+                cases.append(dualrail.Case(bits, tuple(sorted(loads.items())),
+                                           dualrail.ratio_label(ratio, heavy_true)))
+    return cases
+
+
+def simulate(context, target, cases, tag, bias=None, vdd=None):
+    bias = bias or dualrail.BENCH_BIAS
+    folder = context.folder / tag / target.cell
+    runs = [dualrail.run(target, case, bias, context.header, context.netlist, folder / f"run{index}", vdd)
+            for index, case in enumerate(cases)]
+    tables = ngspice.run_all(runs)
+    supply = context.corner.vdd if vdd is None else vdd
+    return [dualrail.judge(target, case, table, supply) for case, table in zip(cases, tables)]
+
+
+def describe(target, outcome):
+    return f"{target.cell} {logic.vector_text(target.inputs, outcome.case.bits)} at {outcome.case.label}"
+
+
+def spike(context, targets):
+    """Lowest high rail over every cell, legal vector and load ratio from 1:5 to 5:1."""
+    lines, worst = [], None
+    for target in targets:
+        outcomes = simulate(context, target, load_cases(target, dualrail.SPIKE_RATIOS), "spike")
+        low = dualrail.worst_spike(outcomes)
+        wrong = [outcome for outcome in outcomes if not outcome.correct]
+        lines.append(f"{target.cell}: {len(outcomes)} runs, lowest high rail {low.high_min:.3f} VDD at "
+                     f"{describe(target, low)}, {len(wrong)} wrong")
+        lines += [f"  wrong: {describe(target, outcome)}: {', '.join(outcome.wrong)}" for outcome in wrong]
+        if worst is None or low.high_min < worst[0]:
+            worst = (low.high_min, describe(target, low))
+    return worst[0], lines
+
+
+def mismatch(context, targets):
+    """Largest load ratio in both orders at the lightest load with every vector still correct."""
+    lines, least = [], None
+    for target in targets:
+        def correct_at(ratio, target=target):
+            outcomes = simulate(context, target, load_cases(target, [ratio]), f"mismatch/{ratio:.4f}")
+            return all(outcome.correct for outcome in outcomes)
+
+        ratio = dualrail.search_ratio(correct_at)
+        lines.append(f"{target.cell}: every vector correct up to {ratio:.2f}:1 in both orders")
+        least = ratio if least is None else min(least, ratio)
+    return least, lines
+
+
+BENCHES = {"spike": ("high_min_frac", spike), "mismatch": ("ratio_max", mismatch)}
+
+
+def main(kind, environ=None):
+    """Runs one bench and prints its figure; the details go to report.txt in the run folder."""
+    figure, bench = BENCHES[kind]
+    try:
+        where = context(environ)
+        value, lines = bench(where, dual_rail_targets(where.netlist))
+    except (BenchError, ngspice.SimError, measure.MeasureError, spec.SpecError, logic.LogicError) as error:
+        print(f"{kind}: {error}", file=sys.stderr)
+        return 1
+    (where.folder / "report.txt").write_text("\n".join(lines) + "\n")
+    # vectors are written with '=' and signoff reads every 'name = number', so they stay in the report
+    print(f"{figure} = {value:.4f}")
+    return 0

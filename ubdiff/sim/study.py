@@ -1,0 +1,178 @@
+"""Sizing study of the output stage on schematic netlists of the dual-rail cells."""
+
+import argparse
+import csv
+import itertools
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .. import cli, logic, spec
+from ..templates import lvdcsl
+from . import dualrail, ngspice, schematic
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ["ubdiff_xor2_1", "ubdiff_and2_1", "ubdiff_pg8_1"]
+
+
+@dataclass(frozen=True)
+class Sizing:
+    sizes: tuple              # (device, width) pairs, lvdcsl.SIZE_KEYS order
+    bias: dualrail.Bias
+
+    @classmethod
+    def make(cls, base, bias, **widths):
+        sizes = dict(base)
+        for key, value in widths.items():
+            for device in key.split("_"):
+                sizes[device] = value
+        return cls(tuple((key, sizes[key]) for key in lvdcsl.SIZE_KEYS), bias)
+
+    def label(self):
+        sizes = dict(self.sizes)
+        return (f"T1/T2 {sizes['T1']:g} T7/T8 {sizes['T7']:g} P3/P4 {sizes['P3']:g} H3/H4 {sizes['H3']:g} "
+                f"T3/T4 {sizes['T3']:g} tree {sizes['tree']:g}, {self.bias.text()}")
+
+
+def load_cell(name, sizing=None):
+    cell = spec.load(ROOT / "cells" / f"{name}.yaml")
+    if sizing is not None:
+        cell = replace(cell, sizes=dict(sizing.sizes))
+    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    return cell, circuit
+
+
+def open_side_nodes(circuit, target, bits):
+    """Tree nodes joined to the top of a non-conducting side at this vector."""
+    values = logic.rail_values(target.inputs, bits)
+    tree = [device for device in circuit.devices if device.role == "tree"]
+    find = logic.connected(tree, values)
+    nets = {net for device in tree for net in (device.drain, device.source)} - {"VSS"}
+    tops = {net for net in nets if net.endswith(("xt", "xf"))}
+    open_tops = {find(top) for top in tops if find(top) != find("VSS")}
+    return sum(1 for net in nets if find(net) in open_tops)
+
+
+def hard_vectors(circuit, target, count):
+    """Vectors whose open side reaches the most floating tree nodes, for a quick first pass."""
+    ranked = sorted(target_vectors(target), key=lambda bits: (-open_side_nodes(circuit, target, bits), bits))
+    return ranked[:count]
+
+
+def target_vectors(target):
+    return dualrail.vectors(target)
+
+
+def cases(target, vectors, ratios):
+    result = []
+    for bits in vectors:
+        for ratio in ratios:
+            for heavy_true in ([True] if ratio == 1 else [True, False]):
+                loads = dualrail.loads(target, ratio, heavy_true)
+                result.append(dualrail.Case(bits, tuple(sorted(loads.items())),
+                                            dualrail.ratio_label(ratio, heavy_true)))
+    return result
+
+
+def evaluate(sizing, corner, folder, cells=CELLS, ratios=dualrail.SPIKE_RATIOS, quick=0, bias=None):
+    """Outcomes of every case of every cell at one sizing and corner; no sizing keeps each cell's own."""
+    bias = bias or sizing.bias
+    runs, jobs = [], []
+    for name in cells:
+        cell, circuit = load_cell(name, sizing)
+        target = dualrail.target(cell, circuit.ports)
+        netlist = Path(folder) / f"{name}.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(schematic.subckt(circuit))
+        vectors = hard_vectors(circuit, target, quick) if quick else dualrail.vectors(target)
+        for index, case in enumerate(cases(target, vectors, ratios)):
+            runs.append(dualrail.run(target, case, bias, ngspice.header(corner), netlist,
+                                     Path(folder) / name / f"run{index}"))
+            jobs.append((name, target, case))
+    tables = ngspice.run_all(runs)
+    results = {}
+    for (name, target, case), table in zip(jobs, tables):
+        results.setdefault(name, []).append(dualrail.judge(target, case, table, corner.vdd))
+    return results
+
+
+def summary(name, outcomes, inputs):
+    worst = dualrail.worst_spike(outcomes)
+    wrong = [outcome for outcome in outcomes if not outcome.correct]
+    return {
+        "cell": name,
+        "runs": len(outcomes),
+        "wrong": len(wrong),
+        "spike": round(worst.high_min, 3),
+        "spike_at": f"{logic.vector_text(inputs, worst.case.bits)} {worst.case.label}",
+        "delay_ps": round(max(outcome.delay for outcome in outcomes) * 1e12, 1),
+        "crowbar_fc": round(max(outcome.crowbar for outcome in outcomes) * 1e15, 2),
+        "first_wrong": (f"{logic.vector_text(inputs, wrong[0].case.bits)} {wrong[0].case.label}: "
+                        f"{', '.join(wrong[0].wrong)}") if wrong else "",
+    }
+
+
+BASE = dict(P1=0.5, P2=0.5, H3=1.0, H4=1.0, P3=0.7, P4=0.7, T3=0.8, T4=0.8, T1=1.0, T2=1.0, T7=1.0, T8=1.0,
+            T5=0.3, T6=0.3, tree=0.8)
+
+
+def coarse():
+    for t12, t78, p34, tree, bias in itertools.product((0.3, 0.4, 0.5, 0.7), (0.6, 1.0), (0.7, 1.0),
+                                                       (0.5, 0.8), (0.2, 0.3, 0.4)):
+        yield Sizing.make(BASE, dualrail.Bias(voltage=bias), T1_T2=t12, T7_T8=t78, P3_P4=p34, tree=tree)
+
+
+def fine():
+    for t12, t78, t34, tree, bias in itertools.product((0.2, 0.3), (0.8, 1.0), (0.5, 0.8), (0.4, 0.5, 0.6),
+                                                       (0.1, 0.2, 0.25)):
+        yield Sizing.make(BASE, dualrail.Bias(voltage=bias), T1_T2=t12, T7_T8=t78, T3_T4=t34, P3_P4=1.0,
+                          tree=tree)
+
+
+def candidates():
+    for t12, bias in ((0.3, 0.1), (0.2, 0.1), (0.3, 0.0)):
+        yield Sizing.make(BASE, dualrail.Bias(voltage=bias), T1_T2=t12, T7_T8=0.8, T3_T4=0.5, P3_P4=1.0,
+                          tree=0.4)
+
+
+GRIDS = {"coarse": coarse, "fine": fine, "candidates": candidates}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ubdiff.sim.study")
+    parser.add_argument("--corner", default="slow", choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--grid", default="coarse", choices=sorted(GRIDS) + ["cells"],
+                        help="'cells' runs each cell at the sizes of its description with the bench bias")
+    parser.add_argument("--quick", type=int, default=0, help="only this many hard vectors a cell")
+    parser.add_argument("--cells", nargs="*", default=CELLS)
+    parser.add_argument("--ratios", nargs="*", type=float, default=list(dualrail.SPIKE_RATIOS))
+    parser.add_argument("--out", default="build/study/sweep.csv")
+    args = parser.parse_args(argv)
+    corner = ngspice.CORNERS[args.corner]
+    out = ROOT / args.out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fields = ["sizing", "cell", "runs", "wrong", "spike", "spike_at", "delay_ps", "crowbar_fc", "first_wrong"]
+    with out.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fields)
+        writer.writeheader()
+        sizings = [None] if args.grid == "cells" else GRIDS[args.grid]()
+        for index, sizing in enumerate(sizings):
+            results = evaluate(sizing, corner, ROOT / "build" / "study" / "runs", args.cells,
+                               ratios=args.ratios, quick=args.quick, bias=dualrail.BENCH_BIAS if sizing is None else None)
+            for name, outcomes in results.items():
+                cell = spec.load(ROOT / "cells" / f"{name}.yaml")
+                label = sizing.label() if sizing else f"{name} sizes, {dualrail.BENCH_BIAS.text()}"
+                row = {"sizing": label, **summary(name, outcomes, cell.inputs)}
+                writer.writerow(row)
+                print(index, row, flush=True)
+                if sizing is None:
+                    misses = out.with_name(f"{out.stem}_{name}_wrong.txt")
+                    misses.write_text("".join(f"{logic.vector_text(cell.inputs, outcome.case.bits)} "
+                                              f"{outcome.case.label}: {', '.join(outcome.wrong)}\n"
+                                              for outcome in outcomes if not outcome.correct))
+            handle.flush()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
