@@ -135,7 +135,23 @@ def candidates():
                           tree=0.4)
 
 
-GRIDS = {"coarse": coarse, "fine": fine, "candidates": candidates}
+CHOSEN = dict(BASE, T1=0.3, T2=0.3, T7=0.8, T8=0.8, T3=0.5, T4=0.5, P3=1.0, P4=1.0, tree=0.4)
+
+
+def levers():
+    """The chosen sizing, then each lever moved alone."""
+    yield Sizing.make(CHOSEN, dualrail.BENCH_BIAS)
+    moves = [("T1_T2", 0.2), ("T1_T2", 0.4), ("T7_T8", 0.6), ("T7_T8", 1.0), ("T3_T4", 0.8), ("P3_P4", 0.7),
+             ("H3_H4", 0.7), ("tree", 0.5), ("tree", 0.8)]
+    for key, value in moves:
+        yield Sizing.make(CHOSEN, dualrail.BENCH_BIAS, **{key: value})
+    for voltage in (0.0, 0.2, 0.3):
+        yield Sizing.make(CHOSEN, dualrail.Bias(voltage=voltage))
+    yield Sizing.make(BASE, dualrail.BENCH_BIAS)
+    yield Sizing.make(BASE, dualrail.Bias(voltage=0.45))
+
+
+GRIDS = {"coarse": coarse, "fine": fine, "candidates": candidates, "levers": levers}
 
 
 def main(argv=None):
