@@ -294,7 +294,7 @@ def test_deck():
     assert lines[0].startswith("* ubdiff dual-rail bench ubdiff_xor2_1 A=1 B=0 2:1")
     assert "xdut A A_N B B_N CLK CLK_N BIAS Y Y_N VDD VSS ubdiff_xor2_1" in lines
     assert ".include /tmp/cells.spice" in lines
-    assert "wrdata data.txt v(Y) v(Y_N) v(CLK) i(vvss)" in lines
+    assert "wrdata data.txt v(Y) v(Y_N) v(CLK) i(vvss) i(vvdd)" in lines
     assert "cload_Y Y 0 2e-15" in lines and "cload_Y_N Y_N 0 1e-15" in lines
     assert lines[-1] == ".end"
 
@@ -313,7 +313,7 @@ def test_deck_supply_override():
 
 def test_columns():
     assert dualrail.columns(cell_target("ubdiff_pg8_1")) == ["v(GG)", "v(PP)", "v(GG_N)", "v(PP_N)",
-                                                             "v(CLK)", "i(vvss)"]
+                                                             "v(CLK)", "i(vvss)", "i(vvdd)"]
 
 
 # judging a run
@@ -341,7 +341,7 @@ def sampled(points, time_ns):
     return values
 
 
-def table(rails, current=1e-6):
+def table(rails, current=1e-6, supply=-2e-6):
     # times go through text, as ngspice writes them
     time_ns = [round(index * STEP, 4) for index in range(COUNT + 1)]
     result = {"time": [float(f"{when:.4f}e-9") for when in time_ns]}
@@ -349,7 +349,15 @@ def table(rails, current=1e-6):
         result[name] = sampled(points, time_ns)
     result["v(CLK)"] = sampled(CLK_WAVE, time_ns)
     result["i(vvss)"] = [current] * len(time_ns)
+    result["i(vvdd)"] = [supply] * len(time_ns)
     return result
+
+
+def test_judge_held_current():
+    target = cell_target("ubdiff_xor2_1")
+    case = dualrail.Case((0, 0), (), "1:1")
+    outcome = dualrail.judge(target, case, table({"v(Y)": LOW_WAVE, "v(Y_N)": HIGH_WAVE}, supply=-3e-6), VDD)
+    assert outcome.held == pytest.approx(3e-6)
 
 
 def judge_xor2(bits, true_rail, false_rail):
@@ -492,10 +500,11 @@ def test_bias_needs_one_source(values):
 
 
 def test_bias_lines():
-    diode = "xbias BIAS BIAS VDD VDD sg13_lv_pmos w={}u l=0.13u"
+    supply = "vvdd_bias VDD_BIAS 0 {vdd}"
+    diode = "xbias BIAS BIAS VDD_BIAS VDD_BIAS sg13_lv_pmos w={}u l=0.13u"
     assert dualrail.Bias(voltage=0.3).lines() == ["vbias BIAS 0 0.3"]
-    assert dualrail.Bias(current=40e-6).lines() == ["ibias BIAS 0 4e-05", diode.format(1)]
-    assert dualrail.Bias(resistor=7.5e3, diode_width=2).lines() == ["rbias BIAS 0 7500", diode.format(2)]
+    assert dualrail.Bias(current=40e-6).lines() == ["ibias BIAS 0 4e-05", supply, diode.format(1)]
+    assert dualrail.Bias(resistor=7.5e3, diode_width=2).lines() == ["rbias BIAS 0 7500", supply, diode.format(2)]
     assert dualrail.Bias(resistor=1.2e3).text() == "1.2 kohm under a 1 um diode"
 
 
@@ -621,7 +630,7 @@ def test_spike_picks_lowest_cell(monkeypatch, order):
                                                              {"ubdiff_xor2_1": 10, "ubdiff_and2_1": 10}))
     value, lines = cellbench.spike(None, [cell_target(name) for name in order])
     assert value == pytest.approx(0.58)
-    assert len(lines) == 2
+    assert len([line for line in lines if "lowest high rail" in line]) == 2
 
 
 @pytest.mark.parametrize("order", [TWO_CELLS, TWO_CELLS[::-1]])

@@ -16,29 +16,44 @@ def xor2(tmp_path):
     return dualrail.target(cell, circuit.ports), netlist
 
 
-# The spike figure from our sampled waveform against ngspice's own minimum of the
-# same rail in a second run with an eight times finer step.
-def test_spike_against_ngspice_minimum(tmp_path, pdk_root):
+def ngspice_measures(deck, folder, lines):
+    """Runs the deck with its data output replaced by ngspice's own measurements."""
+    fine = dualrail.MAX_STEP / 8
+    deck = re.sub(r"^\.tran .*$", f".tran 0.1p {dualrail.STOP:g}n 0 {fine:g}", deck, flags=re.MULTILINE)
+    deck = re.sub(r"^wrdata .*$", "\n".join(lines), deck, flags=re.MULTILINE)
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ngspice.spiceinit())
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    values = {}
+    for name in ("lowest", "delay", "charge"):
+        found = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, flags=re.MULTILINE)
+        assert found, f"{name} missing:\n{result.stdout[-2000:]}"
+        values[name] = float(found.group(1))
+    return values
+
+
+# Our figures from the sampled waveform against ngspice's own measurements of the
+# same run at an eight times finer step: the high rail's lowest point, CLK to the
+# falling rail, and the charge into VSS at precharge entry.
+def test_figures_against_ngspice_measurements(tmp_path, pdk_root):
     target, netlist = xor2(tmp_path)
     corner = ngspice.SLOW
     case = dualrail.Case((0, 0), tuple(sorted(dualrail.loads(target, 5, True).items())), "5:1")
     header = ngspice.header(corner)
 
     table = dualrail.run(target, case, dualrail.BENCH_BIAS, header, netlist, tmp_path / "first").execute()
-    ours = dualrail.judge(target, case, table, corner.vdd).high_min
+    ours = dualrail.judge(target, case, table, corner.vdd)
 
-    deck = dualrail.deck(target, case, dualrail.BENCH_BIAS, header, netlist)
-    fine = dualrail.MAX_STEP / 8
-    deck = re.sub(r"^\.tran .*$", f".tran 0.1p {dualrail.STOP:g}n 0 {fine:g}", deck, flags=re.MULTILINE)
-    deck = re.sub(r"^wrdata .*$", f"meas tran lowest min v(Y_N) from={dualrail.CLK_RISE:g}n "
-                                  f"to={dualrail.SAMPLE:g}n\nprint lowest", deck, flags=re.MULTILINE)
-    folder = tmp_path / "second"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(ngspice.spiceinit())
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    found = re.search(r"^lowest\s*=\s*(\S+)", result.stdout, flags=re.MULTILINE)
-    assert found, result.stdout[-2000:]
-    theirs = float(found.group(1)) / corner.vdd
+    half = corner.vdd / 2
+    theirs = ngspice_measures(dualrail.deck(target, case, dualrail.BENCH_BIAS, header, netlist), tmp_path / "second", [
+        f"meas tran lowest min v(Y_N) from={dualrail.CLK_RISE:g}n to={dualrail.SAMPLE:g}n",
+        f"meas tran delay trig v(CLK) val={half:g} rise=1 targ v(Y) val={half:g} fall=1",
+        f"meas tran charge integ i(vvss) from={dualrail.CLK_FALL:g}n to={dualrail.STOP:g}n",
+        "print lowest delay charge"])
 
-    assert ours == pytest.approx(theirs, abs=0.01)
+    assert ours.correct
+    assert ours.high_min == pytest.approx(theirs["lowest"] / corner.vdd, abs=0.01)
+    assert ours.delay == pytest.approx(theirs["delay"], abs=2e-12)
+    assert ours.crowbar == pytest.approx(theirs["charge"], rel=0.05)
+    assert ours.crowbar > 0

@@ -112,8 +112,13 @@ def spike(context, targets):
         outcomes = simulate(context, target, load_cases(target, dualrail.SPIKE_RATIOS), "spike")
         low = dualrail.worst_spike(outcomes)
         wrong = [outcome for outcome in outcomes if not outcome.correct]
+        equal = [outcome for outcome in outcomes if outcome.case.label == dualrail.ratio_label(1, True)]
         lines.append(f"{target.cell}: {len(outcomes)} runs, lowest high rail {low.high_min:.3f} VDD at "
                      f"{describe(target, low)}, {len(wrong)} wrong")
+        lines.append(f"  CLK to output {max(outcome.delay for outcome in equal) * 1e12:.1f} ps at equal loads, "
+                     f"{max(outcome.delay for outcome in outcomes) * 1e12:.1f} ps over every ratio; "
+                     f"charge into VSS at precharge entry up to {max(o.crowbar for o in outcomes) * 1e15:.2f} fC; "
+                     f"supply current while evaluated up to {max(o.held for o in outcomes) * 1e6:.2f} uA")
         lines += [f"  wrong: {describe(target, outcome)}: {', '.join(outcome.wrong)}" for outcome in wrong]
         if worst is None or low.high_min < worst[0]:
             worst = (low.high_min, describe(target, low))

@@ -19,6 +19,7 @@ INPUT_FALL = 0.4
 CLK_RISE = 0.6
 INPUT_RETURN = 1.3
 SAMPLE = 1.75
+HELD_FROM = 1.5
 CLK_FALL = 1.8
 CLK_N_RISE = 1.85
 STOP = 2.4
@@ -52,10 +53,12 @@ class Bias:
     def lines(self):
         if self.voltage is not None:
             return [f"vbias BIAS 0 {self.voltage:g}"]
-        diode = f"xbias BIAS BIAS VDD VDD sg13_lv_pmos w={self.diode_width:g}u l=0.13u"
+        # the fixture has its own supply so that the cell's supply current leaves it out
+        diode = ["vvdd_bias VDD_BIAS 0 {vdd}",
+                 f"xbias BIAS BIAS VDD_BIAS VDD_BIAS sg13_lv_pmos w={self.diode_width:g}u l=0.13u"]
         if self.current is not None:
-            return [f"ibias BIAS 0 {self.current:g}", diode]
-        return [f"rbias BIAS 0 {self.resistor:g}", diode]
+            return [f"ibias BIAS 0 {self.current:g}"] + diode
+        return [f"rbias BIAS 0 {self.resistor:g}"] + diode
 
     def text(self):
         if self.voltage is not None:
@@ -175,7 +178,7 @@ def deck(target, case, bias, header, netlist, vdd=None):
 
 def columns(target):
     rails = [f"v({output})" for output in target.outputs] + [f"v({output}_N)" for output in target.outputs]
-    return rails + ["v(CLK)", "i(vvss)"]
+    return rails + ["v(CLK)", "i(vvss)", "i(vvdd)"]
 
 
 def run(target, case, bias, header, netlist, folder, vdd=None):
@@ -190,6 +193,7 @@ class Outcome:
     high_min: float = math.inf       # lowest level of a rail that stays high, over VDD
     delay: float = 0.0               # CLK to the slowest falling rail, s
     crowbar: float = 0.0             # charge into VSS from CLK falling to the end, C
+    held: float = 0.0                # mean supply current in the stable state, A
 
 
 def judge(target, case, table, vdd):
@@ -221,6 +225,10 @@ def judge(target, case, table, vdd):
 
     outcome.correct = not outcome.wrong
     outcome.crowbar = measure.integral(time, table["i(vvss)"], CLK_FALL * NS, stop)
+
+    # the supply source's current is negative while it delivers
+    settled, span = HELD_FROM * NS, (SAMPLE - HELD_FROM) * NS
+    outcome.held = -measure.integral(time, table["i(vvdd)"], settled, sample) / span
     return outcome
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import cli, logic, spec
 from ..templates import lvdcsl
-from . import dualrail, ngspice, schematic
+from . import cellbench, dualrail, ngspice, schematic, vmin
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["ubdiff_xor2_1", "ubdiff_and2_1", "ubdiff_pg8_1"]
@@ -19,19 +19,21 @@ CELLS = ["ubdiff_xor2_1", "ubdiff_and2_1", "ubdiff_pg8_1"]
 class Sizing:
     sizes: tuple              # (device, width) pairs, lvdcsl.SIZE_KEYS order
     bias: dualrail.Bias
+    bare_series: bool = True  # series nodes of two tree devices drawn without a contact
 
     @classmethod
-    def make(cls, base, bias, **widths):
+    def make(cls, base, bias, bare_series=True, **widths):
         sizes = dict(base)
         for key, value in widths.items():
             for device in key.split("_"):
                 sizes[device] = value
-        return cls(tuple((key, sizes[key]) for key in lvdcsl.SIZE_KEYS), bias)
+        return cls(tuple((key, sizes[key]) for key in lvdcsl.SIZE_KEYS), bias, bare_series)
 
     def label(self):
         sizes = dict(self.sizes)
         return (f"T1/T2 {sizes['T1']:g} T7/T8 {sizes['T7']:g} P3/P4 {sizes['P3']:g} H3/H4 {sizes['H3']:g} "
-                f"T3/T4 {sizes['T3']:g} tree {sizes['tree']:g}, {self.bias.text()}")
+                f"T3/T4 {sizes['T3']:g} tree {sizes['tree']:g}, {self.bias.text()}"
+                + ("" if self.bare_series else ", series nodes contacted"))
 
 
 def load_cell(name, sizing=None):
@@ -83,7 +85,7 @@ def evaluate(sizing, corner, folder, cells=CELLS, ratios=dualrail.SPIKE_RATIOS, 
         target = dualrail.target(cell, circuit.ports)
         netlist = Path(folder) / f"{name}.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(schematic.subckt(circuit))
+        netlist.write_text(schematic.subckt(circuit, sizing.bare_series if sizing else True))
         vectors = hard_vectors(circuit, target, quick) if quick else dualrail.vectors(target)
         for index, case in enumerate(cases(target, vectors, ratios)):
             runs.append(dualrail.run(target, case, bias, ngspice.header(corner), netlist,
@@ -107,6 +109,7 @@ def summary(name, outcomes, inputs):
         "spike_at": f"{logic.vector_text(inputs, worst.case.bits)} {worst.case.label}",
         "delay_ps": round(max(outcome.delay for outcome in outcomes) * 1e12, 1),
         "crowbar_fc": round(max(outcome.crowbar for outcome in outcomes) * 1e15, 2),
+        "held_ua": round(max(outcome.held for outcome in outcomes) * 1e6, 2),
         "first_wrong": (f"{logic.vector_text(inputs, wrong[0].case.bits)} {wrong[0].case.label}: "
                         f"{', '.join(wrong[0].wrong)}") if wrong else "",
     }
@@ -151,7 +154,57 @@ def levers():
     yield Sizing.make(BASE, dualrail.Bias(voltage=0.45))
 
 
-GRIDS = {"coarse": coarse, "fine": fine, "candidates": candidates, "levers": levers}
+def contacted():
+    yield Sizing.make(CHOSEN, dualrail.BENCH_BIAS, bare_series=False)
+
+
+GRIDS = {"coarse": coarse, "fine": fine, "candidates": candidates, "levers": levers, "contacted": contacted}
+
+
+def bias_points(folder, resistors=(1.0e3, 1.2e3, 1.5e3, 2.0e3, 4.0e3, 7.5e3)):
+    """BIAS and the reference current of the bench fixture at each corner, from operating points."""
+    lines = []
+    for corner in ngspice.CORNERS.values():
+        for resistor in resistors:
+            bias = dualrail.Bias(resistor=resistor)
+            deck = "\n".join([f"* ubdiff bias fixture {bias.text()}", ngspice.header(corner).rstrip(),
+                              *bias.lines(), ".control", "set wr_singlescale",
+                              "set wr_vecnames", f"dc vvdd_bias {corner.vdd - 0.001:g} {corner.vdd:g} 0.001",
+                              "wrdata data.txt v(BIAS)", ".endc", ".end"]) + "\n"
+            # a two-point sweep that ends at the corner's supply, because an operating point writes one row
+            table = ngspice.Run(Path(folder) / f"{corner.name}_{resistor:g}", deck, ["v(BIAS)"]).execute()
+            voltage = table["v(BIAS)"][-1]
+            lines.append(f"{corner.name}: {resistor / 1e3:g} kohm, BIAS {voltage:.3f} V, "
+                         f"{voltage / resistor * 1e6:.1f} uA")
+    return lines
+
+
+def report(corner, cells, folder):
+    """The spike, mismatch and lowest-supply benches on the schematic netlists at each cell's own sizes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(schematic.subckt(load_cell(name)[1]) for name in cells))
+    where = cellbench.Context(corner, ngspice.header(corner), netlist.resolve(), folder)
+    targets = cellbench.dual_rail_targets(netlist)
+    lines = [f"schematic netlists at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
+             f"bias {dualrail.BENCH_BIAS.text()}"]
+    spike, details = cellbench.spike(where, targets)
+    lines += [f"spike: {spike:.4f} VDD"] + details
+    ratio, details = cellbench.mismatch(where, targets)
+    lines += [f"mismatch: {ratio:.4f}"] + details
+    for target in targets:
+        supply, details = vmin.bench(where, [target])
+        lines += [f"vmin {target.cell}: {supply:.4f}"] + ["  " + line for line in details]
+    return lines
+
+
+def case_rows(name, outcomes, inputs):
+    return [{"cell": name, "vector": logic.vector_text(inputs, outcome.case.bits), "loads": outcome.case.label,
+             "correct": int(outcome.correct), "high_min": round(outcome.high_min, 4),
+             "delay_ps": round(outcome.delay * 1e12, 1), "crowbar_fc": round(outcome.crowbar * 1e15, 3),
+             "held_ua": round(outcome.held * 1e6, 3),
+             "wrong": "; ".join(outcome.wrong)} for outcome in outcomes]
 
 
 def main(argv=None):
@@ -163,11 +216,25 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="*", default=CELLS)
     parser.add_argument("--ratios", nargs="*", type=float, default=list(dualrail.SPIKE_RATIOS))
     parser.add_argument("--out", default="build/study/sweep.csv")
+    parser.add_argument("--bias", action="store_true", help="only the operating points of the bias fixture")
+    parser.add_argument("--report", action="store_true",
+                        help="run the spike, mismatch and vmin benches on the schematic netlists instead")
     args = parser.parse_args(argv)
     corner = ngspice.CORNERS[args.corner]
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    fields = ["sizing", "cell", "runs", "wrong", "spike", "spike_at", "delay_ps", "crowbar_fc", "first_wrong"]
+    if args.bias:
+        lines = bias_points(ROOT / "build" / "study" / "bias")
+        out.write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return 0
+    if args.report:
+        lines = report(corner, args.cells, ROOT / "build" / "study" / f"report_{corner.name}")
+        out.write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return 0
+    fields = ["sizing", "cell", "runs", "wrong", "spike", "spike_at", "delay_ps", "crowbar_fc", "held_ua",
+              "first_wrong"]
     with out.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fields)
         writer.writeheader()
@@ -182,10 +249,11 @@ def main(argv=None):
                 writer.writerow(row)
                 print(index, row, flush=True)
                 if sizing is None:
-                    misses = out.with_name(f"{out.stem}_{name}_wrong.txt")
-                    misses.write_text("".join(f"{logic.vector_text(cell.inputs, outcome.case.bits)} "
-                                              f"{outcome.case.label}: {', '.join(outcome.wrong)}\n"
-                                              for outcome in outcomes if not outcome.correct))
+                    rows = case_rows(name, outcomes, cell.inputs)
+                    with out.with_name(f"{out.stem}_{name}_cases.csv").open("w", newline="") as cases_file:
+                        case_writer = csv.DictWriter(cases_file, list(rows[0]))
+                        case_writer.writeheader()
+                        case_writer.writerows(rows)
             handle.flush()
     return 0
 
