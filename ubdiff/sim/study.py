@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import cli, logic, spec
 from ..templates import lvdcsl
-from . import cellbench, dualrail, ngspice, schematic, vmin
+from . import cellbench, dualrail, measure, ngspice, schematic, vmin
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["ubdiff_xor2_1", "ubdiff_and2_1", "ubdiff_pg8_1"]
@@ -199,6 +199,29 @@ def report(corner, cells, folder):
     return lines
 
 
+def coupling(corner, folder):
+    """Top of the carry gate's open true side just before CLK rises, kill-then-generates vector."""
+    lines = []
+    for label, sizing in (("starting sizes", Sizing.make(BASE, dualrail.BENCH_BIAS)),
+                          ("chosen sizes", Sizing.make(CHOSEN, dualrail.BENCH_BIAS))):
+        cell, circuit = load_cell("ubdiff_pg8_1", sizing)
+        target = dualrail.target(cell, circuit.ports)
+        netlist = Path(folder) / f"{label.split()[0]}.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(schematic.subckt(circuit))
+        bits = (0, 0, 0, 0, 1, 1, 1, 0)
+        case = dualrail.Case(bits, tuple(sorted(dualrail.loads(target, 1, True).items())), "1:1")
+        run = dualrail.run(target, case, sizing.bias, ngspice.header(corner), netlist.resolve(),
+                           Path(folder) / label.split()[0])
+        run.deck = run.deck.replace("wrdata data.txt ", "wrdata data.txt v(xdut.gg_xt) ")
+        run.columns = ["v(xdut.gg_xt)"] + run.columns
+        table = run.execute()
+        before = dualrail.CLK_RISE * dualrail.NS - 10e-12
+        lines.append(f"{corner.name}, {label}: XT of GG at {measure.value_at(table['time'], table['v(xdut.gg_xt)'], before):.3f} V "
+                     f"10 ps before CLK rises, {logic.vector_text(target.inputs, bits)}")
+    return lines
+
+
 def case_rows(name, outcomes, inputs):
     return [{"cell": name, "vector": logic.vector_text(inputs, outcome.case.bits), "loads": outcome.case.label,
              "correct": int(outcome.correct), "high_min": round(outcome.high_min, 4),
@@ -217,6 +240,7 @@ def main(argv=None):
     parser.add_argument("--ratios", nargs="*", type=float, default=list(dualrail.SPIKE_RATIOS))
     parser.add_argument("--out", default="build/study/sweep.csv")
     parser.add_argument("--bias", action="store_true", help="only the operating points of the bias fixture")
+    parser.add_argument("--coupling", action="store_true", help="only the coupling of the inputs into the open tree")
     parser.add_argument("--report", action="store_true",
                         help="run the spike, mismatch and vmin benches on the schematic netlists instead")
     args = parser.parse_args(argv)
@@ -225,6 +249,11 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     if args.bias:
         lines = bias_points(ROOT / "build" / "study" / "bias")
+        out.write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return 0
+    if args.coupling:
+        lines = coupling(corner, ROOT / "build" / "study" / "coupling")
         out.write_text("\n".join(lines) + "\n")
         print("\n".join(lines))
         return 0
