@@ -54,7 +54,7 @@ First review
      - Wider tree devices dropped the spike to 0.43 VDD and failed the 5:1 load ratio. A tree built as two networks from its tops failed at 2:1. A spike row measured at equal loads missed a dip to 0.465 VDD at 1.5:1.
      - medium
      - Trees are rooted at VSS with one device for each shared literal, and a structure check enforces it. The spike figure is the worst over load ratios from 1:5 to 5:1. Wider trees are no longer used as a remedy.
-     - Partly. The structure check is covered by ``tests/test_logic.py``. The sweep of tree width against load ratio belongs to the sizing study and is not run yet.
+     - The structure check is covered by ``tests/test_logic.py``. The levers run of the sizing study (LVDCSL document, "Sizing") moved the tree width alone at ss over every legal vector and every ratio from 1:5 to 5:1. The carry gate's lowest high rail went from 0.684 VDD at 0.4 um to 0.612 VDD at 0.5 um, and at 0.8 um 80 of its 567 cases evaluated the wrong way.
    * - 9
      - A B-side device moved off its mirror position finds no free column at the 0.51 um contacted pitch, so the build stopped in the router before the symmetry check ran. A failed build does not count as a catch.
      - medium
@@ -64,7 +64,7 @@ First review
      - At the starting sizes the carry gate evaluates its kill-then-generates vector the wrong way at ss. B shares charge with three open chain nodes and stalls below threshold while T1 lifts A.
      - high
      - Sizing starts at ss with all 81 legal vectors at the lightest load and in both mismatch orders. A sweep of 288 sizings of this vector at ss found 108 that are correct with the high rail above 0.5 VDD at 1 fF and 5 fF. If sizing cannot fix the gate, the stage is changed and reviewed again.
-     - Not covered yet. Planned: the 81-vector run at tt and ss, and the spike depth and load mismatch rows.
+     - The sizing study (LVDCSL document). At the chosen sizes every one of the carry gate's 81 vectors is correct at tt and ss at every ratio from 1:5 to 5:1 on schematic netlists with the template's junctions, and the kill-then-generates vector is now the one with the lowest high rail (0.684 VDD at ss). The ``spike`` and ``mismatch`` benches run in CI on the extracted ``ubdiff_xor2_1``. The proof on the extracted carry gate comes with that cell (``todo:cell:ubdiff_pg8_1``).
    * - 11
      - The CI budget could not hold the transistor-level runs. 100 patterns on the block take 33 to 60 minutes, and a naive characterisation of the carry gate takes about 20 minutes per corner on one core.
      - high
@@ -84,7 +84,7 @@ First review
      - A 1 um diode PMOS reaches a BIAS near 0.4 V only at 20 to 50 uA. With BIAS at 0.6 to 0.7 V the high rail fell to 0.63 VDD at ss.
      - medium
      - The sizing study sizes the diode device and the reference current together and states the running current.
-     - Not covered yet. Planned: the bias cell's stated bench and the spike depth row.
+     - Partly. The sizing study puts BIAS at 0.105 V at ss (0.164 V at tt), which a 1 um diode reaches at 87 uA (136 uA at tt) into the benches' 1.2 kohm fixture. BIAS at 0.3 V still passes at ss with a lower high rail, and BIAS at 0 V fails one case. The bias cell's own bench comes with that cell (``todo:cell:ubdiff_bias_1``).
 
 Second review
 -------------
@@ -148,6 +148,41 @@ Found while building
      - high
      - The router was redesigned and reviewed again (R1 to R5 below). Negotiation finds a complete routing, and a CP-SAT ILP selects one whole-net candidate for each net and must prove it OPTIMAL. The flow model is gone. ``ubdiff_xor2_1`` now routes in 4 rounds with 39 candidates and a selection that proves OPTIMAL in 0 conflicts.
      - ``tests/test_route.py``, ``tests/test_draw.py`` and the ``make bench`` table in the layout document. Repeatability is covered by ``tests/test_draw.py::test_same_layout_under_two_hash_seeds`` and by ``signoff``'s rebuilt check of the committed LEF.
+
+Found in the sizing study
+-------------------------
+
+These cases came out of the sizing study (LVDCSL document). They change sizes and figures, not the plan's stage or clocking, and the study's own runs cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The inputs fall in the input window, after ``CLK_N`` has fallen, when A, B and the open tree float. Their falling gates couple the open side's nodes below VSS before ``CLK`` rises (XT of the carry gate's generate tree at -0.19 V at ss with the starting sizes, -0.17 V with the chosen ones), so the open side takes more charge from the rail that stays high than the review's decks showed (their inputs fell while ``CLK_N`` was still high). At the plan's starting sizes 422 of the carry gate's 567 cases at ss evaluated the wrong way, not only the kill-then-generates vector.
+     - high
+     - Every bench drives the inputs in the input window. The chosen sizes (T1 and T2 at 0.3 um, T7 and T8 at 0.8 um, T3 and T4 at 0.5 um, P3 and P4 at 1.0 um, tree devices at 0.4 um, BIAS near 0.1 V at ss) are correct in every case at tt and ss.
+     - The study's coupling run, its levers run at commit cdd104f, and the schematic runs of every cell at both corners.
+   * - L2
+     - Both keeper extremes fail. With BIAS at 0 V, or with T7 and T8 at 1.0 um, ``PP_N`` of the carry gate stays high at 1:5. With T1 and T2 at 0.2 um, ``GG`` stays high in 7 cases at 5:1.
+     - medium
+     - BIAS comes from a reference near 0.1 V at ss instead of a switch, and T1 and T2 stay at 0.3 um.
+     - The levers run of the study at commit cdd104f.
+   * - L3
+     - Once a gate has evaluated, B (or A) reaches only VDD less an NMOS threshold through T2 (or T1), so P3 (or P4) stays weakly on. Its header feeds a current into the low rail against T3 (or T4) for as long as ``CLK`` is high, about 5.5 uA a gate at tt and ss.
+     - low
+     - None for now. The current flows only while ``CLK`` is high and the headers are off in standby, so the standby rows are not affected. The figure is stated with each cell's results.
+     - The held current of the ``spike`` bench report and the study's schematic runs.
+   * - L4
+     - The lowest working supply of ``ubdiff_xor2_1`` at ss is 1.10 times twice the larger model threshold, over the stretch bound of 1.0. At tt it is 0.99.
+     - low
+     - None. The row is a stretch goal and stays a listed miss with its figure.
+     - The ``vmin`` bench on the extracted cell in every CI run.
 
 Review of the placement and routing redesign
 --------------------------------------------

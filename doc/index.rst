@@ -1,10 +1,11 @@
 ubdiff documents
 ================
 
-These documents describe the design of the ubdiff cell kit and how it is checked. The design review table is written. The description of the LVDCSL gate and its templates (``lvdcsl.rst``) and the characterisation method (``characterisation.rst``) will follow.
+These documents describe the design of the ubdiff cell kit and how it is checked. The characterisation method will follow.
 
 .. toctree::
    :maxdepth: 1
 
+   lvdcsl
    layout
    design_review
