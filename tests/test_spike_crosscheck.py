@@ -26,7 +26,7 @@ def ngspice_measures(deck, folder, lines):
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     values = {}
-    for name in ("lowest", "delay", "charge"):
+    for name in ("lowest", "delay", "charge", "held"):
         found = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, flags=re.MULTILINE)
         assert found, f"{name} missing:\n{result.stdout[-2000:]}"
         values[name] = float(found.group(1))
@@ -35,7 +35,8 @@ def ngspice_measures(deck, folder, lines):
 
 # Our figures from the sampled waveform against ngspice's own measurements of the
 # same run at an eight times finer step: the high rail's lowest point, CLK to the
-# falling rail, and the charge into VSS at precharge entry.
+# falling rail, the charge into VSS at precharge entry and the mean supply current
+# in the stable state.
 def test_figures_against_ngspice_measurements(tmp_path, pdk_root):
     target, netlist = xor2(tmp_path)
     corner = ngspice.SLOW
@@ -50,10 +51,14 @@ def test_figures_against_ngspice_measurements(tmp_path, pdk_root):
         f"meas tran lowest min v(Y_N) from={dualrail.CLK_RISE:g}n to={dualrail.SAMPLE:g}n",
         f"meas tran delay trig v(CLK) val={half:g} rise=1 targ v(Y) val={half:g} fall=1",
         f"meas tran charge integ i(vvss) from={dualrail.CLK_FALL:g}n to={dualrail.STOP:g}n",
-        "print lowest delay charge"])
+        f"meas tran held avg i(vvdd) from={dualrail.HELD_FROM:g}n to={dualrail.SAMPLE:g}n",
+        "print lowest delay charge held"])
 
     assert ours.correct
     assert ours.high_min == pytest.approx(theirs["lowest"] / corner.vdd, abs=0.01)
     assert ours.delay == pytest.approx(theirs["delay"], abs=2e-12)
     assert ours.crowbar == pytest.approx(theirs["charge"], rel=0.05)
     assert ours.crowbar > 0
+    # the source's current is negative while it delivers
+    assert ours.held == pytest.approx(-theirs["held"], rel=0.05)
+    assert ours.held > 0
