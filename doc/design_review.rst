@@ -174,7 +174,7 @@ These cases came out of the sizing study (LVDCSL document). They change sizes an
      - BIAS comes from a reference near 0.1 V at ss instead of a switch, and T1 and T2 stay at 0.3 um.
      - The levers run of the study at commit cdd104f.
    * - L3
-     - Once a gate has evaluated, B (or A) reaches only VDD less an NMOS threshold through T2 (or T1), so P3 (or P4) stays weakly on. Its header feeds a current into the low rail against T3 (or T4) for as long as ``CLK`` is high, about 5.5 uA a gate at tt and ss.
+     - Once a gate has evaluated, B (or A) reaches only VDD less an NMOS threshold through T2 (or T1), so P3 (or P4) stays weakly on. Its header feeds a current into the low rail against T3 (or T4) for as long as ``CLK`` is high, up to 7.0 uA a gate on the schematic netlists and 11.2 uA on the extracted XOR2 at ss.
      - low
      - None for now. The current flows only while ``CLK`` is high and the headers are off in standby, so the standby rows are not affected. The figure is stated with each cell's results.
      - The held current of the ``spike`` bench report and the study's schematic runs.
@@ -183,6 +183,11 @@ These cases came out of the sizing study (LVDCSL document). They change sizes an
      - low
      - None. The row is a stretch goal and stays a listed miss with its figure.
      - The ``vmin`` bench on the extracted cell in every CI run.
+   * - L5
+     - The falling rail has a slow tail. The extracted XOR2 at ss reaches VDD/2 483 ps after ``CLK`` but 0.1 VDD only after 910 ps. That tail, not a wrong evaluation, ends the mismatch search and the lowest supply. The carry gate's mismatch limit at ss is 5.05 on its schematic netlist, where all four bits propagate and ``PP_N`` falls under the heavy load, 1 % over the row, and extraction cost the XOR2 a third of its ratio.
+     - high
+     - None yet. The drawn carry gate is judged on the mismatch row as soon as it is extracted. Wider T3 and T4 (more charge into VSS at precharge entry) and a later sample (a longer evaluation in the phase generator's timing) are the levers to try. Neither has been run against the tail yet.
+     - ``tests/test_mismatch_crosscheck.py`` and the study's report run at ss. The extracted carry gate comes with that cell.
 
 Review of the placement and routing redesign
 --------------------------------------------

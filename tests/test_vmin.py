@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from ubdiff.sim import cellbench, ngspice, vmin
+from ubdiff import cli, spec
+from ubdiff.sim import cellbench, dualrail, ngspice, vmin
 
 
 # current threshold
@@ -149,3 +150,14 @@ def test_kit_thresholds(pdk_root, tmp_path, monkeypatch):
     table = ngspice.Run(tmp_path / "op", deck, ["id"]).execute()
     assert table["time"][0] == pytest.approx(0.05)
     assert table["id"][0] == pytest.approx(vmin.TARGET, rel=0.05)
+
+
+@pytest.mark.parametrize("count, tail", [(3, ""), (4, "; and 1 more")])
+def test_wrong_text_shows_three_vectors(count, tail):
+    cell = spec.load(cli.ROOT / "cells" / "ubdiff_xor2_1.yaml")
+    target = dualrail.target(cell, cellbench.logic_ports(cell))
+    outcomes = [(target, dualrail.Outcome(dualrail.Case((index % 2, index // 2 % 2), (), "1:1"), correct=False,
+                                          wrong=["Y does not fall"])) for index in range(count)]
+    text = vmin.wrong_text(vmin.Evaluation(0.9, outcomes))
+    assert text.count("Y does not fall") == 3
+    assert text.endswith("Y does not fall" + tail)

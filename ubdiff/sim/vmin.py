@@ -167,9 +167,12 @@ def evaluate(context, targets, vdd, tag):
     return Evaluation(vdd, outcomes)
 
 
-def wrong_text(evaluation):
-    return "; ".join(f"{cellbench.describe(target, outcome)}: {', '.join(outcome.wrong)}"
-                     for target, outcome in evaluation.wrong)
+def wrong_text(evaluation, shown=3):
+    """The first few wrong vectors; a supply far too low fails every one of them."""
+    text = "; ".join(f"{cellbench.describe(target, outcome)}: {', '.join(outcome.wrong)}"
+                     for target, outcome in evaluation.wrong[:shown])
+    hidden = len(evaluation.wrong) - shown
+    return text + (f"; and {hidden} more" if hidden > 0 else "")
 
 
 def bench(context, targets):
