@@ -188,6 +188,11 @@ These cases came out of the sizing study (LVDCSL document). They change sizes an
      - high
      - None yet. The drawn carry gate is judged on the mismatch row as soon as it is extracted. Wider T3 and T4 (more charge into VSS at precharge entry) and a later sample (a longer evaluation in the phase generator's timing) are the levers to try. Neither has been run against the tail yet.
      - ``tests/test_mismatch_crosscheck.py`` and the study's report run at ss. The extracted carry gate comes with that cell.
+   * - L6
+     - The three benches do not fit the CI budget once the carry gate is in the library. The study's report run, the same bench code on the three schematic cells, took 2,930 runs and 631 s on 6 workers at ss and 1,958 runs and 414 s at tt, about 1.3 s of one core a run. On 2 cores that is 31 and 21 minutes, against 22 minutes for the whole of ``signoff run`` in the plan's budget. The carry gate takes 2,754 of the runs at ss (567 spike, 1,215 mismatch, 972 lowest supply).
+     - high
+     - None yet, and nothing is to be skipped. The carry gate's issue needs a faster method before the cell joins the benches: for example fewer runs in the mismatch search once the row's bound is passed, a shorter transient, or the lowest supply searched on the vectors that failed first with every vector run once at the result.
+     - The run counts and times of the study's report runs at 1869b16 (LVDCSL document, "Runs").
 
 Review of the placement and routing redesign
 --------------------------------------------

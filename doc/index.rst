@@ -7,5 +7,6 @@ These documents describe the design of the ubdiff cell kit and how it is checked
    :maxdepth: 1
 
    lvdcsl
+   pg8_vectors
    layout
    design_review

@@ -153,3 +153,339 @@ Each run reports:
 The benches on top of these runs are ``spike`` (the lowest spike over every legal vector and every ratio from 1:5 to 5:1), ``mismatch`` (the largest ratio up to 10 in both orders at which every vector is still correct, by six halvings of its logarithm from the range 1 to 10) and ``vmin`` (the lowest supply at which every vector is correct at equal lightest loads, by bisection from 0.3 V to the corner's supply, over twice the larger of the NMOS and PMOS constant-current thresholds at 100 nA times W/L, |VDS| 50 mV, W/L 1 um / 0.13 um). ``signoff`` runs them on the extracted cells as its ``spike``, ``mismatch`` and ``vmin`` benches. ``python -m ubdiff.sim.study --report`` runs the same code on the schematic netlists.
 
 Study netlists carry the junctions that the template draws: 0.415 um times the width on each side of a contacted shared node, 0.175 um on each side of a bare series node (a node that joins exactly two tree devices and nothing else), and 0.565 um at a chain end. One ngspice process with one thread runs each case, and a pool keeps the cores busy.
+
+Sizing
+------
+
+The plan started from T1, T2, T7 and T8 at 1.0 um, T3 and T4 at 0.8 um, P3 and P4 at 0.7 um and tree devices at 0.8 um. In our testbench those sizes fail at ss. With the bench's bias fixture, 422 of the carry gate's 567 cases evaluate the wrong way and the XOR2's high rail dips to 0.519 VDD. With BIAS at 0.45 V, nearer the plan's few hundred millivolts, 488 of the carry gate's cases and 16 of the XOR2's 28 fail (levers run, last two rows). The review's decks let the inputs fall while ``CLK_N`` was still high. In our testbench they fall in the input window, when A, B and the open side float, and the falling gates couple the open side's nodes below VSS. The coupling run puts XT of the carry gate's generate tree at -0.191 V at ss 10 ps before ``CLK`` rises with the starting sizes, and at -0.167 V with the chosen ones. When ``CLK`` rises, the rail that stays high has to lift all of that through T2 (or T1), and with wide T1 and T2 it falls with it.
+
+The chosen sizing came out of a coarse grid of 96 sizings and a fine grid of 72 around its best points, run on the vectors whose open side holds the most floating tree nodes (``--quick``), and of three candidates run over every vector. Those grids are kept in the study's code, but their runs were made before the benches' last changes and their outputs were not kept, so no figure on this page comes from them. The levers run then starts from the chosen sizing and moves one lever at a time, over every legal vector of the three cells at every load case from 1:5 to 5:1, at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 14 16
+
+   * - Sizing at ss
+     - Carry gate cases wrong (of 567)
+     - Carry gate lowest high rail (VDD)
+     - Carry gate slowest output (ps)
+     - XOR2 lowest high rail (VDD)
+     - Carry gate charge into VSS (fC)
+   * - chosen sizes, BIAS from the fixture (0.105 V)
+     - 0
+     - 0.684
+     - 681
+     - 0.848
+     - 10.76
+   * - T1, T2 at 0.2 um
+     - 7
+     - 0.755
+     - 749
+     - 0.868
+     - 10.87
+   * - T1, T2 at 0.4 um
+     - 0
+     - 0.573
+     - 642
+     - 0.826
+     - 10.57
+   * - T7, T8 at 0.6 um
+     - 0
+     - 0.671
+     - 669
+     - 0.850
+     - 9.97
+   * - T7, T8 at 1.0 um
+     - 1
+     - 0.695
+     - 721
+     - 0.848
+     - 11.54
+   * - T3, T4 at 0.8 um
+     - 0
+     - 0.696
+     - 672
+     - 0.849
+     - 12.31
+   * - P3, P4 at 0.7 um
+     - 0
+     - 0.530
+     - 760
+     - 0.814
+     - 9.88
+   * - H3, H4 at 0.7 um
+     - 0
+     - 0.623
+     - 659
+     - 0.832
+     - 10.77
+   * - tree at 0.5 um
+     - 0
+     - 0.612
+     - 628
+     - 0.830
+     - 10.76
+   * - tree at 0.8 um
+     - 80
+     - 0.022
+     - 856
+     - 0.783
+     - 10.75
+   * - BIAS at 0 V
+     - 1
+     - 0.706
+     - 694
+     - 0.854
+     - 10.75
+   * - BIAS at 0.2 V
+     - 0
+     - 0.650
+     - 669
+     - 0.840
+     - 10.77
+   * - BIAS at 0.3 V
+     - 0
+     - 0.583
+     - 688
+     - 0.824
+     - 10.78
+   * - starting sizes, BIAS from the fixture
+     - 422
+     - 0.002
+     - 631
+     - 0.519
+     - 10.24
+   * - starting sizes, BIAS at 0.45 V
+     - 488
+     - 0.002
+     - 475
+     - 0.006 (16 wrong)
+     - 11.36
+
+Where cases are wrong, the slowest output is taken over the rails that did fall. What the run shows, lever by lever:
+
+- T1 and T2 are the strongest lever on the spike, because the wider they are, the more charge the high rail gives to the open side. At 0.2 um they are too weak for the falling rail, which does not fall in 7 cases (``GG`` at 5:1 among them). At 0.4 um every case is correct but the lowest high rail drops from 0.684 to 0.573 VDD. We keep 0.3 um.
+- T7 and T8 at 1.0 um let one case fail (``PP_N`` at 1:5). At 0.6 um the lowest high rail is 0.013 VDD lower and the charge into VSS 7 % less. We keep 0.8 um.
+- P3, P4 and their headers restore the high rail. Narrower ones only lower it, so both stay at the 1.0 um that a strip holds.
+- T3 and T4 at 0.8 um raise the lowest high rail by 0.012 VDD but take 14 % more charge into VSS at precharge entry. We keep 0.5 um, which is smaller and takes less charge.
+- Wider tree devices are no remedy (review finding 8). At 0.5 um the lowest high rail drops to 0.612 VDD, and at 0.8 um 80 cases evaluate the wrong way.
+- BIAS is best near 0.1 V at ss. At 0 V one case fails (``PP_N`` at 1:5), and at 0.2 V and 0.3 V the high rail is lower.
+
+The study's netlists give a series node of exactly two tree devices the bare junction of the template (0.175 um each side). Whether the drawn cell keeps such a node bare depends on its placement, so the contacted run gives every such node the contacted junction instead. At ss the XOR2 and the AND2 are unchanged (their trees have no bare series node), and the carry gate stays correct in all 567 cases, its lowest high rail at 0.680 VDD and its slowest output at 717 ps (0.684 VDD and 681 ps bare).
+
+Results
+-------
+
+Every cell is correct in every case at both corners, on the schematic netlists and on the extracted XOR2. The lowest high rail is the carry gate's kill-then-generates vector (bits ``kggg``) at 3:1, and its mismatch limit at ss is the all-propagate vector at 1:5.23, where ``PP_N`` under the heavy load is not below 0.1 VDD at the sample. The figures below are the worst over every legal vector, and over every load case from 1:5 to 5:1 unless the row says otherwise. The extracted XOR2 is the cell that ``signoff`` judges in every CI run. ``ubdiff_and2_1`` and ``ubdiff_pg8_1`` are not drawn yet, so their figures come from schematic netlists with the template's junctions.
+
+.. list-table:: ss, 1.08 V, 125 C
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - XOR2 extracted
+     - XOR2 schematic
+     - AND2 schematic
+     - Carry gate schematic
+   * - cases, wrong
+     - 28, 0
+     - 28, 0
+     - 28, 0
+     - 567, 0
+   * - spike, lowest high rail (VDD)
+     - 0.848
+     - 0.848
+     - 0.861
+     - 0.684
+   * - mismatch, largest ratio (searched up to 10)
+     - 6.49
+     - 10
+     - 10
+     - 5.05
+   * - CLK to output at equal loads (ps)
+     - 483
+     - 324
+     - 296
+     - 528
+   * - CLK to output, slowest (ps)
+     - 594
+     - 437
+     - 410
+     - 681
+   * - charge into VSS at precharge entry (fC)
+     - 7.82
+     - 5.32
+     - 5.39
+     - 10.76
+   * - held current while evaluated (uA)
+     - 11.22
+     - 7.01
+     - 6.61
+     - 18.18
+   * - lowest working supply (V)
+     - 0.986
+     - 0.876
+     - 0.897
+     - 1.001
+   * - lowest supply over twice the larger threshold (0.895 V)
+     - 1.101
+     - 0.979
+     - 1.002
+     - 1.118
+
+.. list-table:: tt, 1.2 V, 25 C
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - XOR2 extracted
+     - XOR2 schematic
+     - AND2 schematic
+     - Carry gate schematic
+   * - cases, wrong
+     - 28, 0
+     - 28, 0
+     - 28, 0
+     - 567, 0
+   * - spike, lowest high rail (VDD)
+     - 0.832
+     - 0.834
+     - 0.846
+     - 0.651
+   * - mismatch, largest ratio (searched up to 10)
+     - 10
+     - 10
+     - 10
+     - 10
+   * - CLK to output at equal loads (ps)
+     - 269
+     - 185
+     - 169
+     - 296
+   * - CLK to output, slowest (ps)
+     - 332
+     - 249
+     - 233
+     - 379
+   * - charge into VSS at precharge entry (fC)
+     - 10.20
+     - 7.47
+     - 7.61
+     - 15.11
+   * - held current while evaluated (uA)
+     - 8.87
+     - 6.05
+     - 5.87
+     - 14.71
+   * - lowest working supply (V)
+     - 0.901
+     - 0.810
+     - 0.827
+     - 0.922
+   * - lowest supply over twice the larger threshold (0.906 V)
+     - 0.994
+     - 0.893
+     - 0.913
+     - 1.018
+
+The specification rows are a spike of at least 0.5 VDD and a mismatch ratio of at least 5, both met at both corners, and a lowest supply of at most twice the larger threshold, a stretch goal that the extracted XOR2 misses at ss. The carry gate's margin on the mismatch row at ss is thin. Extraction took the XOR2 from 10 to 6.49 at ss and from 324 to 483 ps at equal loads, with 19.3 fF of wiring capacitance in the drawn cell (``signoff``'s ``wiring_fF`` figure). The drawn carry gate will lose margin the same way, so it has to be judged on the mismatch row as soon as it is extracted.
+
+The carry gate has two output stages, so its held current is that of two gates. For each of its 81 vectors, the page Carry gate vectors gives the cases wrong, the lowest high rail with its load case and the slowest output at ss and tt. Over its load cases at ss:
+
+.. list-table:: Carry gate at ss, 81 vectors a load case
+   :header-rows: 1
+
+   * - Loads
+     - Wrong
+     - Lowest high rail (VDD)
+     - Slowest output (ps)
+   * - 1:1
+     - 0
+     - 0.684
+     - 528
+   * - 2:1
+     - 0
+     - 0.684
+     - 540
+   * - 1:2
+     - 0
+     - 0.699
+     - 568
+   * - 3:1
+     - 0
+     - 0.684
+     - 574
+   * - 1:3
+     - 0
+     - 0.699
+     - 606
+   * - 5:1
+     - 0
+     - 0.684
+     - 646
+   * - 1:5
+     - 0
+     - 0.700
+     - 681
+
+Cross-checks
+------------
+
+Each figure that ``signoff`` takes as printed was compared once with a second simulation:
+
+- spike, CLK to output, charge into VSS and held current. ``tests/test_spike_crosscheck.py`` runs the XOR2 at ss and 5:1 twice, once through the bench and once with ngspice's own ``meas`` statements at an eight times finer time step. The bench must agree within 0.01 VDD on the lowest high rail, within 2 ps on CLK to output and within 5 % on the charge and the current.
+- lowest supply. The ``vmin`` bench itself runs every vector again 20 mV above the supply it reports, where all must be correct, and 20 mV below, where one at least must fail. ``tests/test_vmin.py`` checks the kit's threshold against an operating point of the same device, which must carry the 100 nA target within 5 %.
+- mismatch ratio. ``tests/test_mismatch_crosscheck.py`` runs the carry gate's limiting case at ss at a four times finer time step, a fifth below the limit the search found (correct) and a fifth above it (``PP_N`` does not fall), and the same ratio in the other order (correct).
+- bias fixture. The reference current is the BIAS voltage over the resistor, so the table above is its own hand calculation.
+
+Open points
+-----------
+
+- The lowest working supply of the extracted XOR2 at ss is 0.986 V, 1.10 times twice the larger threshold (0.4475 V). The ``vdd_min`` row is a stretch goal, so ``signoff`` prints the miss and gates nothing. At tt the ratio is 0.99. The bench keeps the testbench's timing at every supply, so a gate that is only slower counts as failing. A probe of the extracted XOR2 at ss (A=0 B=0, 1:1) shows that this is what limits it. At 0.98 V ``Y`` crosses VDD/2 at 1.27 ns, but at the sample it is still at 0.102 V, just above the 0.1 VDD bound, and still falling. At 0.85 V it crosses VDD/2 at 1.69 ns, and the high rail stays above 0.74 VDD.
+- The falling rail has a slow tail. On the extracted XOR2 at equal loads (A=0 B=0) ``Y`` is at VDD/2 483 ps after ``CLK`` at ss but at 0.1 VDD only after 910 ps (269 and 541 ps at tt). The mismatch search at ss ends where the heavy rail has not reached 0.1 VDD at the sample, and the lowest supply ends the same way. Characterisation should state the delay to a level that the next gate's tree needs, not only to VDD/2.
+- Once a gate has evaluated, P3 or P4 stays weakly on and its header feeds the low rail against T3 or T4 while ``CLK`` is high (review finding L3). The held current above is that current, and it stops when ``CLK`` falls. The standby rows are not affected, because the headers are off in standby.
+- The fixture runs 87 uA at ss and 136 uA at tt to hold BIAS near 0.1 V with a 1 um diode. The bias cell has to reach the same BIAS, with a narrower diode at the same current density if the current is too high, and state its running current.
+- The benches cost about 1.3 s of one core a run. The report runs on the three schematic cells took 2,930 runs at ss and 1,958 at tt, which is 31 and 21 minutes on the 2 cores of CI, and the carry gate takes most of them (review finding L6). The benches need a faster method before the carry gate joins them in CI.
+- ``ubdiff_and2_1`` and ``ubdiff_pg8_1`` are not drawn yet. Their figures here come from schematic netlists with the template's junctions, and the 81-vector proof on the extracted carry gate comes with that cell.
+
+Runs
+----
+
+Each figure on this page comes from one of these runs. The study runs were made at commits 91496b0 to 1869b16, which differ only in the study's table output, and the extracted XOR2 was judged at 91496b0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Command
+     - Commit
+     - Figures
+   * - ``UBDIFF_JOBS=2 signoff run signoff/ubdiff.toml``
+     - 91496b0
+     - extracted XOR2 (the bench reports under ``build/signoff/ubdiff/spec/``)
+   * - ``python -m ubdiff.sim.study --grid cells --corner slow``
+     - 91496b0
+     - ss carry gate table, ss columns of the vector page
+   * - ``python -m ubdiff.sim.study --grid cells --corner typ``
+     - 6ca9789
+     - tt columns of the vector page
+   * - ``python -m ubdiff.sim.study --grid contacted --corner slow``
+     - 6ca9789
+     - contacted series nodes
+   * - ``python -m ubdiff.sim.study --report --corner slow`` and ``--corner typ``
+     - 1869b16
+     - schematic columns of the results tables
+   * - ``python -m ubdiff.sim.study --bias``
+     - 1869b16
+     - bias table
+   * - ``python -m ubdiff.sim.study --coupling --corner slow`` and ``--corner typ``
+     - 1869b16
+     - coupling of XT
+   * - ``python -m ubdiff.sim.study --grid levers --corner slow``
+     - 1869b16
+     - levers table
+   * - ``python -m ubdiff.sim.study --vectors`` on the two cases files of the cells runs
+     - 1869b16
+     - the page Carry gate vectors
+
+The probe of the extracted XOR2's falling rail under Open points is a one-off script, not kept. It ran the bench's deck for A=0 B=0 at 1:1 at ss and tt, and at ss with the supply at 0.98, 0.95, 0.90 and 0.85 V.
