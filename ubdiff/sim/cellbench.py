@@ -80,9 +80,9 @@ def logic_ports(cell):
     return ports + ["VDD", "VSS"]
 
 
-def load_cases(target, ratios):
+def load_cases(target, ratios, vectors=None):
     cases = []
-    for bits in dualrail.vectors(target):
+    for bits in dualrail.vectors(target) if vectors is None else vectors:
         for ratio in ratios:
             for heavy_true in ([True] if ratio == 1 else [True, False]):
                 loads = dualrail.loads(target, ratio, heavy_true)

@@ -57,23 +57,8 @@ def open_side_nodes(circuit, target, bits):
 
 def hard_vectors(circuit, target, count):
     """Vectors whose open side reaches the most floating tree nodes, for a quick first pass."""
-    ranked = sorted(target_vectors(target), key=lambda bits: (-open_side_nodes(circuit, target, bits), bits))
+    ranked = sorted(dualrail.vectors(target), key=lambda bits: (-open_side_nodes(circuit, target, bits), bits))
     return ranked[:count]
-
-
-def target_vectors(target):
-    return dualrail.vectors(target)
-
-
-def cases(target, vectors, ratios):
-    result = []
-    for bits in vectors:
-        for ratio in ratios:
-            for heavy_true in ([True] if ratio == 1 else [True, False]):
-                loads = dualrail.loads(target, ratio, heavy_true)
-                result.append(dualrail.Case(bits, tuple(sorted(loads.items())),
-                                            dualrail.ratio_label(ratio, heavy_true)))
-    return result
 
 
 def evaluate(sizing, corner, folder, cells=CELLS, ratios=dualrail.SPIKE_RATIOS, quick=0, bias=None):
@@ -87,7 +72,7 @@ def evaluate(sizing, corner, folder, cells=CELLS, ratios=dualrail.SPIKE_RATIOS, 
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(schematic.subckt(circuit, sizing.bare_series if sizing else True))
         vectors = hard_vectors(circuit, target, quick) if quick else dualrail.vectors(target)
-        for index, case in enumerate(cases(target, vectors, ratios)):
+        for index, case in enumerate(cellbench.load_cases(target, ratios, vectors)):
             runs.append(dualrail.run(target, case, bias, ngspice.header(corner), netlist,
                                      Path(folder) / name / f"run{index}"))
             jobs.append((name, target, case))
