@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/ubdiff.toml
 
-.PHONY: venv cells lib views pytest signoff test bench clean
+.PHONY: venv cells lib characterise views pytest signoff test bench clean
 
 # The virtual environment is made and filled only for the default PYTHON.
 # Another interpreter given on the command line is used as it is.
@@ -29,9 +29,19 @@ cells: $(SETUP)
 	$(PYTHON) -m ubdiff.cli cdl --all
 	$(PYTHON) -m ubdiff.cli build $(LAYOUT_CELLS)
 
+# dual-rail cells that are drawn and characterised
+CHAR_CELLS := ubdiff_xor2_1
+
 # extraction checks the layout against the committed schematic
 lib: cells
 	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
+	$(MAKE) --no-print-directory characterise
+
+# Liberty and Verilog come from ngspice runs on the extracted netlists
+characterise: $(SETUP)
+	$(PYTHON) -m ubdiff.characterise $(CHAR_CELLS) --corner typ
+	$(PYTHON) -m ubdiff.characterise $(CHAR_CELLS) --corner slow
+	$(PYTHON) -m ubdiff.characterise $(CHAR_CELLS) --views build/views
 
 # The build writes build/views only, so that signoff can compare the committed
 # views with fresh ones. This copies fresh views over the committed ones.
@@ -39,6 +49,10 @@ views: cells
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
 	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
+	$(MAKE) --no-print-directory characterise
+	mkdir -p views/lib views/verilog
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/verilog/*.v views/verilog/
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
