@@ -174,9 +174,9 @@ These cases came out of the sizing study (LVDCSL document). They change sizes an
      - BIAS comes from a reference near 0.1 V at ss instead of a switch, and T1 and T2 stay at 0.3 um.
      - The levers run of the study at commit cdd104f.
    * - L3
-     - Once a gate has evaluated, B (or A) reaches only VDD less an NMOS threshold through T2 (or T1), so P3 (or P4) stays weakly on. Its header feeds a current into the low rail against T3 (or T4) for as long as ``CLK`` is high, up to 7.0 uA a gate on the schematic netlists and 11.2 uA on the extracted XOR2 at ss.
+     - Once a gate has evaluated, B (or A) reaches only VDD less an NMOS threshold through T2 (or T1), so P3 (or P4) stays weakly on. Its header feeds a current into the low rail against T3 (or T4), up to 7.0 uA a gate on the schematic netlists and 11.2 uA on the extracted XOR2 at ss, averaged from 0.9 to 1.15 ns after ``CLK`` rises. It is a slow tail, not a static current. ``signoff``'s DC operating points of the evaluated XOR2 at tt draw 7 to 14 nW in all, and B keeps creeping up through T2 for tens of nanoseconds (see L7).
      - low
-     - None for now. The current flows only while ``CLK`` is high and the headers are off in standby, so the standby rows are not affected. The figure is stated with each cell's results.
+     - None for now. The current decays while ``CLK`` is high and the headers are off in standby, so the standby rows are not affected. The figure is stated with each cell's results.
      - The held current of the ``spike`` bench report and the study's schematic runs.
    * - L4
      - The lowest working supply of ``ubdiff_xor2_1`` at ss is 1.10 times twice the larger model threshold, over the stretch bound of 1.0. At tt it is 0.99.
@@ -193,6 +193,41 @@ These cases came out of the sizing study (LVDCSL document). They change sizes an
      - high
      - None yet, and nothing is to be skipped. The carry gate's issue needs a faster method before the cell joins the benches: for example fewer runs in the mismatch search once the row's bound is passed, a shorter transient, or the lowest supply searched on the vectors that failed first with every vector run once at the result.
      - The run counts and times of the study's report runs at 1869b16 (LVDCSL document, "Runs").
+
+Found in characterisation
+-------------------------
+
+These cases came out of the characterisation of ``ubdiff_xor2_1`` (characterisation document). They change how the cell is modelled and measured, not its circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L7
+     - The precharge delay grows with the time ``CLK`` has been high, because B (or A) creeps up through T2 (or T1) and T3 (or T4) fights P1 (or P2) harder until ``CLK_N`` rises. For ``Y`` at 150 ps and 15 fF it is 253 ps after 3 ns of ``CLK`` high and 339 ps after 40 ns at tt.
+     - medium
+     - The Liberty tables hold ``CLK`` high for 20 ns, as ``signoff``'s arcs check does at ``step_ns = 10``, and the document states the spread. Faster clocks precharge sooner than the tables say.
+     - ``signoff``'s arcs check at both corners, and the table in the characterisation document.
+   * - L8
+     - With ngspice's default charge and truncation tolerances the floating nodes are integrated too coarsely. ``signoff``'s own deck for one precharge point gives 213 ps with the defaults and 252 ps with its tolerances.
+     - medium
+     - Every characterisation deck sets ``chgtol=1e-16`` and ``trtol=0.15``.
+     - ``signoff``'s arcs check at both corners.
+   * - L9
+     - A ``legal`` expression that names ``CLK`` and ``CLK_N`` leaves ``signoff``'s logic check with one step, and without one it drives both clocks high together, which the gate does not allow.
+     - medium
+     - The logic check runs on our own vectors in the phase generator's clock order. ``signoff`` then does not simulate setups and holds, so our own cross-check of a setup found by bisection stands in.
+     - ``signoff``'s logic check, and ``tests/test_characterise_crosscheck.py``.
+   * - L10
+     - The characterisation method does not fit the carry gate. About 14,700 runs a corner, some 2 hours a corner on 2 cores, most of them in the constraint search over every vector in which a rail falls.
+     - high
+     - None yet. The carry gate's issue brings a cheaper pick of the slowest vector for its constraints before the cell is characterised in CI.
+     - The run counts and times in the characterisation document.
 
 Review of the placement and routing redesign
 --------------------------------------------

@@ -1,12 +1,13 @@
 ubdiff documents
 ================
 
-These documents describe the design of the ubdiff cell kit and how it is checked. The characterisation method will follow.
+These documents describe the design of the ubdiff cell kit and how it is checked.
 
 .. toctree::
    :maxdepth: 1
 
    lvdcsl
    pg8_vectors
+   characterisation
    layout
    design_review

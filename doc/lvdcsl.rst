@@ -443,7 +443,7 @@ Open points
 
 - The lowest working supply of the extracted XOR2 at ss is 0.986 V, 1.10 times twice the larger threshold (0.4475 V). The ``vdd_min`` row is a stretch goal, so ``signoff`` prints the miss and gates nothing. At tt the ratio is 0.99. The bench keeps the testbench's timing at every supply, so a gate that is only slower counts as failing. A probe of the extracted XOR2 at ss (A=0 B=0, 1:1) shows that this is what limits it. At 0.98 V ``Y`` crosses VDD/2 at 1.27 ns, but at the sample it is still at 0.102 V, just above the 0.1 VDD bound, and still falling. At 0.85 V it crosses VDD/2 at 1.69 ns, and the high rail stays above 0.74 VDD.
 - The falling rail has a slow tail. On the extracted XOR2 at equal loads (A=0 B=0) ``Y`` is at VDD/2 483 ps after ``CLK`` at ss but at 0.1 VDD only after 910 ps (269 and 541 ps at tt). The mismatch search at ss ends where the heavy rail has not reached 0.1 VDD at the sample, and the lowest supply ends the same way. Characterisation should state the delay to a level that the next gate's tree needs, not only to VDD/2.
-- Once a gate has evaluated, P3 or P4 stays weakly on and its header feeds the low rail against T3 or T4 while ``CLK`` is high (review finding L3). The held current above is that current, and it stops when ``CLK`` falls. The standby rows are not affected, because the headers are off in standby.
+- Once a gate has evaluated, P3 or P4 stays weakly on and its header feeds the low rail against T3 or T4 while ``CLK`` is high (review finding L3). The held current above is that current, averaged from 0.9 to 1.15 ns after ``CLK`` rises. It is a decaying tail and not a static current: a DC operating point of the evaluated XOR2 at tt draws 7 to 14 nW (``signoff``'s leakage states). The standby rows are not affected, because the headers are off in standby.
 - The fixture runs 87 uA at ss and 136 uA at tt to hold BIAS near 0.1 V with a 1 um diode. The bias cell has to reach the same BIAS, with a narrower diode at the same current density if the current is too high, and state its running current.
 - The benches cost about 1.3 s of one core a run. The report runs on the three schematic cells took 2,930 runs at ss and 1,958 at tt, which is 31 and 21 minutes on the 2 cores of CI, and the carry gate takes most of them (review finding L6). The benches need a faster method before the carry gate joins them in CI.
 - ``ubdiff_and2_1`` and ``ubdiff_pg8_1`` are not drawn yet. Their figures here come from schematic netlists with the template's junctions, and the 81-vector proof on the extracted carry gate comes with that cell.

@@ -1,0 +1,168 @@
+Characterisation
+================
+
+The Liberty and Verilog views of a dual-rail cell come from our own ngspice runs on the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``), with the kit's models at the typical corner (tt, 1.2 V, 25 C) and the slow corner (ss, 1.08 V, 125 C, worst-case RC). ``make lib`` runs it after extraction:
+
+.. code-block:: none
+
+   python -m ubdiff.characterise ubdiff_xor2_1 --corner typ
+   python -m ubdiff.characterise ubdiff_xor2_1 --corner slow
+   python -m ubdiff.characterise ubdiff_xor2_1 --views build/views
+
+The first two write one record a cell and corner (``build/char/CORNER/CELL.json``), and the third writes ``build/views/lib/ubdiff_typ.lib``, ``ubdiff_slow.lib`` and ``build/views/verilog/CELL.v`` from them. ``make views`` copies the three files into ``views/`` for the commit, and ``signoff``'s rebuilt check compares the committed ones with fresh ones in every CI run. Each run is one ngspice process with one thread in its own folder, and a pool keeps the cores busy (``UBDIFF_JOBS`` sets its size).
+
+How the cell is modelled
+------------------------
+
+A gate is written in Liberty as an ``ff`` whose ``clear`` and ``preset`` are both ``!CLK``, with ``clear_preset_var1`` and ``clear_preset_var2`` at H. ``Y`` is ``IQ`` and ``Y_N`` is ``IQN``, ``next_state`` is the function and ``clocked_on`` is ``CLK``. Both outputs are therefore high while ``CLK`` is low and take the function when it rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Pin
+     - Liberty
+     - Meaning
+   * - ``Y``, ``Y_N``
+     - ``rising_edge`` on ``CLK``, fall tables only
+     - evaluation: the rail whose side conducts falls
+   * - ``Y``, ``Y_N``
+     - ``preset`` on ``CLK``, ``negative_unate``, rise tables only
+     - precharge: the low rail rises when ``CLK`` falls
+   * - data rails
+     - ``setup_rising`` (fall constraint) and ``hold_rising`` (rise constraint) on ``CLK``
+     - a rail may fall until the setup before ``CLK`` rises, and must stay low for the hold after it
+   * - ``CLK``, ``CLK_N``, ``BIAS``
+     - capacitance only
+     - Liberty makes no claim on the clock order (review finding 4)
+
+Both precharge arcs are ``preset`` arcs, ``Y_N``'s too. OpenSTA takes ``clear`` to mean that the pin falls, and drops a ``clear`` arc that only has rise tables without a warning.
+
+The Verilog model is behavioural, with the same clock behaviour. Its ``specify`` block takes the delays from the typical Liberty at a slew of 60 ps and a load of 2.5 fF (table point 1, 1), and the setups and holds at the first point of their tables (20 ps on both pins). Setups are negative, because a rail may still fall a little after ``CLK`` rises. Verilog allows a negative limit only in ``$setuphold``, whose hold is on the same data edge, so the model writes ``$setup`` with the negative value as it is. Icarus accepts it, because it does not run timing checks at all.
+
+Runs
+----
+
+A run drives the cell the way ``signoff``'s arcs check does at ``step_ns = 10``, one change every 10 ns, so that both see the same history:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - Event
+   * - 0
+     - precharge, every input rail high, ``CLK`` low, ``CLK_N`` high
+   * - 10
+     - ``CLK_N`` falls
+   * - 20
+     - the false rail of each input falls
+   * - 30
+     - ``CLK`` rises (the evaluation arcs are measured here)
+   * - 40
+     - the inputs return high
+   * - 50
+     - ``CLK`` falls (the precharge arcs are measured here), ``CLK_N`` stays low
+
+Every edge is a straight ramp whose 20 to 80 % time is the slew. The edge that is measured takes the table's slew and every other edge 50 ps, as in ``signoff``'s runs. The output that is measured carries the table's load and every other output 1 fF. Delays run from 50 % to 50 %, and transitions are the 80 to 20 % (fall) or 20 to 80 % (rise) times of the output, with no derating. BIAS is held by a source at the operating point of the benches' fixture (0.164 V at tt, 0.105 V at ss, LVDCSL document, "Bias"). ``signoff`` runs the fixture itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Index
+   * - delay and transition
+     - slews 20, 60, 150, 400 ps by loads 1, 2.5, 6, 15 fF
+   * - setup and hold
+     - ``CLK`` slew 20, 150 ps by data slew 20, 150 ps
+
+For each arc we first run every legal vector that makes the output fall at one table point (60 ps, 2.5 fF), take the slowest, and sweep the whole table for that vector only. Constraints are found by bisection in 8 steps over -0.4 to 1.0 ns (setup) and -0.3 to 1.2 ns (hold), between the 50 % points of the data rail and ``CLK``, with the cell at 2.5 fF. A run works when every output takes its value (the falling rail under 0.1 VDD and the other above 0.9 VDD before the inputs return, and never under 0.5 VDD) and the output is no more than 10 % later than with the rail settled early. The slowest vector of each rail and kind is picked at the first table point, and the other three points are searched for it. All searches of one step go to the pool together.
+
+Pin capacitance is the charge that the driver gives on a fall and on a rise, over the swing, averaged (BIAS: from its running level to VDD in precharge). Leakage is the power from every source at a DC operating point in the parked state (``CLK`` low, ``CLK_N`` high, every rail high). Energies are not characterised yet, so the Liberty has no ``internal_power`` groups.
+
+Simulator tolerances
+--------------------
+
+A, B and the open side of the tree float during parts of a cycle and move by charges well under a femtocoulomb. ``signoff``'s own deck for the precharge arc of ``Y`` at 20 ps and 15 fF (a maximum step of 0.5 ns) gives 252 ps with its tolerances (``chgtol=1e-16``, ``trtol=0.15``) and 213 ps with ngspice's defaults, and our deck with a 50 ps maximum step gave 233 ps with the defaults. Every characterisation deck therefore sets those two tolerances, with a maximum step of 50 ps.
+
+The precharge arc and the clock's high time
+-------------------------------------------
+
+While ``CLK`` is high, the node under the rail that stays high (B when ``Y`` has fallen) keeps creeping up through T2, so T3 is driven harder. When ``CLK`` falls, P1 has to pull ``Y`` up against T3 until ``CLK_N`` rises and clears B. The precharge delay therefore grows with the time ``CLK`` has been high. For ``Y`` of the extracted XOR2 after A=0 B=0, at a 150 ps slew and 15 fF (1 fF on ``Y_N``), with ``CLK_N`` held low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``CLK`` high (ns)
+     - 3
+     - 6
+     - 9
+     - 20
+     - 40
+   * - tt delay (ps)
+     - 253
+     - 276
+     - 288
+     - 314
+     - 339
+   * - ss delay (ps)
+     - 306
+     - 340
+     - 357
+     - 392
+     - 426
+
+The Liberty tables hold ``CLK`` high for 20 ns. In a block clocked faster, precharge is quicker than the tables say, and the gap until ``CLK_N`` rises ends the fight in any case. These figures come from a probe script that is not kept, which moved the ``CLK`` falling edge of the characterisation's own stimulus and deck (commit b8ffc5b) on the extracted netlist.
+
+How ``signoff`` checks it
+-------------------------
+
+``signoff``'s logic check drives a dual-rail gate through our own vectors (``vectors`` in ``signoff/ubdiff.toml``): precharge, ``CLK_N`` low, the inputs, ``CLK`` high, the inputs back high, ``CLK`` low (not judged, because the low rail only reaches VDD once ``CLK_N`` has cleared A and B) and ``CLK_N`` high, for every legal vector. A ``legal`` expression that names ``CLK`` and ``CLK_N`` (``CLK ^ CLK_N``, or ``!(CLK & CLK_N)``) left ``signoff`` with a single step and no sequence to judge, and without such a term it drove ``CLK`` and ``CLK_N`` high together, which the gate does not allow. With ``vectors``, ``signoff`` does not simulate setups and holds. Our own cross-check stands in for them (below). It also does not simulate the capacitance of ``CLK_N`` and BIAS, for which no input sequence of its own shows a charge.
+
+Results
+-------
+
+The figures below are from ``make lib`` at commit b8ffc5b on this machine (8 cores, ``UBDIFF_JOBS`` unset) and are in ``views/lib``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - runs
+     - 496
+     - 496
+   * - wall time, 8 workers
+     - 31 s
+     - 35 s
+   * - ``Y`` fall at 60 ps, 2.5 fF (A=0 B=0)
+     - 307 ps
+     - 538 ps
+   * - ``Y`` rise at 60 ps, 2.5 fF (A=1 B=1)
+     - 140 ps
+     - 172 ps
+   * - setup of A, 20 ps and 20 ps
+     - -77 ps
+     - -121 ps
+   * - hold of A, 20 ps and 20 ps
+     - 186 ps
+     - 339 ps
+   * - capacitance of A, B, ``CLK``
+     - 0.85, 2.22, 4.68 fF
+     - 0.82, 2.16, 4.45 fF
+   * - parked leakage
+     - 0.22 nW
+     - 0.26 nW
+
+With 2 workers, as on a 2-core CI machine, the slow corner took 113 s of wall time and 210 s of CPU, about 0.42 s of one core a run, and gave the same record figure for figure as the run with 8 workers. Both corners of the XOR2 therefore take about 4 minutes on 2 cores.
+
+Cross-checks
+------------
+
+``signoff``'s arcs check re-simulates every delay and transition table at one grid point and at sharp bends, the pin capacitances of A, A_N, B, B_N and ``CLK``, and the leakage, and all agree. Setups and holds are not re-simulated there, so ``tests/test_characterise_crosscheck.py`` runs the setup search of A for the schematic XOR2 at tt and then a deck written out by hand at a four times finer step. With A falling 20 ps before the setup found, the output must be in time, and 30 ps after it the output must be late by more than the bound or wrong. A setup measured on the wrong edge of A would fail the first of these.
+
+Open points
+-----------
+
+- Energies are not characterised, and the Liberty has no ``internal_power``.
+- The carry gate will not fit with this method. Its 81 vectors and two stages give 324 runs to pick the delay arcs' vectors, 128 for the tables and 324 references, and the constraint search of its 16 rails runs over every vector in which a rail falls (648 rail and vector pairs, two kinds, ten runs each), about 14,700 runs a corner. At the XOR2's 0.42 s a run, scaled by 2.5 for a cell of about 2.5 times the devices, that is about 2 hours a corner on 2 cores. Its issue needs a cheaper pick of the slowest vector for the constraints (one run a vector at a fixed offset, then bisection for the worst few) before the cell is characterised in CI.

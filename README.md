@@ -24,7 +24,7 @@ make test    # pytest, then make lib, then signoff run
 
 Both commands set up Python themselves. On a fresh clone they create a virtual environment in `build/venv` with `python3 -m venv` and install ubdiff there with its packages, and they install again whenever `pyproject.toml` is newer than the last install. `make venv` does only this step. An interpreter given as `make lib PYTHON=...` is used as it is, and no virtual environment is made for it.
 
-`make lib` is the main job. It writes `build/views/` and `build/gds/`, then runs `signoff extract`, which writes `build/extracted/` and checks each layout against its committed CDL. The committed views in `views/` are never written by the build, so that `signoff`'s rebuilt check compares them with fresh ones. After a change that is meant to alter a view, `make views` copies the fresh CDL and LEF into `views/` for the commit and then extracts. `make test` prints the wall time of each step and fails when any step fails. `make bench` runs `ubdiff.bench`, which is not part of `make test`. `make clean` removes `build/`, the virtual environment included. CI runs `.ci/run`, which checks the machine's tools, runs `make venv` and `make test` and prints the open items.
+`make lib` is the main job. It writes `build/views/` and `build/gds/`, then runs `signoff extract`, which writes `build/extracted/` and checks each layout against its committed CDL, and then characterises the drawn dual-rail cells on those netlists (`make characterise`), which writes their Liberty and Verilog views into `build/views/`. The committed views in `views/` are never written by the build, so that `signoff`'s rebuilt check compares them with fresh ones. After a change that is meant to alter a view, `make views` copies the fresh CDL and LEF into `views/`, extracts, characterises and copies the fresh Liberty and Verilog into `views/` for the commit. `make test` prints the wall time of each step and fails when any step fails. `make bench` runs `ubdiff.bench`, which is not part of `make test`. `make clean` removes `build/`, the virtual environment included. CI runs `.ci/run`, which checks the machine's tools, runs `make venv` and `make test` and prints the open items.
 
 ## Benches
 
@@ -86,4 +86,4 @@ GDS, extraction output, waveforms and routed results are built in `build/` and n
 
 ## Status
 
-The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and has no Liberty or Verilog view yet. `ubdiff_and2_1` and `ubdiff_pg8_1` are described and have their CDL, and the sizing study runs them on schematic netlists, but they are not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
+The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. `ubdiff_and2_1` and `ubdiff_pg8_1` are described and have their CDL, and the sizing study runs them on schematic netlists, but they are not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
