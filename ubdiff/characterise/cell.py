@@ -308,7 +308,7 @@ def constraints(runner):
 
 
 def charge(table, port, edge, vdd):
-    """Charge that a driver gives on one edge, from its current over the ramp and 0.5 ns after it."""
+    """Charge that a driver gives on one edge, from its current 0.5 ns either side of the 50 % point."""
     wave, time = table[f"v({port})"], table["time"]
     middle = measure.crossing(time, wave, vdd / 2, edge)
     if middle is None:

@@ -36,7 +36,8 @@ class Stimulus:
             if edge.level == level:
                 raise ValueError(f"{port} is already {level} at {edge.time:g} ns")
             if start < last:
-                raise ValueError(f"{port}: edge at {edge.time:g} ns overlaps the one before")
+                what = "starts before 0 ns" if last == 0.0 else "overlaps the one before"
+                raise ValueError(f"{port}: edge at {edge.time:g} ns {what}")
             points += [(start, level * vdd), (start + self.ramp(edge), edge.level * vdd)]
             level, last = edge.level, start + self.ramp(edge)
         return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"

@@ -117,6 +117,10 @@ def read_data(path, columns):
     names = lines[0].split()
     if len(names) != len(columns) + 1:
         raise SimError(f"{path}: header has {len(names)} columns, expected time and {len(columns)} vectors")
+    # the scale is named after the analysis (time, v-sweep), so only the vectors are compared
+    for written, asked in zip(names[1:], columns):
+        if written.lower() != asked.lower():
+            raise SimError(f"{path}: column {written} where {asked} was asked for")
     table = {name: [] for name in ["time"] + list(columns)}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

@@ -1,0 +1,355 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ubdiff import spec
+from ubdiff.characterise import cell, runs
+from ubdiff.sim import dualrail, ngspice
+from ubdiff.sim.measure import MeasureError
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+NS = 1e-9
+VDD = 1.2
+XOR2_PORTS = "A A_N B B_N CLK CLK_N BIAS Y Y_N VDD VSS".split()
+
+
+@pytest.fixture(scope="module")
+def xor2():
+    return dualrail.target(spec.load(CELLS / "ubdiff_xor2_1.yaml"), XOR2_PORTS)
+
+
+# synthetic runs
+
+def level(points, when):
+    """Piecewise-linear level through (ns, value) corners, flat outside them."""
+    if when <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if when <= t1:
+            return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def table(voltages, currents=None, stop=cell.CLK_FALL + cell.PRECHARGE):
+    """A run sampled at every corner of every wave, so that interpolation in it is exact.
+
+    Voltages are given as shares of VDD, currents in amperes.
+    """
+    columns = {f"v({port})": (points, VDD) for port, points in voltages.items()}
+    columns.update({f"i(v{port.lower()})": (points, 1.0) for port, points in (currents or {}).items()})
+    corners = sorted({0.0, stop} | {when for points, _ in columns.values() for when, _ in points})
+    result = {"time": [when * NS for when in corners]}
+    for name, (points, scale) in columns.items():
+        result[name] = [scale * level(points, when) for when in corners]
+    return result
+
+
+# CLK ramps over 0.1 ns around each edge
+CLOCK = [(0, 0), (cell.CLK_RISE - 0.05, 0), (cell.CLK_RISE + 0.05, 1),
+         (cell.CLK_FALL - 0.05, 1), (cell.CLK_FALL + 0.05, 0)]
+
+
+def falling(floor=0.0):
+    """Output falling at 2 VDD/ns from 0.1 ns after CLK rises, down to floor."""
+    start = cell.CLK_RISE + 0.1
+    return [(0, 1), (start, 1), (start + (1 - floor) / 2, floor)]
+
+
+def precharged(top=1.0):
+    """Evaluated output rising at 1.25 VDD/ns from 0.2 ns after CLK falls, up to top."""
+    start = cell.CLK_FALL + 0.2
+    return falling() + [(start, 0), (start + top / 1.25, top)]
+
+
+# stimulus
+
+def pwl_corners(text):
+    numbers = text.removeprefix("pwl(").removesuffix(")").split()
+    return [float(value.removesuffix("n")) for value in numbers[::2]], [float(value) for value in numbers[1::2]]
+
+
+def test_pwl_ramp_centred_on_edge():
+    # given out of order, as the edges of a stimulus can be
+    edges = [runs.Edge(50.0, "CLK", 0, 0.15), runs.Edge(30.0, "CLK", 1, 0.06)]
+    times, levels = pwl_corners(runs.Stimulus({"CLK": 0}, edges, 52.0).pwl("CLK", VDD))
+    assert times == pytest.approx([0.0, 29.95, 30.05, 49.875, 50.125])
+    assert levels == pytest.approx([0.0, 0.0, VDD, VDD, 0.0])
+
+
+@pytest.mark.parametrize("second, overlaps", [(11.0, False), (10.99, True)])
+def test_pwl_overlapping_edges(second, overlaps):
+    # both ramps last 1 ns, so they touch when the edges are 1 ns apart
+    edges = [runs.Edge(second, "A", 1, 0.6), runs.Edge(10.0, "A", 0, 0.6)]
+    stimulus = runs.Stimulus({"A": 1}, edges, 20.0)
+    if overlaps:
+        with pytest.raises(ValueError, match="overlaps"):
+            stimulus.pwl("A", VDD)
+    else:
+        assert pwl_corners(stimulus.pwl("A", VDD))[0] == pytest.approx([0.0, 9.5, 10.5, 10.5, 11.5])
+
+
+@pytest.mark.parametrize("edges", [
+    [runs.Edge(10.0, "A", 1, 0.05)],
+    [runs.Edge(10.0, "A", 0, 0.05), runs.Edge(20.0, "A", 0, 0.05)],
+])
+def test_pwl_edge_to_same_level(edges):
+    with pytest.raises(ValueError, match="already"):
+        runs.Stimulus({"A": 1}, edges, 30.0).pwl("A", VDD)
+
+
+# vectors of the xor2
+
+@pytest.mark.parametrize("bits, rails, falling_output, text", [
+    ((0, 0), ["A", "B"], "Y", "A=0 A_N=1 B=0 B_N=1"),
+    ((0, 1), ["A", "B_N"], "Y_N", "A=0 A_N=1 B=1 B_N=0"),
+    ((1, 0), ["A_N", "B"], "Y_N", "A=1 A_N=0 B=0 B_N=1"),
+    ((1, 1), ["A_N", "B_N"], "Y", "A=1 A_N=0 B=1 B_N=0"),
+])
+def test_xor2_vectors(xor2, bits, rails, falling_output, text):
+    assert cell.falling_rails(xor2, bits) == rails
+    assert cell.falling_outputs(xor2, bits) == [falling_output]
+    assert cell.staying_outputs(xor2, bits) == [{"Y": "Y_N", "Y_N": "Y"}[falling_output]]
+    assert cell.vector_text(xor2, bits) == text
+
+
+# delay and transition
+
+def test_evaluation_linear_ramps():
+    delay, transition = cell.evaluation(table({"CLK": CLOCK, "Y": falling()}), "Y", VDD)
+    assert delay == pytest.approx(0.35, abs=1e-6)
+    assert transition == pytest.approx(0.3, abs=1e-6)
+
+
+def test_precharge_linear_ramps():
+    # the output's fall in evaluation lies before the window and must not count
+    delay, transition = cell.precharge(table({"CLK": CLOCK, "Y_N": precharged()}), "Y_N", VDD)
+    assert delay == pytest.approx(0.6, abs=1e-6)
+    assert transition == pytest.approx(0.48, abs=1e-6)
+
+
+@pytest.mark.parametrize("floor, reaches", [(0.21, False), (0.19, True)])
+def test_evaluation_needs_twenty_percent(floor, reaches):
+    run = table({"CLK": CLOCK, "Y": falling(floor)})
+    if reaches:
+        assert cell.evaluation(run, "Y", VDD) == pytest.approx((0.35, 0.3), abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="fall through"):
+            cell.evaluation(run, "Y", VDD)
+
+
+@pytest.mark.parametrize("top, reaches", [(0.79, False), (0.81, True)])
+def test_precharge_needs_eighty_percent(top, reaches):
+    run = table({"CLK": CLOCK, "Y": precharged(top)})
+    if reaches:
+        assert cell.precharge(run, "Y", VDD) == pytest.approx((0.6, 0.48), abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="rise through"):
+            cell.precharge(run, "Y", VDD)
+
+
+def test_swapped_edges_fail():
+    rising = [(0, 0), (cell.CLK_RISE + 0.1, 0), (cell.CLK_RISE + 0.6, 1)]
+    with pytest.raises(MeasureError, match="Y does not fall"):
+        cell.evaluation(table({"CLK": CLOCK, "Y": rising}), "Y", VDD)
+    late_fall = [(0, 1), (cell.CLK_FALL + 0.2, 1), (cell.CLK_FALL + 1.0, 0)]
+    with pytest.raises(MeasureError, match="Y does not rise"):
+        cell.precharge(table({"CLK": CLOCK, "Y": late_fall}), "Y", VDD)
+
+
+def test_garbled_run_fails():
+    run = table({"CLK": CLOCK, "Y": falling()})
+    with pytest.raises(KeyError):
+        cell.evaluation({"time": run["time"], "v(Y)": run["v(Y)"]}, "Y", VDD)
+    with pytest.raises(MeasureError, match="time points against"):
+        cell.evaluation(dict(run, **{"v(Y)": run["v(Y)"][:-1]}), "Y", VDD)
+
+
+# evaluated state
+
+def recovering(floor, end=1.0):
+    """Staying output that dips to floor after CLK rises and comes back to end."""
+    return [(0, 1), (cell.CLK_RISE + 0.2, 1), (cell.CLK_RISE + 0.4, floor), (cell.CLK_RISE + 1.0, end)]
+
+
+@pytest.mark.parametrize("low, high, correct", [
+    (falling(dualrail.LOW_LEVEL + 0.01), recovering(0.8), False),
+    (falling(dualrail.LOW_LEVEL - 0.01), recovering(0.8), True),
+    (falling(), recovering(dualrail.SPIKE_BOUND - 0.01), False),
+    (falling(), recovering(dualrail.SPIKE_BOUND + 0.01), True),
+    (falling(), recovering(0.8, dualrail.HIGH_LEVEL - 0.01), False),
+    (falling(), recovering(0.8, dualrail.HIGH_LEVEL + 0.01), True),
+])
+def test_evaluated_levels(xor2, low, high, correct):
+    # A=0 B=1: Y stays high and Y_N falls
+    run = table({"Y": high, "Y_N": low}, stop=cell.INPUT_RETURN)
+    assert cell.evaluated(run, xor2, (0, 1), VDD) is correct
+
+
+def test_evaluated_checks_the_vector(xor2):
+    run = table({"Y": recovering(0.8), "Y_N": falling()}, stop=cell.INPUT_RETURN)
+    assert cell.evaluated(run, xor2, (1, 0), VDD)
+    assert not cell.evaluated(run, xor2, (1, 1), VDD)
+
+
+# picking the slowest side state
+
+@pytest.mark.parametrize("pairs, chosen", [
+    ([((0, 1), 0.30), ((1, 0), 0.31)], (1, 0)),
+    ([((1, 0), 0.31), ((0, 1), 0.30)], (1, 0)),
+    ([((0, 1), 0.30), ((1, 0), 0.30)], (0, 1)),
+    ([((1, 0), 0.30), ((0, 1), 0.30)], (1, 0)),
+])
+def test_slowest(pairs, chosen):
+    assert cell.slowest(pairs) == chosen
+
+
+def test_slowest_empty():
+    with pytest.raises(cell.CharacteriseError):
+        cell.slowest([])
+
+
+# constraint bisection
+
+class EchoRunner:
+    """Runner whose runs are their own positions, so a judge sees the position it asked for."""
+
+    def __init__(self):
+        self.batches = []
+
+    def execute(self, batch):
+        self.batches.append(list(batch))
+        return list(batch)
+
+
+def search(key, ends, threshold):
+    failing, working = ends
+    if working > failing:
+        judge = lambda position: position >= threshold
+    else:
+        judge = lambda position: position <= threshold
+    return cell.Search(key, failing, working, lambda position: position, judge)
+
+
+# key, (failing end, working end), threshold
+SEARCHES = [("setup", cell.SETUP_RANGE, 0.137), ("hold", cell.HOLD_RANGE, 0.5003), ("early", (1.0, -0.4), 0.2)]
+
+
+def test_bisect_in_lockstep():
+    steps = 8
+    runner = EchoRunner()
+    found = cell.bisect_all(runner, [search(*entry) for entry in SEARCHES], steps)
+
+    # both ends in one batch, then one middle of every search a step
+    assert [len(batch) for batch in runner.batches] == [2 * len(SEARCHES)] + [len(SEARCHES)] * steps
+
+    for key, (failing, working), threshold in SEARCHES:
+        resolution = abs(working - failing) / 2 ** steps
+        distance = found[key] - threshold if working > failing else threshold - found[key]
+        assert 0 <= distance <= resolution, key
+
+
+@pytest.mark.parametrize("threshold, message", [
+    (cell.SETUP_RANGE[1], None),
+    (cell.SETUP_RANGE[1] + 0.001, "fails at the working end"),
+    (cell.SETUP_RANGE[0] + 0.001, None),
+    (cell.SETUP_RANGE[0], "still works at the failing end"),
+])
+def test_bisect_ends(threshold, message):
+    searches = [search("hold", cell.HOLD_RANGE, 0.5), search("setup", cell.SETUP_RANGE, threshold)]
+    if message:
+        with pytest.raises(cell.CharacteriseError, match=message):
+            cell.bisect_all(EchoRunner(), searches, 4)
+    else:
+        assert cell.bisect_all(EchoRunner(), searches, 4)["setup"] >= threshold
+
+
+# input charge
+
+def test_charge_of_both_edges():
+    # A_N falls at 1 ns and rises at 2 ns. The source takes 15 fC on the fall and gives 30 fC on the
+    # rise, and a pulse at 0.3 ns lies outside both windows.
+    voltage = [(0, 1), (0.95, 1), (1.05, 0), (1.95, 0), (2.05, 1)]
+    current = [(0, 0), (0.2, 0), (0.3, 1e-3), (0.4, 0), (0.9, 0), (1.05, 1e-4), (1.2, 0),
+               (1.9, 0), (2.05, -2e-4), (2.2, 0)]
+    run = table({"A_N": voltage}, {"A_N": current}, stop=3.0)
+    # in fC, because approx would take any charge in C as within its default absolute tolerance
+    assert cell.charge(run, "A_N", "fall", VDD) / 1e-15 == pytest.approx(15)
+    assert cell.charge(run, "A_N", "rise", VDD) / 1e-15 == pytest.approx(30)
+
+
+def test_charge_without_edge():
+    run = table({"A": [(0, 1), (1.0, 1), (1.1, 0)]}, {"A": [(0, 0)]}, stop=3.0)
+    with pytest.raises(MeasureError, match="A does not rise"):
+        cell.charge(run, "A", "rise", VDD)
+
+
+# simulator output
+
+def xor2_setup(netlist):
+    return runs.Setup("ubdiff_xor2_1", tuple(XOR2_PORTS), ("A", "A_N", "B", "B_N", "CLK", "CLK_N"), ("Y", "Y_N"),
+                      Path(netlist), "* no models\n", VDD, cell.BIAS["typ"])
+
+
+def test_broken_deck(tmp_path, pdk_root, monkeypatch):
+    # Run.execute reports a missing ngspice as a SimError too, which must not pass for a broken deck
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
+    netlist = tmp_path / "empty.sp"
+    netlist.write_text("* no subcircuits\n")
+    setup = xor2_setup(netlist)
+    initial = {port: 1 for port in setup.driven} | {"CLK": 0}
+    run = runs.run(setup, runs.Stimulus(initial, [], 1.0), {"Y": 1e-15, "Y_N": 1e-15}, tmp_path / "run")
+    with pytest.raises(ngspice.SimError, match="ngspice failed"):
+        run.execute()
+    assert "unknown subckt" in (tmp_path / "run" / "run.log").read_text()
+
+
+def data_file(path, names, rows):
+    path.write_text("\n".join(" ".join(line) for line in [["time"] + names] + rows) + "\n")
+    return path
+
+
+def without(names, rows, column):
+    index = names.index(column)
+    return names[:index] + names[index + 1:], [row[:index + 1] + row[index + 2:] for row in rows]
+
+
+def with_value(names, rows, column, value):
+    rows = [list(row) for row in rows]
+    rows[1][names.index(column) + 1] = value
+    return names, rows
+
+
+def swapped(names, rows, first, second):
+    names = list(names)
+    one, other = names.index(first), names.index(second)
+    names[one], names[other] = names[other], names[one]
+    return names, rows
+
+
+COLUMNS = runs.columns(xor2_setup("unused.sp"))
+ROWS = [["0"] + ["1.2"] * len(COLUMNS), ["1e-12"] + ["1.1"] * len(COLUMNS)]
+
+
+def test_data_of_a_run(tmp_path):
+    run = ngspice.read_data(data_file(tmp_path / "data.txt", COLUMNS, ROWS), COLUMNS)
+    assert list(run) == ["time"] + COLUMNS
+    assert run["v(Y)"] == [1.2, 1.1]
+
+
+@pytest.mark.parametrize("names, rows, message", [
+    (*without(COLUMNS, ROWS, "i(vbias)"), "header has"),
+    (COLUMNS, [ROWS[0], ROWS[1][:-1]], "fields"),
+    (*with_value(COLUMNS, ROWS, "v(Y)", "nan"), "not a finite"),
+    (*with_value(COLUMNS, ROWS, "i(vclk)", "1.1.1"), "not a number"),
+])
+def test_garbled_data(tmp_path, names, rows, message):
+    with pytest.raises(ngspice.SimError, match=message):
+        ngspice.read_data(data_file(tmp_path / "data.txt", names, rows), COLUMNS)
+
+
+def test_data_with_other_columns(tmp_path):
+    names, rows = swapped(COLUMNS, ROWS, "v(Y)", "v(Y_N)")
+    with pytest.raises(ngspice.SimError):
+        ngspice.read_data(data_file(tmp_path / "data.txt", names, rows), COLUMNS)
