@@ -77,7 +77,9 @@ Every edge is a straight ramp whose 20 to 80 % time is the slew. The edge that i
 
 For each arc we first run every legal vector that makes the output fall at one table point (60 ps, 2.5 fF), take the slowest, and sweep the whole table for that vector only. Constraints are found by bisection in 8 steps over -0.4 to 1.0 ns (setup) and -0.3 to 1.2 ns (hold), between the 50 % points of the data rail and ``CLK``, with the cell at 2.5 fF. A run works when every output takes its value (the falling rail under 0.1 VDD and the other above 0.9 VDD before the inputs return, and never under 0.5 VDD) and the output is no more than 10 % later than with the rail settled early. The slowest vector of each rail and kind is picked at the first table point, and the other three points are searched for it. All searches of one step go to the pool together.
 
-Pin capacitance is the charge that the driver gives on a fall and on a rise, over the swing, averaged (BIAS: from its running level to VDD in precharge). Leakage is the power from every source at a DC operating point in the parked state (``CLK`` low, ``CLK_N`` high, every rail high). Energies are not characterised yet, so the Liberty has no ``internal_power`` groups.
+Pin capacitance is the charge that the driver gives on a fall and on a rise, over the swing, averaged (BIAS: from its running level to VDD in precharge). Leakage is the power from every source at a DC operating point in the parked state (``CLK`` low, ``CLK_N`` high, every rail high).
+
+Energies are taken from VDD and BIAS, less the parked leakage over the same time. An output's ``fall_power`` is the energy from 0.5 ns before ``CLK`` rises to 2.5 ns after it, in the evaluation run of its table point. Its ``rise_power`` is the energy from 0.5 ns before ``CLK`` falls to 2 ns after it, in the precharge run, less the C V\ :sup:`2` that charges the load. A data rail's energy is that of its own fall in the input window and of its own return while ``CLK`` is high, 0.5 ns before to 2.5 ns after each edge, in a run where the other inputs move half a step earlier. The current that keeps flowing while ``CLK`` stays high (review finding L3) is left out. For the XOR2 at tt it is about 18 fJ more between 2.5 and 10 ns after ``CLK`` rises, at 50 ps and 1 fF.
 
 Simulator tolerances
 --------------------
@@ -153,16 +155,19 @@ The figures below are from ``make lib`` at commit b8ffc5b on this machine (8 cor
    * - parked leakage
      - 0.22 nW
      - 0.26 nW
+   * - energy of a cycle of ``Y``, 20 ps, 15 fF
+     - 61.1 fJ
+     - 42.1 fJ
 
 With 2 workers, as on a 2-core CI machine, the slow corner took 113 s of wall time and 210 s of CPU, about 0.42 s of one core a run, and gave the same record figure for figure as the run with 8 workers. Both corners of the XOR2 therefore take about 4 minutes on 2 cores.
 
 Cross-checks
 ------------
 
-``signoff``'s arcs check re-simulates every delay and transition table at one grid point and at sharp bends, the pin capacitances of A, A_N, B, B_N and ``CLK``, and the leakage, and all agree. Setups and holds are not re-simulated there, so ``tests/test_characterise_crosscheck.py`` runs the setup search of A for the schematic XOR2 at tt and then a deck written out by hand at a four times finer step. With A falling 20 ps before the setup found, the output must be in time, and 30 ps after it the output must be late by more than the bound or wrong. A setup measured on the wrong edge of A would fail the first of these.
+``signoff``'s arcs check re-simulates every delay and transition table at one grid point and at sharp bends, the pin capacitances of A, A_N, B, B_N and ``CLK``, the leakage and the energies of every data rail and output, and all agree. The energy of a cycle of ``Y`` at tt, 20 ps and 15 fF is 61.1 fJ in our tables and 63.0 fJ in its run. Setups and holds are not re-simulated there, so ``tests/test_characterise_crosscheck.py`` runs the setup search of A for the schematic XOR2 at tt and then a deck written out by hand at a four times finer step. With A falling 20 ps before the setup found, the output must be in time, and 30 ps after it the output must be late by more than the bound or wrong. A setup measured on the wrong edge of A would fail the first of these.
 
 Open points
 -----------
 
-- Energies are not characterised, and the Liberty has no ``internal_power``.
+- The Liberty's energies leave out the current that flows while ``CLK`` stays high after the first 2.5 ns, which grows with the clock's high time as the precharge delay does.
 - The carry gate will not fit with this method. Its 81 vectors and two stages give 324 runs to pick the delay arcs' vectors, 128 for the tables and 324 references, and the constraint search of its 16 rails runs over every vector in which a rail falls (648 rail and vector pairs, two kinds, ten runs each), about 14,700 runs a corner. At the XOR2's 0.42 s a run, scaled by 2.5 for a cell of about 2.5 times the devices, that is about 2 hours a corner on 2 cores. Its issue needs a cheaper pick of the slowest vector for the constraints (one run a vector at a fixed offset, then bisection for the worst few) before the cell is characterised in CI.

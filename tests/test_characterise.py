@@ -353,3 +353,31 @@ def test_data_with_other_columns(tmp_path):
     names, rows = swapped(COLUMNS, ROWS, "v(Y)", "v(Y_N)")
     with pytest.raises(ngspice.SimError):
         ngspice.read_data(data_file(tmp_path / "data.txt", names, rows), COLUMNS)
+
+
+# energy: a constant 10 uA from VDD for 1 ns around an edge is 12 fJ at 1.2 V; the precharge
+# energy leaves out the 1.44 fJ that charges a 1 fF load
+def energy_table(start, stop):
+    time = [0.0, start * NS, start * NS + 1e-15, stop * NS, stop * NS + 1e-15, 60 * NS]
+    current = [0.0, 0.0, -10e-6, -10e-6, 0.0, 0.0]
+    return {"time": time, "i(vvdd)": current, "i(vbias)": [0.0] * len(time)}
+
+
+def energy_setup():
+    return runs.Setup("ubdiff_xor2_1", (), (), ("Y", "Y_N"), None, "", 1.2, 0.164)
+
+
+@pytest.mark.parametrize("edge, start, expected_fj", [("fall", cell.CLK_RISE, 12.0),
+                                                      ("rise", cell.CLK_FALL, 12.0 - 1.44)])
+def test_arc_energy(edge, start, expected_fj):
+    table = energy_table(start, start + 1.0)
+    energy = cell.arc_energy(table, energy_setup(), edge, 1e-15, 0.0)
+    assert energy * 1e3 == pytest.approx(expected_fj, abs=1e-3)
+
+
+def test_energy_leaves_out_leakage():
+    table = energy_table(cell.CLK_RISE, cell.CLK_RISE + 1.0)
+    window = cell.SETTLE + cell.ENERGY_AFTER
+    leaking = cell.arc_energy(table, energy_setup(), "fall", 1e-15, 1000.0)
+    # 1000 nW over the window is window fJ
+    assert (12.0 - leaking * 1e3) == pytest.approx(window, abs=1e-3)

@@ -70,7 +70,16 @@ def wrong_corner(record):
     record["corner"] = "slow"
 
 
-@pytest.mark.parametrize("garble", [missing_key, short_table, not_a_number, stray_arc, two_stages, wrong_corner])
+def short_energy_table(record):
+    del record["arcs"][2]["energy_pj"][0]
+
+
+def rail_without_energy(record):
+    del record["input_energy_pj"]["B_N"]
+
+
+@pytest.mark.parametrize("garble", [missing_key, short_table, not_a_number, stray_arc, two_stages, wrong_corner,
+                                    short_energy_table, rail_without_energy])
 def test_garbled(record, garble):
     garble(record)
     with pytest.raises(ValueError):

@@ -40,6 +40,10 @@ SEARCH_STEPS = 8
 PUSH_OUT = 1.1                      # a constraint holds while the output is at most this much later
 
 
+# energy windows after an edge, ns; the creeping current while CLK stays high is left out
+ENERGY_AFTER = 2.5
+
+
 class CharacteriseError(Exception):
     pass
 
@@ -116,6 +120,22 @@ def precharge(table, output, vdd):
     return (middle - clk) / NS, (upper - lower) / NS
 
 
+def supply_energy(table, setup, start, stop, leakage_nw):
+    """Energy from VDD and BIAS between two times (ns), less the parked leakage over that time, in pJ."""
+    time = table["time"]
+    taken = -(setup.vdd * measure.integral(time, table["i(vvdd)"], start * NS, stop * NS)
+              + setup.bias * measure.integral(time, table["i(vbias)"], start * NS, stop * NS))
+    return (taken - leakage_nw * 1e-9 * (stop - start) * NS) * 1e12
+
+
+def arc_energy(table, setup, edge, load, leakage_nw):
+    """Evaluation energy after CLK rises, or precharge energy after it falls less the load's C V^2, in pJ."""
+    if edge == "fall":
+        return supply_energy(table, setup, CLK_RISE - SETTLE, CLK_RISE + ENERGY_AFTER, leakage_nw)
+    charged = load * setup.vdd ** 2 * 1e12
+    return supply_energy(table, setup, CLK_FALL - SETTLE, CLK_FALL + PRECHARGE, leakage_nw) - charged
+
+
 def evaluated(table, target, bits, vdd):
     """True when each falling output is low and each other output high at the end of evaluation."""
     time = table["time"]
@@ -162,7 +182,7 @@ class Runner:
         return ngspice.run_all(batch)
 
 
-def delay_arcs(runner):
+def delay_arcs(runner, leakage_nw):
     """Both arcs of every output rail: evaluation at CLK rising and precharge at CLK falling."""
     target, vdd = runner.target, runner.setup.vdd
     slew, load = SLEWS[PROBE[0]], LOADS[PROBE[1]]
@@ -198,6 +218,7 @@ def delay_arcs(runner):
         measure_arc = arcs_of[edge][0]
         delay = [[0.0] * len(LOADS) for _ in SLEWS]
         transition = [[0.0] * len(LOADS) for _ in SLEWS]
+        energy = [[0.0] * len(LOADS) for _ in SLEWS]
         for row in range(len(SLEWS)):
             for column in range(len(LOADS)):
                 table = tables[(output, edge, row, column)]
@@ -205,8 +226,9 @@ def delay_arcs(runner):
                     raise CharacteriseError(f"{target.cell} evaluates {vector_text(target, bits)} the wrong way "
                                             f"at {SLEWS[row]:g} ns and {LOADS[column]:g} pF")
                 delay[row][column], transition[row][column] = measure_arc(table, output, vdd)
+                energy[row][column] = arc_energy(table, runner.setup, edge, LOADS[column] * 1e-12, leakage_nw)
         arcs.append({"output": output, "edge": edge, "related": "CLK", "state": vector_text(target, bits),
-                     "delay_ns": delay, "transition_ns": transition})
+                     "delay_ns": delay, "transition_ns": transition, "energy_pj": energy})
     return arcs
 
 
@@ -343,6 +365,38 @@ def capacitances(runner):
     return result
 
 
+def input_energies(runner, leakage_nw):
+    """Energy of each rail's fall in the input window and its return while CLK is high, each alone, in pJ.
+
+    The other inputs' rails fall half a step earlier and return half a step earlier, so that only this
+    rail moves in its windows.
+    """
+    target, setup = runner.target, runner.setup
+    vectors = dualrail.vectors(target)
+    initial = {rail: 1 for rail in rails(target)}
+    initial.update(CLK=0, CLK_N=1)
+    jobs = []
+    for rail in rails(target):
+        bits = next(bits for bits in vectors if rail in falling_rails(target, bits))
+        edges = [runs.Edge(CLK_N_FALL, "CLK_N", 0, DEFAULT_SLEW), runs.Edge(CLK_RISE, "CLK", 1, DEFAULT_SLEW),
+                 runs.Edge(INPUT_FALL, rail, 0, DEFAULT_SLEW),
+                 runs.Edge(INPUT_RETURN + STEP / 2, rail, 1, DEFAULT_SLEW)]
+        for other in falling_rails(target, bits):
+            if other != rail:
+                edges += [runs.Edge(INPUT_FALL - STEP / 2, other, 0, DEFAULT_SLEW),
+                          runs.Edge(INPUT_RETURN, other, 1, DEFAULT_SLEW)]
+        stimulus_alone = runs.Stimulus(dict(initial), edges, INPUT_RETURN + STEP / 2 + ENERGY_AFTER)
+        jobs.append((rail, runner.make(stimulus_alone, DEFAULT_LOAD, f"energy {rail}")))
+    tables = runner.execute([run for _, run in jobs])
+    result = {}
+    for (rail, _), table in zip(jobs, tables):
+        back = INPUT_RETURN + STEP / 2
+        result[rail] = {
+            "fall": supply_energy(table, setup, INPUT_FALL - SETTLE, INPUT_FALL + ENERGY_AFTER, leakage_nw),
+            "rise": supply_energy(table, setup, back - SETTLE, back + ENERGY_AFTER, leakage_nw)}
+    return result
+
+
 def leakage(runner):
     """Power from every source in the parked state: CLK low, CLK_N high, every rail high, in nW."""
     target, setup = runner.target, runner.setup
@@ -371,11 +425,12 @@ def characterise(target, setup, folder, area):
     """The cell's record for the Liberty and Verilog writers."""
     started = clock.monotonic()
     runner = Runner(target, setup, folder)
-    arcs = delay_arcs(runner)
+    states = leakage(runner)
+    arcs = delay_arcs(runner, states[0]["value"])
     constraint_list = constraints(runner)
     capacitance = capacitances(runner)
     capacitance["BIAS"] = bias_capacitance(runner)
-    states = leakage(runner)
+    energies = input_energies(runner, states[0]["value"])
     for value in [v for arc in arcs for table in (arc["delay_ns"], arc["transition_ns"]) for row in table
                   for v in row]:
         if not math.isfinite(value) or value <= 0:
@@ -384,7 +439,7 @@ def characterise(target, setup, folder, area):
         "cell": target.cell, "area_um2": area, "ports": list(setup.ports), "inputs": rails(target),
         "slews_ns": list(SLEWS), "loads_pf": list(LOADS), "constraint_slews_ns": list(CONSTRAINT_SLEWS),
         "capacitance_pf": capacitance, "leakage_nw": states, "cell_leakage_nw": states[0]["value"],
-        "arcs": arcs, "constraints": constraint_list,
+        "arcs": arcs, "constraints": constraint_list, "input_energy_pj": energies,
         "runs": runner.count, "seconds": round(clock.monotonic() - started, 1),
     }
 
