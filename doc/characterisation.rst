@@ -123,7 +123,7 @@ How ``signoff`` checks it
 Results
 -------
 
-The figures below are from ``make lib`` at commit b8ffc5b on this machine (8 cores, ``UBDIFF_JOBS`` unset) and are in ``views/lib``.
+The figures below are from ``make characterise`` at commit d689b2c on this machine (8 cores, ``UBDIFF_JOBS`` unset) and are in ``views/lib``. The delays, constraints, capacitances and leakage are the same as at commit b8ffc5b, which had no energies and 496 runs a corner.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +132,11 @@ The figures below are from ``make lib`` at commit b8ffc5b on this machine (8 cor
      - typ
      - slow
    * - runs
-     - 496
-     - 496
+     - 500
+     - 500
    * - wall time, 8 workers
-     - 31 s
-     - 35 s
+     - 26 s
+     - 26 s
    * - ``Y`` fall at 60 ps, 2.5 fF (A=0 B=0)
      - 307 ps
      - 538 ps
@@ -159,7 +159,7 @@ The figures below are from ``make lib`` at commit b8ffc5b on this machine (8 cor
      - 61.1 fJ
      - 42.1 fJ
 
-With 2 workers, as on a 2-core CI machine, the slow corner took 113 s of wall time and 210 s of CPU, about 0.42 s of one core a run, and gave the same record figure for figure as the run with 8 workers. Both corners of the XOR2 therefore take about 4 minutes on 2 cores.
+With 2 workers, as on a 2-core CI machine, the slow corner at commit b8ffc5b (496 runs) took 113 s of wall time and 210 s of CPU, about 0.42 s of one core a run, and gave the same record figure for figure as the run with 8 workers. Both corners of the XOR2 therefore take about 4 minutes on 2 cores.
 
 Cross-checks
 ------------
