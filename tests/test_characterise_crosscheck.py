@@ -25,8 +25,8 @@ def ramp(level_before, level_after, middle, slew, vdd):
             f"{middle + half:g}n {level_after * vdd:g})")
 
 
-def hand_deck(setup, setup_time):
-    """The same evaluation written out by hand, A falling setup_time before CLK, at a four times finer step."""
+def plain_deck(setup, setup_time):
+    """The same evaluation spelled out without the stimulus code, A falling setup_time before CLK, at a four times finer step."""
     vdd = setup.vdd
     lines = ["* xor2 setup cross-check", setup.header.rstrip(), f".include {setup.netlist}",
              ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
@@ -45,8 +45,8 @@ def hand_deck(setup, setup_time):
     return "\n".join(lines) + "\n"
 
 
-def hand_delay(setup, folder, setup_time):
-    table = ngspice.Run(folder, hand_deck(setup, setup_time), ["v(CLK)", "v(Y)", "v(Y_N)"]).execute()
+def plain_delay(setup, folder, setup_time):
+    table = ngspice.Run(folder, plain_deck(setup, setup_time), ["v(CLK)", "v(Y)", "v(Y_N)"]).execute()
     time, half = table["time"], setup.vdd / 2
     clk = measure.crossing(time, table["v(CLK)"], half, "rise", (characterisation.CLK_RISE - 1) * NS)
     fall = measure.crossing(time, table["v(Y_N)"], half, "fall", (characterisation.CLK_RISE - 1) * NS)
@@ -55,7 +55,7 @@ def hand_delay(setup, folder, setup_time):
     return (fall - clk) / NS if fall is not None else None, staying / setup.vdd
 
 
-# The setup of A's falling edge found by the bisection, against a deck written by hand at a
+# The setup of A's falling edge found by the bisection, against a deck spelled out here at a
 # four times finer step: 20 ps earlier the output must be in time, 30 ps later it must be
 # pushed out by more than the bound or evaluate the wrong way.
 def test_setup_of_a_against_a_second_simulation(tmp_path, pdk_root):
@@ -68,7 +68,7 @@ def test_setup_of_a_against_a_second_simulation(tmp_path, pdk_root):
     found = characterisation.bisect_all(runner, [search])[search.key]
     bound = characterisation.PUSH_OUT * reference["Y_N"]
 
-    early, early_high = hand_delay(setup, tmp_path / "early", found + 0.02)
-    late, late_high = hand_delay(setup, tmp_path / "late", found - 0.03)
+    early, early_high = plain_delay(setup, tmp_path / "early", found + 0.02)
+    late, late_high = plain_delay(setup, tmp_path / "late", found - 0.03)
     assert early is not None and early <= bound and early_high > 0.5
     assert late is None or late > bound or late_high <= 0.5
