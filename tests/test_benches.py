@@ -2,7 +2,7 @@ import tomllib
 
 from ubdiff import cli, spec
 
-DUAL_RAIL_BENCHES = ["spike", "mismatch", "vmin"]
+DUAL_RAIL_BENCHES = ["spike", "mismatch", "vmin", "symmetry"]
 
 
 def test_dual_rail_benches_cover_the_library():
