@@ -59,7 +59,7 @@ First review
      - A B-side device moved off its mirror position finds no free column at the 0.51 um contacted pitch, so the build stopped in the router before the symmetry check ran. A failed build does not count as a catch.
      - medium
      - The symmetry check runs on the placement, before routing. The fault is a command fault that expects the symmetry message.
-     - Partly. ``tests/test_place.py::test_device_off_its_mirror`` moves each of T2, T6 and T8 one column in the placement of ``ubdiff_xor2_1`` and gets the symmetry message. The command fault under ``tests/faults/`` is not planted yet (``todo:fault:b_off_mirror``).
+     - ``tests/test_place.py::test_device_off_its_mirror`` moves each of T2, T6 and T8 one column in the placement of ``ubdiff_xor2_1`` and gets the symmetry message. The command fault ``b_off_mirror`` (``tests/faults/b_off_mirror.patch``, T8 one column off) runs in every ``signoff run`` and is caught by the placement's symmetry message, with the build stopping before routing.
    * - 10
      - At the starting sizes the carry gate evaluates its kill-then-generates vector the wrong way at ss. B shares charge with three open chain nodes and stalls below threshold while T1 lifts A.
      - high
