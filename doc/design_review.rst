@@ -229,6 +229,24 @@ These cases came out of the characterisation of ``ubdiff_xor2_1`` (characterisat
      - None yet. The carry gate's issue brings a cheaper pick of the slowest vector for its constraints before the cell is characterised in CI.
      - The run counts and times in the characterisation document.
 
+Found in the symmetry work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The wires of A and B of ``ubdiff_xor2_1`` are exact mirror images, and so are their devices, but the nets around them are not. ``CLK_N`` couples 583 aF to B and 172 aF to A, and the outputs 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B). B is 4.4 % heavier than A at tt and 4.2 % at ss, over the row's 2 %.
+     - medium
+     - None yet, and the row stays pending with its figures. The fix belongs to the router: route ``CLK_N`` and the outputs as mirror images where they pass A and B, or keep them a track further away. That changes the routing design, so it is reviewed before it is built.
+     - The ``symmetry`` bench at both corners in every CI run, and the layout mirror check of every build (``tests/test_symmetry.py``).
+
 Review of the placement and routing redesign
 --------------------------------------------
 

@@ -428,6 +428,31 @@ The carry gate has two output stages, so its held current is that of two gates. 
      - 0.700
      - 681
 
+A and B capacitance
+-------------------
+
+A and B charge from the outputs through T1 and T2 when ``CLK`` rises, so a difference in their capacitance biases every evaluation towards one side. Their mirror devices are placed symmetric about the centre line and their wires are routed as mirror images, and the ``symmetry`` bench measures what extraction gives. It exposes A and B of every output stage of the extracted netlist as ports and holds every port low but VDD and BIAS (the benches' fixture), so that T1, T2, T5, T6, T7 and T8 are off and A and B see only their own wires, junctions and gates. A 1 V AC source at 1 MHz drives one node while the other is held at 0 V, and the capacitance is the imaginary part of the source current over 2 pi f. The figure is the difference over the smaller of the two, worst over every stage of every dual-rail cell.
+
+.. list-table:: ``ubdiff_xor2_1``, extracted
+   :header-rows: 1
+
+   * - Corner
+     - A (fF)
+     - B (fF)
+     - Mismatch (%)
+   * - typ
+     - 4.606
+     - 4.807
+     - 4.36
+   * - slow
+     - 4.717
+     - 4.918
+     - 4.25
+
+The row asks for at most 2 %, so ``ab_cap_match`` stays pending with these figures. The wires of A and B are exact mirror images, but the nets around them are not. In the extracted netlist ``CLK_N`` couples 583 aF to B and 172 aF to A, and the output next to each node couples 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B). Together that is 0.19 fF of the 0.20 fF difference (review finding A1).
+
+The capacitance of A was compared once with a calculation from its areas at tt (commit a54b785). Its Metal1 (1.281 um², 13.40 um of edge) and Metal2 (0.364 um², 4.04 um) at the kit's extraction values to substrate (35.0 and 18.2 aF/um², 39.6 and 34.8 aF/um of edge) give 0.72 fF. The gates of P4 (1.0 by 0.13 um, inverted) and T4 (0.5 by 0.13 um) at the models' oxide thickness (1.97 and 2.24 nm, 17.5 and 15.4 fF/um²) give at most 2.28 and 1.00 fF. The diffusions of T1, T7 and T5 on A (0.70 um², 5.0 um of edge, from the extracted AD and PD) at the NMOS model's zero-bias junction values (0.98 fF/um², 0.025 fF/um) give 0.81 fF. The sum, 4.81 fF, is 4 % above the 4.61 fF that the bench measured. It leaves out the coupling to neighbouring wires and takes T4's whole gate, so it is not expected to agree more closely. The areas came from the drawn cell with a script that is not kept.
+
 Cross-checks
 ------------
 
@@ -436,6 +461,7 @@ Each figure that ``signoff`` takes as printed was compared once with a second si
 - spike, CLK to output, charge into VSS and held current. ``tests/test_spike_crosscheck.py`` runs the XOR2 at ss and 5:1 twice, once through the bench and once with ngspice's own ``meas`` statements at an eight times finer time step. The bench must agree within 0.01 VDD on the lowest high rail, within 2 ps on CLK to output and within 5 % on the charge and the current.
 - lowest supply. The ``vmin`` bench itself runs every vector again 20 mV above the supply it reports, where all must be correct, and 20 mV below, where one at least must fail. ``tests/test_vmin.py`` checks the kit's threshold against an operating point of the same device, which must carry the 100 nA target within 5 %.
 - mismatch ratio. ``tests/test_mismatch_crosscheck.py`` runs the carry gate's limiting case at ss at a four times finer time step, a fifth below the limit the search found (correct) and a fifth above it (``PP_N`` does not fall), and the same ratio in the other order (correct).
+- A/B capacitance. Against a calculation from the wire, gate and diffusion areas, above (4 % apart).
 - bias fixture. The reference current is the BIAS voltage over the resistor, so the table above is its own hand calculation.
 
 Open points

@@ -87,4 +87,7 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
     fill_areas(drawn, rules)
     drawn.placed = placed
     drawn.routed = routed
+    problems = symmetry.layout(circuit, drawn, rules, sizes)
+    if problems:
+        raise LayoutError("\n".join(problems))
     return drawn

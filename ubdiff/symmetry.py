@@ -1,4 +1,14 @@
-"""Mirror checks of the output stage: device positions after placement."""
+"""Mirror checks of the output stage, on the placement and on the drawn shapes."""
+
+import klayout.db as db
+
+from . import frame
+from .frame import column_x
+from .layout import DBU, box
+from .templates import lvdcsl
+
+# layers drawn without a net that make up a device
+DEVICE_LAYERS = ["Activ", "GatPoly", "Cont"]
 
 
 def placement(circuit, placed, columns):
@@ -46,3 +56,137 @@ def mirrored_nets(circuit):
         if good:
             result[net] = image
     return result
+
+
+def stage_nodes(circuit):
+    """{A: B, B: A} for the internal nodes of every output stage."""
+    result = {}
+    for device in circuit.devices:
+        if device.role != "stage" or not device.name.endswith("P1"):
+            continue
+        nets = lvdcsl.stage_nets(device.stage, device.name[:-len("P1")])
+        result[nets["SA"]] = nets["SB"]
+        result[nets["SB"]] = nets["SA"]
+    return result
+
+
+def um(value):
+    return f"{value * DBU:g}"
+
+
+def corners(bbox):
+    return f"({um(bbox.left)}, {um(bbox.bottom)})-({um(bbox.right)}, {um(bbox.top)})"
+
+
+def off_grid(polygon, grid):
+    points = list(polygon.each_point_hull())
+    for hole in range(polygon.holes()):
+        points += list(polygon.each_point_hole(hole))
+    for point in points:
+        if point.x % grid or point.y % grid:
+            return point
+    return None
+
+
+def mirror_problems(name, width, pairs, grid=5):
+    """Problems of region pairs that must be exact mirror images about x = width / 2, one line each.
+
+    Coordinates are in DBU (1 nm). Every pair is (layer, first, second, first region, second region),
+    and a region can be None for a net that is not drawn. A pair with no shapes on either side is a
+    problem, because a comparison of nothing would pass whatever the drawing holds."""
+    flip = db.Trans(db.Trans.M90, width, 0)
+    problems = []
+    for layer, first, second, first_region, second_region in pairs:
+        first_region = db.Region() if first_region is None else first_region.merged()
+        second_region = db.Region() if second_region is None else second_region.merged()
+        if first_region.is_empty() and second_region.is_empty():
+            shapes = f"{layer} shapes" if layer else "shapes"
+            problems.append(f"{name}: neither {first} nor {second} has {shapes} to compare")
+            continue
+
+        for own, other, region, images in ((first, second, first_region, second_region),
+                                           (second, first, second_region, first_region)):
+            for polygon in region.each():
+                shape = f"{own} {layer} shape at {corners(polygon.bbox())}"
+                point = off_grid(polygon, grid)
+                if point is not None:
+                    problems.append(f"{name}: {shape} has a point at ({um(point.x)}, {um(point.y)}) "
+                                    f"off the {grid} nm grid")
+                image = db.Region(polygon.transformed(flip))
+                if not (images.overlapping(image) ^ image).is_empty():
+                    problems.append(f"{name}: {shape} has no mirror on {other}")
+    return problems
+
+
+def window(item, rules, sizes):
+    """Box of a placed device over both diffusion columns, its active span and its poly."""
+    strip = frame.STRIPS[item.device.strip]
+    bottom, top = frame.active_span(item.device.strip, item.device.width)
+    half_pad = sizes.poly_pad / 2
+    low = frame.snap(min(bottom - rules.poly_end, strip["gate"] - half_pad))
+    high = frame.snap(max(top + rules.poly_end, strip["gate"] + half_pad))
+    return box(column_x(item.slot - 1) - sizes.active_end, low, column_x(item.slot + 1) + sizes.active_end, high)
+
+
+def device_pairs(circuit, placed, nets, shapes, rules, sizes):
+    """Window regions of the mirror pairs with a terminal on one of the nets, and the problems in finding them."""
+    by_name = {device.name: device for device in circuit.devices}
+    pairs = []
+    problems = []
+    compared = 0
+    for first, second in sorted(circuit.mirror.items()):
+        if first > second:
+            continue
+        terminals = {getattr(by_name[device], terminal) for device in (first, second)
+                     for terminal in ("gate", "drain", "source")}
+        if not terminals & nets:
+            continue
+        if first not in placed or second not in placed:
+            problems.append(f"{circuit.name}: mirror pair {first}/{second} is not placed")
+            continue
+        windows = [db.Region(window(placed[device], rules, sizes)) for device in (first, second)]
+        for layer in DEVICE_LAYERS:
+            region = shapes.get(("", layer), db.Region())
+            pairs.append((layer, f"device {first}", f"device {second}", region & windows[0], region & windows[1]))
+        compared += 1
+    if not compared:
+        problems.append(f"{circuit.name}: no mirror pair has a terminal on a mirrored net")
+    return pairs, problems
+
+
+def layout(circuit, drawn, rules, sizes):
+    """Mirror problems of a drawn dual-rail cell, one line each.
+
+    The nets are A and B of every stage and the other one-sided nets. The devices are the mirror pairs
+    with a terminal on one of those nets, each compared within its own window of the placement the
+    drawing used."""
+    name = circuit.name
+    nodes = stage_nodes(circuit)
+    if not nodes:
+        return [f"{name}: no output stage with nodes A and B to check"]
+    nets = {**mirrored_nets(circuit), **nodes}
+
+    # nets, on every layer either side is drawn on
+    problems = []
+    pairs = []
+    for net, image in sorted(nets.items()):
+        if net > image:
+            continue
+        layers = sorted({layer for (owner, layer), region in drawn.shapes.items()
+                         if owner in (net, image) and not region.is_empty()})
+        if not layers:
+            pairs.append(("", net, image, None, None))
+        for layer in layers:
+            pairs.append((layer, net, image, drawn.shapes.get((net, layer)), drawn.shapes.get((image, layer))))
+
+    # devices on those nets
+    placed = getattr(drawn, "placed", None)
+    if placed:
+        windows, missing = device_pairs(circuit, placed, set(nets), drawn.shapes, rules, sizes)
+        pairs += windows
+        problems += missing
+    else:
+        problems.append(f"{name}: the drawing holds no placement to find the device windows in")
+
+    width = round(drawn.width / DBU)
+    return problems + mirror_problems(name, width, pairs, round(frame.GRID / DBU))
