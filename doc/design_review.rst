@@ -244,7 +244,7 @@ Found in the symmetry work
    * - A1
      - The wires of A and B of ``ubdiff_xor2_1`` are exact mirror images, and so are their devices, but the nets around them are not. ``CLK_N`` couples 583 aF to B and 172 aF to A, and the outputs 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B). B is 4.4 % heavier than A at tt and 4.2 % at ss, over the row's 2 %.
      - medium
-     - None yet, and the row stays pending with its figures. Mirroring ``CLK_N`` alone would not do: with ``CLK_N`` equal on both sides, the outputs' 0.13 fF would leave A about 2.5 % heavier than B. The outputs cross from one side to the other, which is why the router mirrors only one-sided nets (a net and its image would meet on the centre line). The fix belongs to the router, either a keep-out of one track around the wires of A and B for every net that is not routed as a mirror image, or routing ``CLK``, ``CLK_N`` and the output pair as mirror images up to the centre region. Either changes the routing of every cell, so it is reviewed before it is built, and the drawn cells are checked again on DRC, LVS and the benches.
+     - None yet, and the row stays pending with its figures. Mirroring ``CLK_N`` alone would not do: with ``CLK_N`` equal on both sides, the rest of the difference (0.21 fF, 0.13 fF of it from the outputs) would leave A about 4.5 % heavier than B. The outputs cross from one side to the other, which is why the router mirrors only one-sided nets (a net and its image would meet on the centre line). The fix belongs to the router, either a keep-out of one track around the wires of A and B for every net that is not routed as a mirror image, or routing ``CLK``, ``CLK_N`` and the output pair as mirror images up to the centre region. Either changes the routing of every cell, so it is reviewed before it is built, and the drawn cells are checked again on DRC, LVS and the benches.
      - The ``symmetry`` bench at both corners in every CI run, and the layout mirror check of every build (``tests/test_symmetry.py``).
 
 Review of the placement and routing redesign
