@@ -86,4 +86,4 @@ GDS, extraction output, waveforms and routed results are built in `build/` and n
 
 ## Status
 
-The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. `ubdiff_and2_1` and `ubdiff_pg8_1` are described and have their CDL, and the sizing study runs them on schematic netlists, but they are not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
+The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. Every build checks that the devices and wires of A and B, and of the header nodes, are exact mirror images, and the planted fault that moves a B-side device off its mirror position is caught by that check. The extracted capacitance of B is 4.4 % above that of A, over the 2 % row, because the nets around the two nodes are not mirrored (review finding A1), so that row stays pending. `ubdiff_and2_1` and `ubdiff_pg8_1` are described and have their CDL, and the sizing study runs them on schematic netlists, but they are not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
