@@ -100,24 +100,24 @@ def seconds(table, port, level, edge, start):
     return found
 
 
+def arc_times(table, output, vdd, clk_edge, output_edge, start):
+    """CLK at VDD/2 to the output at VDD/2, and the output's 20-80 % transition, in ns."""
+    clk = seconds(table, "CLK", vdd / 2, clk_edge, start)
+    middle = seconds(table, output, vdd / 2, output_edge, start)
+    lower = seconds(table, output, 0.2 * vdd, output_edge, start)
+    upper = seconds(table, output, 0.8 * vdd, output_edge, start)
+    transition = lower - upper if output_edge == "fall" else upper - lower
+    return (middle - clk) / NS, transition / NS
+
+
 def evaluation(table, output, vdd):
-    """CLK rising to the falling output at VDD/2, and the output's 80-20 % fall, in ns."""
-    start = CLK_RISE - SETTLE
-    clk = seconds(table, "CLK", vdd / 2, "rise", start)
-    middle = seconds(table, output, vdd / 2, "fall", start)
-    upper = seconds(table, output, 0.8 * vdd, "fall", start)
-    lower = seconds(table, output, 0.2 * vdd, "fall", start)
-    return (middle - clk) / NS, (lower - upper) / NS
+    """CLK rising to the falling output."""
+    return arc_times(table, output, vdd, "rise", "fall", CLK_RISE - SETTLE)
 
 
 def precharge(table, output, vdd):
-    """CLK falling to the rising output at VDD/2, and the output's 20-80 % rise, in ns."""
-    start = CLK_FALL - SETTLE
-    clk = seconds(table, "CLK", vdd / 2, "fall", start)
-    middle = seconds(table, output, vdd / 2, "rise", start)
-    lower = seconds(table, output, 0.2 * vdd, "rise", start)
-    upper = seconds(table, output, 0.8 * vdd, "rise", start)
-    return (middle - clk) / NS, (upper - lower) / NS
+    """CLK falling to the rising output."""
+    return arc_times(table, output, vdd, "fall", "rise", CLK_FALL - SETTLE)
 
 
 def supply_energy(table, setup, start, stop, leakage_nw):
@@ -409,8 +409,7 @@ def leakage(runner):
     lines.append(f"xdut {' '.join(setup.ports)} {target.cell}")
     # a two-point sweep of a source that touches nothing, because an operating point writes one row
     columns = ["i(vvdd)", "i(vbias)"] + [f"i(v{port.lower()})" for port in sources]
-    lines += [".dc vstep 0 0.001 0.001", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata data.txt " + " ".join(columns), ".endc", ".end"]
+    lines += [".dc vstep 0 0.001 0.001", *ngspice.control(columns)]
     run = ngspice.Run(runner.folder / "leakage", "\n".join(lines) + "\n", columns)
     runner.count += 1
     table = run.execute()
@@ -455,8 +454,7 @@ def bias_capacitance(runner):
     lines += ["vclk CLK 0 0", f"vclk_n CLK_N 0 {setup.vdd:g}", f"xdut {' '.join(setup.ports)} {target.cell}"]
     for port in setup.outputs:
         lines.append(f"cload_{port.lower()} {port} 0 {DEFAULT_LOAD * 1e-12:g}")
-    lines += [f".tran 1p 2.5n 0 {runs.MAX_STEP_NS:g}n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata data.txt v(BIAS) i(vbias)", ".endc", ".end"]
+    lines += [f".tran 1p 2.5n 0 {runs.MAX_STEP_NS:g}n", *ngspice.control(["v(BIAS)", "i(vbias)"])]
     run = ngspice.Run(runner.folder / "bias", "\n".join(lines) + "\n", ["v(BIAS)", "i(vbias)"])
     runner.count += 1
     table = run.execute()

@@ -75,14 +75,7 @@ def deck(setup, stimulus, loads, label):
     lines += [f"v{port.lower()} {port} 0 {stimulus.pwl(port, setup.vdd)}" for port in setup.driven]
     lines.append(f"xdut {' '.join(setup.ports)} {setup.cell}")
     lines += [f"cload_{port.lower()} {port} 0 {loads[port]:g}" for port in setup.outputs]
-    lines += [f".tran 1p {stimulus.stop:g}n 0 {MAX_STEP_NS:g}n",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "run",
-              "wrdata data.txt " + " ".join(columns(setup)),
-              ".endc",
-              ".end"]
+    lines += [f".tran 1p {stimulus.stop:g}n 0 {MAX_STEP_NS:g}n", *ngspice.control(columns(setup))]
     return "\n".join(lines) + "\n"
 
 

@@ -59,8 +59,8 @@ def deck(target, header, netlist, nodes, driven):
     lines += [f"vhold{index} {node} 0 0" for index, node in enumerate(held)]
     # the exposed nets follow the ports in the order the netlist was given them
     lines.append(f"xdut {' '.join(list(target.ports) + list(nodes))} {target.cell}")
-    lines += [f".ac lin 3 {FREQUENCY:g} {2 * FREQUENCY:g}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "run", "let cap = real(imag(i(vdrive)) / (2 * pi * real(frequency)))", "wrdata data.txt cap", ".endc", ".end"]
+    lines += [f".ac lin 3 {FREQUENCY:g} {2 * FREQUENCY:g}",
+              *ngspice.control(["cap"], ["run", "let cap = real(imag(i(vdrive)) / (2 * pi * real(frequency)))"])]
     return "\n".join(lines) + "\n"
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import logic
 from . import measure
-from .ngspice import Run
+from .ngspice import Run, control
 
 NS = 1e-9
 FF = 1e-15
@@ -165,14 +165,7 @@ def deck(target, case, bias, header, netlist, vdd=None):
     lines.append(f"xdut {' '.join(target.ports)} {target.cell}")
     for rail, value in case.loads:
         lines.append(f"cload_{rail} {rail} 0 {value:g}")
-    lines += [f".tran 1p {STOP:g}n 0 {MAX_STEP:g}",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "run",
-              "wrdata data.txt " + " ".join(columns(target)),
-              ".endc",
-              ".end"]
+    lines += [f".tran 1p {STOP:g}n 0 {MAX_STEP:g}", *control(columns(target))]
     return "\n".join(lines) + "\n"
 
 

@@ -70,6 +70,12 @@ def header(corner):
     ]) + "\n"
 
 
+def control(columns, commands=("run",)):
+    """The closing lines of a deck: run the analysis, then write the named vectors to DATA."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", *commands,
+            f"wrdata {DATA} " + " ".join(columns), ".endc", ".end"]
+
+
 def corner_from_env(environ=None):
     """The corner of a signoff command bench, from its SIGNOFF_* variables."""
     environ = os.environ if environ is None else environ

@@ -153,9 +153,9 @@ def bias_points(folder, resistors=(1.0e3, 1.2e3, 1.5e3, 2.0e3, 4.0e3, 7.5e3)):
         for resistor in resistors:
             bias = dualrail.Bias(resistor=resistor)
             deck = "\n".join([f"* ubdiff bias fixture {bias.text()}", ngspice.header(corner).rstrip(),
-                              *bias.lines(), ".control", "set wr_singlescale",
-                              "set wr_vecnames", f"dc vvdd_bias {corner.vdd - 0.001:g} {corner.vdd:g} 0.001",
-                              "wrdata data.txt v(BIAS)", ".endc", ".end"]) + "\n"
+                              *bias.lines(),
+                              *ngspice.control(["v(BIAS)"],
+                                               [f"dc vvdd_bias {corner.vdd - 0.001:g} {corner.vdd:g} 0.001"])]) + "\n"
             # a two-point sweep that ends at the corner's supply, because an operating point writes one row
             table = ngspice.Run(Path(folder) / f"{corner.name}_{resistor:g}", deck, ["v(BIAS)"]).execute()
             voltage = table["v(BIAS)"][-1]

@@ -51,14 +51,7 @@ def threshold_deck(header, kind):
                   f"xdut d g s s {model} w={WIDTH:g}u l={LENGTH:g}u"]
 
     lines += [f".dc vgs 0 {SWEEP_TOP:g} {SWEEP_STEP:g}",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "run",
-              "let id = abs(i(vds))",
-              "wrdata data.txt id",
-              ".endc",
-              ".end"]
+              *ngspice.control(["id"], ["run", "let id = abs(i(vds))"])]
     return "\n".join(lines) + "\n"
 
 
