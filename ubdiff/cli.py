@@ -10,7 +10,7 @@ from . import versions
 # before main() can check the versions
 try:
     from . import draw, kit as kits, lef, logic, netlist, place, route, spec
-    from .templates import lvdcsl, physical
+    from .templates import lvdcsl, physical, static
 except ModuleNotFoundError as error:
     if error.name not in versions.PINS:
         raise
@@ -49,6 +49,11 @@ def build(path, views, layout=True):
     if cell.template in spec.PHYSICAL:
         text = physical.cdl(cell)
         drawn = physical.build(kit, cell) if layout else None
+    elif cell.template == "static":
+        static.check(cell)
+        circuit = static.circuit(cell)
+        text = netlist.cdl(circuit, f"cells/{path.name}")
+        drawn = draw.build(kit, circuit) if layout else None
     else:
         trees = check(cell)
         circuit = lvdcsl.circuit(cell, trees)
@@ -88,14 +93,17 @@ def main(argv=None):
                 if cell.template in spec.PHYSICAL:
                     print(f"{path.stem}: physical cell, no logic to check")
                     continue
-                check(cell)
+                if cell.template == "static":
+                    static.check(cell)
+                else:
+                    check(cell)
                 print(f"{path.stem}: function and structure checks pass")
             elif arguments.command == "cdl":
                 build(path, [ROOT / "build" / "views"], layout=False)
             else:
                 build(path, [ROOT / "build" / "views"])
     except (spec.SpecError, logic.LogicError, kits.KitError, place.PlacementError, route.RoutingError,
-            draw.LayoutError, versions.VersionError) as error:
+            draw.LayoutError, versions.VersionError, static.StaticError) as error:
         print(f"ubdiff: {error}", file=sys.stderr)
         return 1
     return 0

@@ -23,6 +23,7 @@ def fixed_shapes(drawn):
 
 def directions(circuit):
     outputs = {device.drain for device in circuit.devices if device.role == "stage"} & set(circuit.ports)
+    outputs |= set(circuit.outputs)
     return {port: ("OUTPUT" if port in outputs else "INOUT" if port in ("VDD", "VSS") else "INPUT")
             for port in circuit.ports}
 
@@ -87,7 +88,8 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
     fill_areas(drawn, rules)
     drawn.placed = placed
     drawn.routed = routed
-    problems = symmetry.layout(circuit, drawn, rules, sizes)
+    # static cells have no output stage, so there is nothing to mirror
+    problems = symmetry.layout(circuit, drawn, rules, sizes) if circuit.mirror else []
     if problems:
         raise LayoutError("\n".join(problems))
     return drawn

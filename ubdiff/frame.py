@@ -13,11 +13,13 @@ GRID = 0.005
 # strip edges on the rail side
 NLO_EDGE = 0.38
 PLO_EDGE = 3.40
+PHI_EDGE = 4.16
 NHI_EDGE = 7.18
 
 # gate contact rows
 NLO_GATE = 1.62
 PLO_GATE = 2.10
+PHI_GATE = 5.46
 NHI_GATE = 5.94
 
 # routing rows, bottom to top; Metal1 does not cross VDD between the halves
@@ -30,6 +32,7 @@ STRIPS = {
     "nlo": {"kind": "n", "edge": NLO_EDGE, "grow": +1, "gate": NLO_GATE, "rail": ("VSS", 0.0)},
     "plo": {"kind": "p", "edge": PLO_EDGE, "grow": -1, "gate": PLO_GATE, "rail": ("VDD", VDD_Y)},
     "nhi": {"kind": "n", "edge": NHI_EDGE, "grow": -1, "gate": NHI_GATE, "rail": ("VSS", HEIGHT)},
+    "phi": {"kind": "p", "edge": PHI_EDGE, "grow": +1, "gate": PHI_GATE, "rail": ("VDD", VDD_Y)},
 }
 
 
@@ -158,10 +161,15 @@ def check(rules, widths):
     problems = []
     for strip, width in widths.items():
         bottom, top = active_span(strip, width)
-        if STRIPS[strip]["kind"] == "p":
+        if strip == "plo":
             if bottom - rules.nwell_enclosure < NWELL[0] - 1e-9:
                 problems.append(f"{strip} width {width} um leaves the NWell enclosure under {rules.nwell_enclosure} um")
             if bottom - PLO_GATE - 0.15 < rules.poly_to_active - 1e-9:
+                problems.append(f"{strip} width {width} um reaches the gate contact row")
+        elif strip == "phi":
+            if top + rules.nwell_enclosure > NWELL[1] + 1e-9:
+                problems.append(f"{strip} width {width} um leaves the NWell enclosure under {rules.nwell_enclosure} um")
+            if PHI_GATE - 0.15 - top < rules.poly_to_active - 1e-9:
                 problems.append(f"{strip} width {width} um reaches the gate contact row")
         elif strip == "nlo":
             if NWELL[0] - top < rules.nwell_space - 1e-9:

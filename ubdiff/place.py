@@ -78,22 +78,69 @@ def least_span(devices):
     return ABUT * (len(devices) - 1) + (APART - ABUT) * (chains(devices) - 1)
 
 
+@dataclass
+class Unit:
+    """Parallel fingers of one device, placed as one piece: finger k sits ABUT * k slots right of the first."""
+    devices: list
+
+    @property
+    def name(self):
+        return self.devices[0].name
+
+    @property
+    def first(self):
+        return self.devices[0]
+
+    @property
+    def span(self):
+        return ABUT * (len(self.devices) - 1)
+
+    def ends(self, flipped):
+        """(left net, right net) of the whole unit; the fingers alternate their direction."""
+        left, right = terminals(self.first, flipped)
+        return left, (right if len(self.devices) % 2 else left)
+
+
+def units(circuit):
+    """Devices grouped into units; fingers of one gate input share their nets and width."""
+    groups = {}
+    order = []
+    for device in circuit.devices:
+        key = (device.strip, device.gate, tuple(sorted((device.drain, device.source))), device.width, device.stage)
+        if device.role != "static":
+            key = device.name
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append(device)
+    return [Unit(groups[key]) for key in order]
+
+
+def expand(unit, slot, flipped):
+    return {device.name: Placed(device, slot + ABUT * index, flipped != bool(index % 2))
+            for index, device in enumerate(unit.devices)}
+
+
 def place(circuit, limit=CONFLICT_LIMIT):
     """{device name: Placed} and the cell width in slots; the mirror pairs sit symmetric about the centre."""
     model = cp_model.CpModel()
-    devices = circuit.devices
-    most = sum(APART for _ in devices) + 2 * EDGE + 2
+    devices = units(circuit)
+    unit_of = {device.name: unit for unit in devices for device in unit.devices}
+    most = sum(APART + unit.span for unit in devices) + 2 * EDGE + 2
     width = model.NewIntVar(0, most, "width")
     slot = {d.name: model.NewIntVar(EDGE, most, f"slot_{d.name}") for d in devices}
     flip = {d.name: model.NewBoolVar(f"flip_{d.name}") for d in devices}
 
     for device in devices:
-        model.Add(slot[device.name] + EDGE <= width - 1)
+        if device.span:
+            model.Add(slot[device.name] + device.span + EDGE <= width - 1)
+        else:
+            model.Add(slot[device.name] + EDGE <= width - 1)
 
     # no overlap within a strip
     strips = {}
     for device in devices:
-        strips.setdefault(device.strip, []).append(device)
+        strips.setdefault(device.first.strip, []).append(device)
     for members in strips.values():
         for i, first in enumerate(members):
             for second in members[i + 1:]:
@@ -101,14 +148,21 @@ def place(circuit, limit=CONFLICT_LIMIT):
                 for left, right, before in ((first, second, first_left), (second, first, first_left.Not())):
                     share = model.NewBoolVar(f"share_{left.name}_{right.name}")
                     model.AddImplication(share, before)
-                    model.Add(slot[right.name] - slot[left.name] >= ABUT).OnlyEnforceIf(before)
-                    model.Add(slot[right.name] - slot[left.name] >= APART).OnlyEnforceIf([before, share.Not()])
+                    gap = slot[right.name] - slot[left.name]
+                    if left.span:
+                        gap = gap - left.span
+                    model.Add(gap >= ABUT).OnlyEnforceIf(before)
+                    model.Add(gap >= APART).OnlyEnforceIf([before, share.Not()])
                     for left_flip in (False, True):
                         for right_flip in (False, True):
-                            if terminals(left, left_flip)[1] != terminals(right, right_flip)[0]:
+                            if left.ends(left_flip)[1] != right.ends(right_flip)[0]:
                                 model.AddBoolOr([share.Not(),
                                                  flip[left.name].Not() if left_flip else flip[left.name],
                                                  flip[right.name].Not() if right_flip else flip[right.name]])
+
+    # NMOS and PMOS of one static gate input on one column
+    for first, second in circuit.columns:
+        model.Add(slot[unit_of[first].name] == slot[unit_of[second].name])
 
     # mirror pairs, with the Y side of the stage on the left
     for name, other in circuit.mirror.items():
@@ -125,7 +179,8 @@ def place(circuit, limit=CONFLICT_LIMIT):
     sized = model.clone()
     sized_width = sized.get_int_var_from_proto_index(width.Index())
     for strip in sorted(strips):
-        sized.Add(sized_width >= least_span(strips[strip]) + 2 * EDGE + 1)
+        members = [device for unit in strips[strip] for device in unit.devices]
+        sized.Add(sized_width >= least_span(members) + 2 * EDGE + 1)
     sized.Minimize(sized_width)
     engine = solver(limit)
     status = engine.Solve(sized)
@@ -138,10 +193,11 @@ def place(circuit, limit=CONFLICT_LIMIT):
 
     spans = []
     touching = {}
-    for device in devices:
+    for unit in devices:
+        device = unit.first
         for net in (device.gate, device.drain, device.source):
             if net not in ("VDD", "VSS"):
-                touching.setdefault(net, set()).add(device.name)
+                touching.setdefault(net, set()).add(unit.name)
     for net, names in sorted(touching.items()):
         if len(names) < 2:
             continue
@@ -156,5 +212,7 @@ def place(circuit, limit=CONFLICT_LIMIT):
     if status != cp_model.OPTIMAL:
         raise PlacementError(f"{circuit.name}: placement of the net spans ended {engine.StatusName(status)}, "
                              "not OPTIMAL")
-    placed = {d.name: Placed(d, engine.Value(slot[d.name]), bool(engine.Value(flip[d.name]))) for d in devices}
+    placed = {}
+    for unit in devices:
+        placed.update(expand(unit, engine.Value(slot[unit.name]), bool(engine.Value(flip[unit.name]))))
     return placed, engine.Value(width)

@@ -7,9 +7,9 @@ from pathlib import Path
 import yaml
 
 from . import logic
-from .templates import lvdcsl
+from .templates import lvdcsl, static
 
-TEMPLATES = {"lvdcsl": lvdcsl}
+TEMPLATES = {"lvdcsl": lvdcsl, "static": static}
 PHYSICAL = ["tap", "fill"]
 MAX_SITES = 16
 MIN_WIDTH = 0.15
@@ -21,6 +21,11 @@ CELL_KEYS = {"cell": True, "template": True, "description": False, "inputs": Tru
              "legal": False, "stages": True, "sizes": True}
 STAGE_KEYS = {"output": True, "function": True, "true": True, "false": True}
 PHYSICAL_KEYS = {"cell": True, "template": True, "description": False, "width": True}
+STATIC_KEYS = {"cell": True, "template": True, "description": False, "inputs": True, "outputs": True,
+               "latch": False, "sizes": True, "gates": True}
+GATE_KEYS = {"name": False, "type": True, "inputs": True, "output": True, "n": False, "p": False, "half": False}
+LATCH_KEYS = {"state": True, "net": True, "enable": True, "data": True, "preset": False}
+STATIC_SIZE_KEYS = ["n", "p"]
 
 
 class SpecError(Exception):
@@ -51,6 +56,9 @@ class CellSpec:
     path: Path = field(default_factory=Path)
     width: int = 0                              # sites, physical cells only
     lines: dict = field(default_factory=dict)   # key -> line, physical cells only
+    outputs: dict = field(default_factory=dict) # output -> function, static cells only
+    latch: object = None
+    gates: list = field(default_factory=list)
 
 
 def line_of(node):
@@ -140,6 +148,8 @@ class Reader:
         root = self.compose()
         if self.peek(root, "template") in PHYSICAL:
             return self.physical(root)
+        if self.peek(root, "template") == "static":
+            return self.static(root)
         found = self.mapping(root, CELL_KEYS, "cell")
 
         name = self.name(found["cell"][1], "cell")
@@ -188,6 +198,90 @@ class Reader:
 
         lines = {key: line_of(value_node) for key, (_, value_node) in found.items()}
         return CellSpec(name, template, description, [], "", [], {}, self.path, width, lines)
+
+    def static(self, root):
+        found = self.mapping(root, STATIC_KEYS, "cell")
+        name = self.name(found["cell"][1], "cell")
+        description = self.text(found["description"][1], "description", empty=True) if "description" in found else ""
+        inputs = self.inputs(found["inputs"][1])
+
+        outputs_node = found["outputs"][1]
+        if not isinstance(outputs_node, yaml.MappingNode) or not outputs_node.value:
+            raise self.error(outputs_node, "outputs must map each output to its function")
+        latch = self.latch(found["latch"][1], inputs) if "latch" in found else None
+        names = set(inputs) | ({latch.state} if latch else set())
+        outputs = {}
+        for key_node, value_node in outputs_node.value:
+            output = self.name(key_node, "output")
+            if output in inputs or output in outputs or output in ("VDD", "VSS"):
+                raise self.error(key_node, f"output {output} clashes with another port")
+            outputs[output], _ = self.expression(value_node, f"function of {output}", names)
+
+        defaults = self.static_sizes(found["sizes"][1])
+        gates = self.gates(found["gates"][1], defaults, set(inputs) | set(outputs))
+        if latch and latch.net in set(inputs) | set(outputs):
+            raise self.error(found["latch"][1], f"latch net {latch.net} is a port")
+        return CellSpec(name, "static", description, inputs, "", [], {}, self.path, outputs=outputs, latch=latch,
+                        gates=gates)
+
+    def latch(self, node, inputs):
+        found = self.mapping(node, LATCH_KEYS, "latch")
+        state = self.name(found["state"][1], "latch state")
+        if state in inputs:
+            raise self.error(found["state"][1], f"latch state {state} clashes with an input")
+        net = self.name(found["net"][1], "latch net")
+        texts = {}
+        for key in ("enable", "data", "preset"):
+            if key in found:
+                texts[key], _ = self.expression(found[key][1], f"latch {key}", set(inputs))
+        return static.Latch(state, net, texts["enable"], texts["data"], texts.get("preset", ""))
+
+    def static_sizes(self, node):
+        found = self.mapping(node, {key: True for key in STATIC_SIZE_KEYS}, "sizes", item="size")
+        return {key: self.width(value_node, key) for key, (_, value_node) in found.items()}
+
+    def width(self, node, key):
+        value = self.value(node) if isinstance(node, yaml.ScalarNode) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise self.error(node, f"size {key} must be a number in um")
+        if not MIN_WIDTH <= value <= MAX_WIDTH:
+            raise self.error(node, f"size {key} = {value} um is outside {MIN_WIDTH} to {MAX_WIDTH} um")
+        return float(value)
+
+    def gates(self, node, defaults, ports):
+        if not isinstance(node, yaml.SequenceNode) or not node.value:
+            raise self.error(node, "gates must be a non-empty list")
+        gates = []
+        names = set()
+        for index, item in enumerate(node.value):
+            found = self.mapping(item, GATE_KEYS, "gate")
+            name = self.name(found["name"][1], "gate name") if "name" in found else f"g{index}"
+            if name in names or name in ports:
+                raise self.error(item, f"gate name {name} is used twice")
+            names.add(name)
+            kind_node = found["type"][1]
+            kind = self.text(kind_node, "gate type")
+            if kind not in static.GATES:
+                raise self.error(kind_node, f"unknown gate type {kind!r}; known: {', '.join(static.GATES)}")
+            inputs_node = found["inputs"][1]
+            if not isinstance(inputs_node, yaml.SequenceNode):
+                raise self.error(inputs_node, "gate inputs must be a list of nets")
+            inputs = [self.name(net, "gate input") for net in inputs_node.value]
+            if len(inputs) != static.GATES[kind].inputs:
+                raise self.error(inputs_node, f"{kind} takes {static.GATES[kind].inputs} inputs, not {len(inputs)}")
+            output = self.name(found["output"][1], "gate output")
+            widths = {key: self.width(found[key][1], key) if key in found else defaults[key] for key in ("n", "p")}
+            half = self.text(found["half"][1], "half") if "half" in found else "lower"
+            if half not in static.HALVES:
+                raise self.error(found["half"][1], f"half must be one of {', '.join(static.HALVES)}, not {half!r}")
+            gate = static.Gate(name, kind, inputs, output, widths["n"], widths["p"], half, line_of(item))
+            for letter in ("n", "p"):
+                try:
+                    static.fingers(getattr(gate, "nmos" if letter == "n" else "pmos"), f"gate {name}")
+                except static.StaticError as error:
+                    raise self.error(found[letter][1] if letter in found else item, str(error)) from error
+            gates.append(gate)
+        return gates
 
     def inputs(self, node):
         if not isinstance(node, yaml.SequenceNode) or not node.value:

@@ -40,6 +40,8 @@ class Circuit:
     mirror: dict = field(default_factory=dict)       # device name -> mirror device name
     net_mirror: dict = field(default_factory=dict)   # net -> mirror net
     left: list = field(default_factory=list)         # devices of the Y side, placed left of the centre
+    outputs: list = field(default_factory=list)      # output ports, where no stage names them
+    columns: list = field(default_factory=list)      # (device, device) pairs on one gate column
 
 
 def stage_nets(output, prefix):
