@@ -40,6 +40,11 @@ Both precharge arcs are ``preset`` arcs, ``Y_N``'s too. OpenSTA takes ``clear`` 
 
 The Verilog model is behavioural, with the same clock behaviour. Its ``specify`` block takes the delays from the typical Liberty at a slew of 60 ps and a load of 2.5 fF (table point 1, 1), and the setups and holds at the first point of their tables (20 ps on both pins). Setups are negative, because a rail may still fall a little after ``CLK`` rises. Verilog allows a negative limit only in ``$setuphold``, whose hold is on the same data edge, so the model writes ``$setup`` with the negative value as it is. Icarus accepts it, because it does not run timing checks at all.
 
+Static cells
+------------
+
+A static cell with a latch, such as the phase generator, is written with a ``latch`` group from its description (enable, data and preset) and the output functions as given there. Its runs are in ``ubdiff/characterise/static.py``: the delay and transition tables of every arc from CK and PRE over four slews and four loads from 10 to 150 fF (both outputs carry the same load, because each output's delay depends on the other through the feedback), recovery and removal of PRE's release against CK rising by bisection at the two constraint slews, the pin capacitances, three leakage states that the pins alone decide, and the energies. An input pin's internal power is what its edges cost while both outputs stay where they are, because ``signoff`` measures a pin's energy in such states. What an edge spends on moving the outputs goes to the internal power of the output that rises. The phase generator document gives the figures.
+
 Runs
 ----
 

@@ -19,7 +19,7 @@ First review
      - The input cell releases its rails only when ``CLK_N`` falls, 10 ps before ``CLK`` rises, but needs about 120 ps at ss. Level 1 samples too early, so the rail that should stay high drops to 0.46 VDD and a late input latches the wrong value.
      - high
      - The phase generator leaves an input window from ``CLK_N`` falling to ``CLK`` rising that covers the input cell and the level-1 setup at ss. The window counts in the demonstrator's delay.
-     - Not covered yet. Planned: levels 0 and 1 at ss with the window at its bound, over every vector of ``ubdiff_and2_1`` and ``ubdiff_xor2_1``, and the routed setup slack row.
+     - The phase bench prints the window at the stated load: 277 ps at tt and 446 ps at ss (``signoff sim signoff/ubdiff.toml phase`` at commit of the phase generator, see the phase generator document). At ss it must cover the input cell, about 120 ps (the figure above, an estimate until ``ubdiff_in_1`` exists), plus the XOR2's setup of A falling against ``CLK``, which is -0.12 to -0.15 ns in the slow Liberty. The bound is therefore under 10 ps, and the window is 326 ps longer than the input cell alone. Still planned: levels 0 and 1 at ss over every vector of ``ubdiff_and2_1`` and ``ubdiff_xor2_1``, and the routed setup slack row.
    * - 2
      - ``cin`` went from its input cell straight to level 3. It was sampled 2d after ``a`` and ``b``, so a new ``cin`` could race into the previous pattern's ``c4`` and ``c8``.
      - medium
@@ -28,8 +28,8 @@ First review
    * - 3
      - ``CLK`` and ``CLK_N`` swapped are still a legal non-overlapping pair. Both gap rows pass, and the planted swap fault could never be caught.
      - high
-     - A phase polarity row requires ``CLK`` to rise within a quarter period of CK rising. ``signoff``'s logic check of the phase generator also sees the swap.
-     - Not covered yet. Planned: the swap patch applied to a copy, which must fail the polarity row.
+     - A phase polarity row requires ``CLK`` to rise within a quarter period of CK rising. A swap made only in the gates is stopped by the build's function check of the description, and ``signoff``'s logic check would see it too. A swap made in the whole description (gates and output functions) leaves every view consistent, so only the polarity row can see it.
+     - The ``phase_swap`` fault swaps the outputs in the whole description, rebuilds the cell and fails the polarity row (0.60 period where 0.25 is the limit, in ``signoff run``'s faults check). ``tests/test_static.py::test_swapped_drivers_fail`` and ``test_swapped_outputs_pass`` cover the two kinds of swap in the function check.
    * - 4
      - A gate still evaluates correctly with 100 ps of clock overlap, so a Liberty constraint for the non-overlap fails ``signoff``'s arc check, and ``signoff`` does not time a block built from cells.
      - medium
@@ -49,7 +49,7 @@ First review
      - One shared PRE fed all three phase generators. Its release gave late or runt first evaluations (a false vector read as true), and an assertion while ``CLK`` is high was outside the gap rows.
      - medium
      - Each generator retimes PRE on its own clock. The gap rows take the worst case over CK and PRE edges.
-     - Not covered yet. Planned: the phase bench with PRE released at CK rising plus 0.3 ns and at CK falling plus 0.1 ns, and asserted while ``CLK`` is high.
+     - The phase bench releases PRE at CK rising plus 0.3 ns and at CK falling plus 0.1 ns and asserts it while ``CLK`` is high, at the stated and a light load. It stops on any missing, extra or runt ``CLK`` pulse, so the release at CK rising plus 0.3 ns must leave that CK-high phase in precharge. Both gap rows pass at both corners (least gap 162 ps at tt). The Liberty's recovery and removal of PRE against CK rising are re-simulated by ``signoff``'s arcs check.
    * - 8
      - Wider tree devices dropped the spike to 0.43 VDD and failed the 5:1 load ratio. A tree built as two networks from its tops failed at 2:1. A spike row measured at equal loads missed a dip to 0.465 VDD at 1.5:1.
      - medium

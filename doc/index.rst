@@ -9,5 +9,6 @@ These documents describe the design of the ubdiff cell kit and how it is checked
    lvdcsl
    pg8_vectors
    characterisation
+   phase
    layout
    design_review

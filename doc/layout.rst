@@ -24,6 +24,8 @@ Template
      - active from y = 0.38 um upwards, gate contacts on y = 1.62 um
    * - PMOS strip (lower)
      - active down from y = 3.40 um, gate contacts on y = 2.10 um, pSD 0.18 um around it
+   * - PMOS strip (upper, static cells)
+     - active up from y = 4.16 um, gate contacts on y = 5.46 um, inside the same pSD as the lower strip
    * - NMOS strip (upper, trees)
      - active down from y = 7.18 um, gate contacts on y = 5.94 um
    * - BIAS
@@ -44,7 +46,9 @@ Placement
 
 Pairwise ordering alone cannot prove a strip's least width, because it cannot count. The width solve therefore carries a lower bound for each strip from its diffusion graph, whose nodes are nets and whose edges are devices. A connected part with k odd-degree nets needs at least max(1, k/2) chains, every device takes two columns after the first in its chain, and each break between chains costs two more. The carry gate's 14-device generate tree, placed alone, is one chain, so its bound is 31 columns, and the solve proves 31 OPTIMAL in about 2,200 conflicts where it stopped FEASIBLE before (``tests/test_place.py::test_carry_tree_alone``). The bound is left out of the second solve, which runs at a fixed width.
 
-With these rules ``ubdiff_xor2_1`` is 25 sites (12.0 um) wide. Without the side rule it was 21 sites, but A and B then crossed the centre line.
+Static cells are placed as gates are in a standard cell. A device wider than 1.0 um is split into equal fingers, and the fingers of one device form a unit that the model places as one piece, with finger k two columns right of the first and every other finger turned round so that neighbours share a source or drain column. The NMOS and PMOS devices of one gate input are held on one column. Without units, the 58 devices of ``ubdiff_phase_1`` left the second solve FEASIBLE after 200,000 conflicts, because the solver had to visit every order of interchangeable fingers. With units the whole placement takes under a second. The devices of the dual-rail cells are never grouped, so their model is the same as before.
+
+With these rules ``ubdiff_xor2_1`` is 25 sites (12.0 um) wide and ``ubdiff_phase_1`` is 39 sites (18.72 um). Without the side rule it was 21 sites, but A and B then crossed the centre line.
 
 Routing
 -------
@@ -91,4 +95,4 @@ The goal for ``ubdiff_xor2_1`` is under 30 s of routing on one core. The whole b
 Status
 ------
 
-The tap cell (2 sites), the fill cell (1 site) and ``ubdiff_xor2_1`` (25 sites, 12.0 um by 7.56 um, 90.7 um2) pass the kit's DRC, LVS, LEF, extraction, originality and abutment checks in ``signoff run``. For comparison, the kit's ``sg13g2_xor2_1`` covers 27.2 um2. Our gate holds 20 transistors on a 0.96 um gate pitch and gives XNOR2 on Y_N as well.
+The tap cell (2 sites), the fill cell (1 site) and ``ubdiff_xor2_1`` (25 sites, 12.0 um by 7.56 um, 90.7 um2) pass the kit's DRC, LVS, LEF, extraction, originality and abutment checks in ``signoff run``. For comparison, the kit's ``sg13g2_xor2_1`` covers 27.2 um2. Our gate holds 20 transistors on a 0.96 um gate pitch and gives XNOR2 on Y_N as well. ``ubdiff_phase_1`` (39 sites, 18.72 um by 7.56 um, 141.5 um2) passes the same checks.

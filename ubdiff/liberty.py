@@ -193,6 +193,191 @@ def check(record):
         raise ValueError(f"{cell}: no " + ", ".join(f"{kind} of {pin}" for pin, kind in sorted(absent)))
 
 
+STATIC_KEYS = ("cell", "corner", "vdd", "temp", "area_um2", "ports", "inputs", "clock", "functions", "latch",
+               "slews_ns", "loads_pf", "constraint_slews_ns", "capacitance_pf", "leakage_nw", "cell_leakage_nw",
+               "arcs", "constraints", "input_energy_pj")
+STATIC_ARC_KEYS = ("output", "edge", "related", "type", "sense", "delay_ns", "transition_ns", "energy_pj")
+ARC_TYPES = {"combinational": ("positive_unate", "negative_unate"), "clear": ("negative_unate",),
+             "preset": ("positive_unate",)}
+STATIC_CONSTRAINTS = {"recovery": "recovery_rising", "removal": "removal_rising"}
+
+
+def static_check(record):
+    """Raise ValueError unless a static cell's record can be written as Liberty or Verilog."""
+    missing(record, STATIC_KEYS, f"record of {record.get('cell', 'an unnamed cell')}")
+    cell = record["cell"]
+    if not isinstance(cell, str) or not NAME.fullmatch(cell):
+        raise ValueError(f"record: cell name {cell!r} is not a plain name")
+    ports = record["ports"]
+    if not isinstance(ports, list) or len(set(ports)) != len(ports) or not set(SUPPLIES) <= set(ports):
+        raise ValueError(f"{cell}: ports must be distinct names with VDD and VSS")
+    pins = record["inputs"]
+    outputs = record["functions"]
+    if not isinstance(outputs, dict) or not outputs or not set(outputs) <= set(ports):
+        raise ValueError(f"{cell}: functions must map output ports to functions")
+    if record["clock"] not in pins or not set(pins) <= set(ports) or set(pins) & set(outputs):
+        raise ValueError(f"{cell}: inputs must be ports other than the outputs, the clock among them")
+    latch = record["latch"]
+    missing(latch, ("state", "enable", "data", "preset"), f"{cell}: latch")
+    names = set(pins) | {latch["state"]}
+    for what, text in [*((f"function of {pin}", text) for pin, text in outputs.items()),
+                       *((f"latch {key}", latch[key]) for key in ("enable", "data", "preset") if latch[key])]:
+        try:
+            strangers = logic.literals(logic.parse(text)) - names
+        except logic.LogicError as error:
+            raise ValueError(f"{cell}: {what}: {error}") from None
+        if strangers:
+            raise ValueError(f"{cell}: {what} uses {', '.join(sorted(strangers))}")
+
+    for key in ("vdd", "temp", "area_um2", "cell_leakage_nw"):
+        finite(record[key], f"{cell}: {key}")
+    if not isinstance(record["capacitance_pf"], dict) or set(record["capacitance_pf"]) != set(pins):
+        raise ValueError(f"{cell}: capacitance_pf must name exactly the inputs")
+    for pin, value in record["capacitance_pf"].items():
+        if finite(value, f"{cell}: capacitance of {pin}") <= 0:
+            raise ValueError(f"{cell}: capacitance of {pin} is not positive")
+    for state in record["leakage_nw"]:
+        missing(state, ("when", "value"), f"{cell}: leakage state")
+        if not isinstance(state["when"], str) or not state["when"].strip():
+            raise ValueError(f"{cell}: leakage state {state['when']!r} is not a condition")
+        if set(NAME.findall(state["when"])) - set(pins):
+            raise ValueError(f"{cell}: leakage state {state['when']!r} names more than the inputs")
+        finite(state["value"], f"{cell}: leakage when {state['when']}")
+    energies = record["input_energy_pj"]
+    if not isinstance(energies, dict) or set(energies) != set(pins):
+        raise ValueError(f"{cell}: input_energy_pj must name exactly the inputs")
+    for pin, pair in energies.items():
+        missing(pair, ("rise", "fall"), f"{cell}: energy of {pin}")
+        for edge in ("rise", "fall"):
+            finite(pair[edge], f"{cell}: {edge} energy of {pin}")
+
+    slews = index(record["slews_ns"], f"{cell}: slews_ns")
+    loads = index(record["loads_pf"], f"{cell}: loads_pf")
+    seen = set()
+    for item in record["arcs"]:
+        missing(item, STATIC_ARC_KEYS, f"{cell}: arc")
+        what = f"{cell}: arc {item['related']} to {item['output']} {item['edge']}"
+        if item["output"] not in outputs or item["related"] not in pins or item["edge"] not in ("rise", "fall"):
+            raise ValueError(f"{what}: not an output edge from an input")
+        if item["sense"] not in ARC_TYPES.get(item["type"], ()):
+            raise ValueError(f"{what}: type {item['type']!r} with sense {item['sense']!r}")
+        key = (item["output"], item["edge"], item["related"])
+        if key in seen:
+            raise ValueError(f"{what}: given twice")
+        seen.add(key)
+        table(item["delay_ns"], len(slews), len(loads), f"{what}: delay_ns")
+        table(item["transition_ns"], len(slews), len(loads), f"{what}: transition_ns")
+        table(item["energy_pj"], len(slews), len(loads), f"{what}: energy_pj")
+
+    # a combinational arc moves its output both ways, a clear only down and a preset only up
+    wanted = {"combinational": {"rise", "fall"}, "clear": {"fall"}, "preset": {"rise"}}
+    for output in outputs:
+        groups = timing_groups(record, output)
+        for (related, kind, _), items in groups.items():
+            edges = {item["edge"] for item in items}
+            if edges != wanted[kind]:
+                raise ValueError(f"{cell}: {kind} arc from {related} to {output} has edges "
+                                 f"{', '.join(sorted(edges))}, not {', '.join(sorted(wanted[kind]))}")
+        if not any(related == record["clock"] and kind == "combinational" for related, kind, _ in groups):
+            raise ValueError(f"{cell}: no arc from {record['clock']} to {output}")
+
+    # recovery and removal of the preset's release, each once
+    points = index(record["constraint_slews_ns"], f"{cell}: constraint_slews_ns")
+    seen = set()
+    for item in record["constraints"]:
+        missing(item, CONSTRAINT_KEYS, f"{cell}: constraint")
+        what = f"{cell}: {item['kind']} of {item['pin']}"
+        if item["kind"] not in STATIC_CONSTRAINTS or item["pin"] not in pins or item["related"] != record["clock"]:
+            raise ValueError(f"{what} is not a constraint of this writer")
+        release = {item["pin"]: "fall", f"!{item['pin']}": "rise"}.get(latch["preset"].replace(" ", ""))
+        if release is None:
+            raise ValueError(f"{what}: the latch's preset is not {item['pin']} alone")
+        if item["edge"] != release:
+            raise ValueError(f"{what}: edge {item['edge']!r} is not the release of the latch's preset")
+        if (item["pin"], item["kind"]) in seen:
+            raise ValueError(f"{what}: given twice")
+        seen.add((item["pin"], item["kind"]))
+        table(item["values_ns"], len(points), len(points), what)
+    if seen and {kind for _, kind in seen} != set(STATIC_CONSTRAINTS):
+        raise ValueError(f"{cell}: recovery and removal must be given together")
+
+
+def timing_groups(record, output):
+    """One timing group for each related pin and type, with the arcs of both edges in it."""
+    groups = {}
+    for item in record["arcs"]:
+        if item["output"] == output:
+            groups.setdefault((item["related"], item["type"], item["sense"]), []).append(item)
+    return groups
+
+
+def static_cell_group(record):
+    clock = record["clock"]
+    delay_template = f"drive_{len(record['slews_ns'])}x{len(record['loads_pf'])}"
+    constraint_template = f"constraint_{len(record['constraint_slews_ns'])}x{len(record['constraint_slews_ns'])}"
+    latch = record["latch"]
+    lines = [f"  cell ({record['cell']}) {{",
+             f"    area : {number(record['area_um2'])};",
+             f"    cell_leakage_power : {number(record['cell_leakage_nw'])};"]
+    for state in record["leakage_nw"]:
+        lines += ["    leakage_power () {", f'      when : "{state["when"]}";',
+                  f"      value : {number(state['value'])};", "    }"]
+    for supply, kind in SUPPLIES.items():
+        lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
+    lines += [f"    latch ({latch['state']}, {latch['state']}N) {{",
+              f'      enable : "{latch["enable"]}";',
+              f'      data_in : "{latch["data"]}";']
+    if latch["preset"]:
+        lines.append(f'      preset : "{latch["preset"]}";')
+    lines.append("    }")
+
+    for pin in record["inputs"]:
+        energy = record["input_energy_pj"][pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == clock:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {number(record['capacitance_pf'][pin])};",
+                  "      internal_power () {",
+                  "        rise_power (scalar) {", f'          values ("{number(energy["rise"])}");', "        }",
+                  "        fall_power (scalar) {", f'          values ("{number(energy["fall"])}");', "        }",
+                  "      }"]
+        for item in record["constraints"]:
+            if item["pin"] == pin:
+                lines += ["      timing () {",
+                          f'        related_pin : "{item["related"]}";',
+                          f"        timing_type : {STATIC_CONSTRAINTS[item['kind']]};",
+                          *lookup(f"{item['edge']}_constraint", constraint_template, item["values_ns"], "        "),
+                          "      }"]
+        lines.append("    }")
+
+    for output, function in record["functions"].items():
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{function}";',
+                  f"      max_capacitance : {number(record['loads_pf'][-1])};"]
+        power_template = delay_template.replace("drive_", "drive_power_")
+        for related in dict.fromkeys(item["related"] for item in record["arcs"] if item["output"] == output):
+            edges = {item["edge"]: item for item in record["arcs"]
+                     if item["output"] == output and item["related"] == related}
+            if "rise" not in edges:
+                continue
+            lines += ["      internal_power () {", f'        related_pin : "{related}";']
+            for edge in ("rise", "fall"):
+                if edge in edges:
+                    lines += lookup(f"{edge}_power", power_template, edges[edge]["energy_pj"], "        ")
+            lines.append("      }")
+        for (related, kind, sense), items in timing_groups(record, output).items():
+            lines += ["      timing () {", f'        related_pin : "{related}";']
+            if kind != "combinational":
+                lines.append(f"        timing_type : {kind};")
+            lines.append(f"        timing_sense : {sense};")
+            for item in sorted(items, key=lambda item: item["edge"], reverse=True):
+                lines += lookup(f"cell_{item['edge']}", delay_template, item["delay_ns"], "        ")
+                lines += lookup(f"{item['edge']}_transition", delay_template, item["transition_ns"], "        ")
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
+
+
 def inputs(record):
     """Every input port in port order: data rails, clocks and bias."""
     true, complement = rails(record)
@@ -226,7 +411,18 @@ def lookup(group, template, rows, indent):
 def templates(records):
     found = {}
     for record in records:
-        sizes = {
+        if record.get("kind") == "static":
+            sizes = {
+                f"drive_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
+                    ("input_net_transition", "total_output_net_capacitance", record["slews_ns"], record["loads_pf"]),
+                f"drive_power_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
+                    ("input_transition_time", "total_output_net_capacitance", record["slews_ns"], record["loads_pf"]),
+                f"constraint_{len(record['constraint_slews_ns'])}x{len(record['constraint_slews_ns'])}":
+                    ("related_pin_transition", "constrained_pin_transition", record["constraint_slews_ns"],
+                     record["constraint_slews_ns"]),
+            }
+        else:
+            sizes = {
             f"delay_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
                 ("input_net_transition", "total_output_net_capacitance", record["slews_ns"], record["loads_pf"]),
             f"power_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
@@ -245,7 +441,8 @@ def templates(records):
 
 def header(corner, record, found):
     vdd, temp = number(record["vdd"]), number(record["temp"])
-    largest = max(entry[2][-1] for name, entry in found.items() if name.startswith("delay_"))
+    largest = max(entry[2][-1] for name, entry in found.items()
+                  if name.startswith(("delay_", "drive_")) and "power" not in name)
     lines = [FIRST_LINE,
              f"library (ubdiff_{corner}) {{",
              "  delay_model : table_lookup;",
@@ -273,7 +470,7 @@ def header(corner, record, found):
     lines += ["  slew_derate_from_library : 1;", f"  default_max_transition : {number(largest)};"]
 
     for name, (first, second, index_1, index_2) in found.items():
-        group = "power_lut_template" if name.startswith("power_") else "lu_table_template"
+        group = "power_lut_template" if name.startswith(("power_", "drive_power_")) else "lu_table_template"
         lines += [f"  {group} ({name}) {{",
                   f"    variable_1 : {first};",
                   f"    variable_2 : {second};",
@@ -374,7 +571,10 @@ def library(records, corner_name):
     if not isinstance(records, (list, tuple)) or not records:
         raise ValueError(f"ubdiff_{corner_name}: no records")
     for record in records:
-        check(record)
+        if isinstance(record, dict) and record.get("kind") == "static":
+            static_check(record)
+        else:
+            check(record)
 
     names = [record["cell"] for record in records]
     if len(set(names)) != len(names):
@@ -391,5 +591,5 @@ def library(records, corner_name):
     found = templates(ordered)
     lines = header(corner_name, ordered[0], found)
     for record in ordered:
-        lines += cell_group(record)
+        lines += static_cell_group(record) if record.get("kind") == "static" else cell_group(record)
     return "\n".join(lines + ["}"]) + "\n"

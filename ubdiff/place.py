@@ -102,13 +102,12 @@ class Unit:
 
 
 def units(circuit):
-    """Devices grouped into units; fingers of one gate input share their nets and width."""
+    """Devices grouped into units: the fingers of one static gate device, and every other device alone."""
     groups = {}
     order = []
     for device in circuit.devices:
-        key = (device.strip, device.gate, tuple(sorted((device.drain, device.source))), device.width, device.stage)
-        if device.role != "static":
-            key = device.name
+        # fingers are named NAMEfK, and only fingers of one device make a unit
+        key = device.name.rsplit("f", 1)[0] if device.role == "static" else device.name
         if key not in groups:
             groups[key] = []
             order.append(key)

@@ -270,6 +270,9 @@ class Reader:
             if len(inputs) != static.GATES[kind].inputs:
                 raise self.error(inputs_node, f"{kind} takes {static.GATES[kind].inputs} inputs, not {len(inputs)}")
             output = self.name(found["output"][1], "gate output")
+            for net, net_node in [*zip(inputs, inputs_node.value), (output, found["output"][1])]:
+                if net in ("VDD", "VSS"):
+                    raise self.error(net_node, f"gate {name} ties {net} to a gate pin; use a tie cell")
             widths = {key: self.width(found[key][1], key) if key in found else defaults[key] for key in ("n", "p")}
             half = self.text(found["half"][1], "half") if "half" in found else "lower"
             if half not in static.HALVES:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import liberty, spec, verilog
 from ..sim import cellbench, dualrail, measure, ngspice
-from . import cell as characterisation, runs
+from . import cell as characterisation, runs, static
 
 ROOT = Path.cwd()
 
@@ -28,12 +28,23 @@ def record(name, corner, netlist, folder):
     ports = [entry[1] for entry in cellbench.subckts(Path(netlist).read_text()) if entry[0] == name]
     if not ports:
         raise characterisation.CharacteriseError(f"{netlist} has no subcircuit {name}")
+    lef = ROOT / "views" / "lef" / f"{name}.lef"
+    if description.template == "static":
+        setup = runs.Setup(name, tuple(ports[0]), tuple(description.inputs), tuple(description.outputs),
+                           Path(netlist).resolve(), ngspice.header(corner), corner.vdd, None)
+        result = static.characterise(setup, folder, area(lef))
+        latch = description.latch
+        result.update(corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
+                      functions=dict(description.outputs),
+                      latch={"state": latch.state, "enable": latch.enable, "data": latch.data,
+                             "preset": latch.preset})
+        return result
     target = dualrail.target(description, ports[0])
     driven = tuple(characterisation.rails(target) + ["CLK", "CLK_N"])
     outputs = tuple(rail for output in target.outputs for rail in (output, f"{output}_N"))
     setup = runs.Setup(name, tuple(ports[0]), driven, outputs, Path(netlist).resolve(), ngspice.header(corner),
                        corner.vdd, characterisation.BIAS[corner.name])
-    result = characterisation.characterise(target, setup, folder, area(ROOT / "views" / "lef" / f"{name}.lef"))
+    result = characterisation.characterise(target, setup, folder, area(lef))
     result.update(corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
                   stages=[{"output": stage.output, "function": stage.function} for stage in description.stages])
     return result
@@ -51,7 +62,10 @@ def views(cells, records, folder):
         record_typ = json.loads((ROOT / records.format(corner="typ", cell=name)).read_text())
         path = folder / "verilog" / f"{name}.v"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(verilog.model(record_typ, VERILOG_POINT))
+        if record_typ.get("kind") == "static":
+            path.write_text(verilog.static_model(record_typ, VERILOG_POINT))
+        else:
+            path.write_text(verilog.model(record_typ, VERILOG_POINT))
         print(f"wrote {path}")
 
 

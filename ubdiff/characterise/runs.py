@@ -52,13 +52,14 @@ class Setup:
     netlist: Path
     header: str
     vdd: float
-    bias: float
+    bias: float          # None for a cell without BIAS
 
 
 def columns(setup):
     voltages = [f"v({port})" for port in setup.driven + setup.outputs]
     currents = [f"i(v{port.lower()})" for port in setup.driven]
-    return voltages + currents + ["i(vvdd)", "i(vvss)", "i(vbias)"]
+    supplies = ["i(vvdd)", "i(vvss)"] + (["i(vbias)"] if setup.bias is not None else [])
+    return voltages + currents + supplies
 
 
 def deck(setup, stimulus, loads, label):
@@ -70,8 +71,9 @@ def deck(setup, stimulus, loads, label):
              # truncation tolerances are far tighter than ngspice's defaults, as in signoff's own runs
              ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
              f"vvdd VDD 0 {setup.vdd:g}",
-             "vvss VSS 0 0",
-             f"vbias BIAS 0 {setup.bias:g}"]
+             "vvss VSS 0 0"]
+    if setup.bias is not None:
+        lines.append(f"vbias BIAS 0 {setup.bias:g}")
     lines += [f"v{port.lower()} {port} 0 {stimulus.pwl(port, setup.vdd)}" for port in setup.driven]
     lines.append(f"xdut {' '.join(setup.ports)} {setup.cell}")
     lines += [f"cload_{port.lower()} {port} 0 {loads[port]:g}" for port in setup.outputs]

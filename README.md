@@ -28,7 +28,7 @@ Both commands set up Python themselves. On a fresh clone they create a virtual e
 
 ## Benches
 
-The output-stage benches run in ngspice, one thread a run, from a pool that keeps the cores busy (`UBDIFF_JOBS` sets its size). `signoff run` calls `benches/spike.py`, `benches/mismatch.py` and `benches/vmin.py` on the extracted dual-rail cells at the typical and slow corners, and each prints its figure for the specification rows. `python -m ubdiff.sim.study` runs the sizing study on schematic netlists (`--grid` for a sweep, `--report` for the three benches, `--bias` and `--coupling` for the study's smaller runs). The LVDCSL document gives the stage, the chosen sizes, the testbench and the results.
+The output-stage benches run in ngspice, one thread a run, from a pool that keeps the cores busy (`UBDIFF_JOBS` sets its size). `signoff run` calls `benches/spike.py`, `benches/mismatch.py` and `benches/vmin.py` on the extracted dual-rail cells at the typical and slow corners, and each prints its figure for the specification rows. `benches/phase.py` runs the phase generator at the clock load of the demonstrator's first level (see the phase generator document). `python -m ubdiff.sim.study` runs the sizing study on schematic netlists (`--grid` for a sweep, `--report` for the three benches, `--bias` and `--coupling` for the study's smaller runs). The LVDCSL document gives the stage, the chosen sizes, the testbench and the results.
 
 ## Tools
 
@@ -86,4 +86,4 @@ GDS, extraction output, waveforms and routed results are built in `build/` and n
 
 ## Status
 
-The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. Every build checks that the devices and wires of A and B, and of the header nodes, are exact mirror images, and the planted fault that moves a B-side device off its mirror position is caught by that check. The extracted capacitance of B is 4.4 % above that of A, over the 2 % row, because the nets around the two nodes are not mirrored (review finding A1), so that row stays pending. `ubdiff_and2_1` and `ubdiff_pg8_1` are described and have their CDL, and the sizing study runs them on schematic netlists, but they are not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
+The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. Every build checks that the devices and wires of A and B, and of the header nodes, are exact mirror images, and the planted fault that moves a B-side device off its mirror position is caught by that check. The extracted capacitance of B is 4.4 % above that of A, over the 2 % row, because the nets around the two nodes are not mirrored (review finding A1), so that row stays pending. The phase generator `ubdiff_phase_1` (39 sites, 58 transistors on the static template) is drawn and signed off in the same checks, with a Liberty latch for its PRE retiming, and its testbench (`benches/phase.py`) meets both non-overlap rows and the polarity row at both corners. The planted fault that swaps its outputs is caught by the polarity row. `ubdiff_and2_1` and `ubdiff_pg8_1` are described and have their CDL, and the sizing study runs them on schematic netlists, but they are not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
