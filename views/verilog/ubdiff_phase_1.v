@@ -4,11 +4,10 @@
 module ubdiff_phase_1 (CK, PRE, CLK, CLK_N);
   input CK, PRE;
   output CLK, CLK_N;
-  reg IQ;
+  wire IQ;
 
-  always @*
-    if (PRE) IQ = 1'b1;
-    else if (~CK) IQ = 1'b0;
+  // a continuous loop, so that a preset held from time 0 is seen at once
+  assign IQ = PRE | (~CK ? 1'b0 : IQ);
 
   assign CLK = CK & ~IQ;
   assign CLK_N = ~CK | IQ;
