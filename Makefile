@@ -23,7 +23,7 @@ $(VENV)/.installed: pyproject.toml | $(VENV)/bin/python
 venv: $(VENV)/.installed
 
 # cells whose layout the build draws
-LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1 ubdiff_xor2_1 ubdiff_phase_1
+LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1 ubdiff_xor2_1 ubdiff_pg8_1 ubdiff_phase_1
 
 cells: $(SETUP)
 	$(PYTHON) -m ubdiff.cli cdl --all

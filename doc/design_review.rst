@@ -264,18 +264,18 @@ The redesign of placement and routing was reviewed again against the requirement
    * - R1
      - Alone in its strip, the carry gate's 14-device generate tree stopped FEASIBLE at 31 columns with a proved bound of 9, although 31 is its least width. Pairwise ordering cannot prove a pigeonhole bound.
      - high
-     - The width solve carries a lower bound for each strip from its diffusion graph (one break for each extra chain). The tree now ends OPTIMAL at 31 columns in about 2,200 conflicts.
-     - ``tests/test_place.py::test_carry_tree_alone`` and the bound's own tests in the same file.
+     - The width solve carries a lower bound for each strip from its diffusion graph (one break for each extra chain, one column less for each bare node). The tree, now with its three kill nodes bare, ends OPTIMAL at 28 columns in about 3 s. A cell with more than one output stage is placed in slices (stage block, then its tree alone), each model OPTIMAL.
+     - ``tests/test_place.py::test_carry_tree_alone`` and the bound's own tests in the same file; ``tests/test_pg8.py`` places the whole carry gate in slices and its generate tree alone.
    * - R2
      - On the grid the tree's inner nodes are far larger than the sizing sweep assumed. The open side of the kill-then-generates vector holds about 6.4 um2 of junction against under 0.5 um2 in the sweep, which pushes that vector toward the wrong value.
      - high
      - A series node that joins exactly two devices is bare diffusion at one column. The sizing study uses the template's junction areas, and the 81-vector run on the extracted carry gate is the proof.
-     - Not covered yet. It comes with the carry gate (``todo:cell:ubdiff_pg8_1``) and the sizing study (``todo:study:output_stage_sizing``).
+     - ``tests/test_pg8.py::test_bare_node_junction_is_under_half_a_shared_one`` (0.14 against 0.33 um2 at 0.4 um in Magic's extraction). The 81-vector run on the extracted carry gate is the spike bench in every CI run. At ss 11 of its vectors evaluate the wrong way at 1:1 (finding R6), so the proof is not met yet.
    * - R3
      - The stage block cannot hold P3 and P4 at 1.2 um (the frame check stops at the gate contact row), and a fixed stage has no room for fingers.
      - medium
      - A device wider than its strip is drawn as repeated fingers, mirror-paired, and the stage is generated from each cell's sizes.
-     - Not covered yet. It comes with the carry gate (``todo:cell:ubdiff_pg8_1``).
+     - ``tests/test_pg8.py::test_wide_devices_as_fingers_pass_drc_and_lvs`` builds the XOR2 with P3 and P4 at 1.2 um as two mirror-paired 0.6 um fingers each and runs ``signoff``'s DRC and LVS on it.
    * - R4
      - Limits by count do not make layouts repeatable across solver versions. OR-Tools 9.10 and 9.15 placed xor2 OPTIMAL at 25 columns in different places, and the router's constraint order depended on Python's string hashing.
      - medium
@@ -284,5 +284,10 @@ The redesign of placement and routing was reviewed again against the requirement
    * - R5
      - Accepting FEASIBLE from selection lets a timeout through, an answer held when the count runs out.
      - medium
-     - Selection must end OPTIMAL. Whole-net candidates keep the model small, and the clear round is the hint. The counts are 60 negotiation rounds and 200,000 conflicts, and ``ubdiff_xor2_1`` uses 4 rounds and 0 conflicts.
+     - Selection must end OPTIMAL. Whole-net candidates keep the model small, and the clear round is the hint. The counts are 200 negotiation rounds and 200,000 conflicts. ``ubdiff_xor2_1`` uses 5 rounds and 0 conflicts and ``ubdiff_pg8_1`` 167 rounds and 0 conflicts (``make bench``, see the layout document).
      - ``tests/test_route.py::test_selection_stopped_at_its_count_fails`` and ``test_selection_proves_the_least_cost``.
+   * - R6
+     - The extracted carry gate misses vectors that its schematic netlist passed. At ss, at 1 fF on both rails, GG is still above 0.1 VDD at the bench's sample (1.15 ns after ``CLK`` rises) in the ten vectors where a kill above bit 0 meets G0 = 1, and ``PP_N`` in the all-propagate vector. The schematic netlist had all 567 cases right. At tt every case is right and the lowest high rail is 0.516 VDD at 5:1.
+     - high
+     - None yet, and the cell stays open. The cause is not found. The levers are the stage's sizes and the evaluation time that the phase generator gives a level, and the fix goes there, never into a later sample in the bench. A changed stage is reviewed before it is built.
+     - The spike, mismatch and vmin benches on the extracted cell in every CI run; the ``load_mismatch`` and ``vdd_min`` rows in ``signoff/pending``.

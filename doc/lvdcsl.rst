@@ -428,6 +428,87 @@ The carry gate has two output stages, so its held current is that of two gates. 
      - 0.700
      - 681
 
+Extracted carry gate
+--------------------
+
+The drawn carry gate runs through the same benches as the XOR2 in every CI run. The spike bench now also runs every vector with the heaviest table load (15 fF) on all four rails, and prints the number of wrong cases beside its figure. At tt every case is right. At ss the cell misses vectors that its schematic netlist passed (review finding R6), so the ``load_mismatch`` row is open for it.
+
+.. list-table:: ``ubdiff_pg8_1``, extracted
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt, 1.2 V, 25 C
+     - ss, 1.08 V, 125 C
+   * - cases, wrong (1:1 to 5:1 at 1 fF, and 1:1 at 15 fF)
+     - 648, 0
+     - 648, 199
+   * - wrong at 1:1, 1 fF
+     - 0
+     - 11
+   * - wrong at 1:5, 1:3, 1:2, 2:1, 3:1, 5:1
+     - 0
+     - 16, 9, 11, 16, 22, 33
+   * - wrong at 1:1, 15 fF
+     - 0
+     - 81
+   * - spike, lowest high rail (VDD)
+     - 0.516, at 5:1 (P3..P0 = 0000, G3..G0 = 0111)
+     - 0.565
+   * - CLK to output at equal loads, 1 fF
+     - 644 ps
+     - 811 ps
+   * - mismatch, largest ratio (searched up to 10)
+     - 10
+     - 0 (wrong at 1:1)
+   * - lowest supply over twice the threshold
+     - 1.227
+     - none: wrong at the corner's own supply
+
+These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten GG should fall and is still above 0.1 VDD at the sample, 1.15 ns after ``CLK`` rises. Each has a kill in a bit above bit 0 and G0 = 1, so XT stays joined through the set G devices to chain nodes that have no path to VSS, the charge-sharing case of the sizing section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - P3 P2 P1 P0
+     - G3 G2 G1 G0
+     - Failure
+   * - 0 0 0 0
+     - 0 1 0 1
+     - GG does not fall
+   * - 0 0 0 0
+     - 0 0 1 1
+     - GG does not fall
+   * - 0 0 0 0
+     - 0 1 1 1
+     - GG does not fall, GG_N not restored above 0.9 VDD
+   * - 1 0 0 0
+     - 0 0 0 1
+     - GG does not fall
+   * - 1 0 0 0
+     - 0 0 1 1
+     - GG does not fall
+   * - 0 1 0 0
+     - 0 0 1 1
+     - GG does not fall
+   * - 1 1 0 0
+     - 0 0 0 1
+     - GG does not fall
+   * - 0 0 1 0
+     - 0 1 0 1
+     - GG does not fall, GG_N not restored above 0.9 VDD
+   * - 1 0 1 0
+     - 0 0 0 1
+     - GG does not fall
+   * - 0 1 1 0
+     - 0 0 0 1
+     - GG does not fall
+   * - 1 1 1 1
+     - 0 0 0 0
+     - PP_N does not fall
+
+At 15 fF every vector of the carry gate, and four of the XOR2's, is still above 0.1 VDD at the sample at ss. For the XOR2 this is a matter of delay. Its slow Liberty gives 0.85 ns from ``CLK`` to VDD/2 at 15 fF, which leaves 0.3 ns to the sample for the fall from VDD/2 to 0.1 VDD, and at 1 fF that fall alone takes 0.43 ns (see Open points). No row covers the heaviest load, so these misses are listed in the pending row of ``load_mismatch`` beside the carry gate's.
+
 A and B capacitance
 -------------------
 
@@ -472,7 +553,7 @@ Open points
 - Once a gate has evaluated, P3 or P4 stays weakly on and its header feeds the low rail against T3 or T4 while ``CLK`` is high (review finding L3). The held current above is that current, averaged from 0.9 to 1.15 ns after ``CLK`` rises. It is a decaying tail and not a static current: a DC operating point of the evaluated XOR2 at tt draws 7 to 14 nW (``signoff``'s leakage states). The standby rows are not affected, because the headers are off in standby.
 - The fixture runs 87 uA at ss and 136 uA at tt to hold BIAS near 0.1 V with a 1 um diode. The bias cell has to reach the same BIAS, with a narrower diode at the same current density if the current is too high, and state its running current.
 - The benches cost about 1.3 s of one core a run. The report runs on the three schematic cells took 2,930 runs at ss and 1,958 at tt, which is 31 and 21 minutes on the 2 cores of CI, and the carry gate takes most of them (review finding L6). The benches need a faster method before the carry gate joins them in CI.
-- ``ubdiff_and2_1`` and ``ubdiff_pg8_1`` are not drawn yet. Their figures here come from schematic netlists with the template's junctions, and the 81-vector proof on the extracted carry gate comes with that cell.
+- ``ubdiff_and2_1`` is not drawn yet, so its figures here come from a schematic netlist with the template's junctions. The 81-vector proof on the extracted carry gate fails at ss (see Extracted carry gate).
 
 Runs
 ----
@@ -513,5 +594,7 @@ Each figure on this page comes from one of these runs. The study runs were made 
    * - ``python -m ubdiff.sim.study --vectors`` on the two cases files of the cells runs
      - 1869b16
      - the page Carry gate vectors
+
+The figures of the extracted carry gate come from ``make test`` (its ``signoff run``, reports under ``build/signoff/ubdiff/spec/``) at the commit that placed the carry gate in slices.
 
 The probe of the extracted XOR2's falling rail under Open points is a one-off script, not kept. It ran the bench's deck for A=0 B=0 at 1:1 at ss and tt, and at ss with the supply at 0.98, 0.95, 0.90 and 0.85 V.

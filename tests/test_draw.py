@@ -23,7 +23,7 @@ def xor2():
 def test_sb_wires_are_images_of_sa(xor2):
     wires = xor2.routed.wires
     assert wires["sa"]
-    assert sorted(route.mirror_element(element, xor2.columns) for element in wires["sa"]) == wires["sb"]
+    assert sorted(route.mirror_element(element, xor2.columns - 1) for element in wires["sa"]) == wires["sb"]
 
 
 def test_header_nodes_are_shared_diffusion(xor2):

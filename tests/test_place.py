@@ -13,7 +13,8 @@ def strip(*diffusions):
             for index, (source, drain) in enumerate(diffusions)]
 
 
-def assert_no_overlap(placed):
+def assert_no_overlap(placed, bare=()):
+    """Neighbours share a contact two slots apart, a bare node one slot apart, or keep APART."""
     strips = {}
     for item in placed.values():
         strips.setdefault(item.device.strip, []).append(item)
@@ -21,7 +22,9 @@ def assert_no_overlap(placed):
         members.sort(key=lambda item: item.slot)
         for left, right in zip(members, members[1:]):
             gap = right.slot - left.slot
-            assert gap >= place.APART or (gap >= place.ABUT and left.right == right.left)
+            shared = left.right == right.left
+            assert (gap >= place.APART or (gap >= place.ABUT and shared)
+                    or (gap == place.BARE and shared and left.right in bare))
 
 
 @pytest.fixture(scope="module")
@@ -123,6 +126,9 @@ def test_carry_tree_alone():
         for device in tree.devices])
     assert place.chains(circuit.devices) == 1
 
+    # the three kill pairs are bare series nodes, each a column less than a contacted one
+    bare = place.bare_nets(circuit.devices)
+    assert len(bare) == 3
     placed, columns = place.place(circuit)
-    assert columns == place.least_span(circuit.devices) + 2 * place.EDGE + 1 == 31
-    assert_no_overlap(placed)
+    assert columns == place.least_span(circuit.devices, len(bare)) + 2 * place.EDGE + 1 == 28
+    assert_no_overlap(placed, bare)

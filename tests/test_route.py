@@ -94,7 +94,7 @@ def test_mirror_pair_is_routed_as_images(grid, pdk_root):
     terminals = [terminal("L", (1, 1)), terminal("L", (3, 4)), terminal("R", (7, 1)), terminal("R", (5, 4))]
     routed = problem(grid, terminals, columns=columns, mirror={"L": "R", "R": "L"}).solve()
     assert routed.wires["L"]
-    assert sorted(route.mirror_element(element, columns) for element in routed.wires["L"]) == routed.wires["R"]
+    assert sorted(route.mirror_element(element, columns - 1) for element in routed.wires["L"]) == routed.wires["R"]
 
 
 def test_mirror_pair_that_is_not_an_image_fails(grid, pdk_root):
@@ -104,9 +104,11 @@ def test_mirror_pair_that_is_not_an_image_fails(grid, pdk_root):
 
 
 def test_mirror_element():
-    assert route.mirror_element(("h1", 2, 4), 21) == ("h1", 17, 4)
-    assert route.mirror_element(("via1", 2, 4), 21) == ("via1", 18, 4)
-    assert route.mirror_element(("v2", 10, 0), 21) == ("v2", 10, 0)
+    # the axis is the column sum of a column and its image: 20 in a cell of 21 columns
+    assert route.mirror_element(("h1", 2, 4), 20) == ("h1", 17, 4)
+    assert route.mirror_element(("via1", 2, 4), 20) == ("via1", 18, 4)
+    assert route.mirror_element(("v2", 10, 0), 20) == ("v2", 10, 0)
+    assert route.mirror_element(("via1", 12, 4), 30) == ("via1", 18, 4)
 
 
 def test_via_pads_follow_rules(grid):

@@ -614,7 +614,7 @@ def fake_simulate(high_mins, bounds):
     def simulate(context, target, cases, tag, bias=None, vdd=None):
         outcomes = []
         for case in cases:
-            ratio = max(value for _, value in case.loads) / dualrail.LIGHTEST
+            ratio = max(value for _, value in case.loads) / min(value for _, value in case.loads)
             outcomes.append(dualrail.Outcome(case, correct=ratio <= bounds[target.cell],
                                              high_min=high_mins[target.cell]))
         return outcomes
@@ -624,20 +624,31 @@ def fake_simulate(high_mins, bounds):
 TWO_CELLS = ["ubdiff_xor2_1", "ubdiff_and2_1"]
 
 
+def test_spike_cases_hold_the_heaviest_load():
+    target = cell_target("ubdiff_xor2_1")
+    cases = cellbench.load_cases(target, dualrail.SPIKE_RATIOS) + cellbench.heavy_cases(target)
+    assert len(cases) == 4 * (1 + 2 * 3 + 1)
+    heavy = [case for case in cases if case.label == "1:1 at 15 fF"]
+    assert len(heavy) == 4
+    assert all(value == dualrail.HEAVIEST for case in heavy for _, value in case.loads)
+    assert {rail for rail, _ in heavy[0].loads} == {"Y", "Y_N"}
+
+
 @pytest.mark.parametrize("order", [TWO_CELLS, TWO_CELLS[::-1]])
 def test_spike_picks_lowest_cell(monkeypatch, order):
     monkeypatch.setattr(cellbench, "simulate", fake_simulate({"ubdiff_xor2_1": 0.62, "ubdiff_and2_1": 0.58},
                                                              {"ubdiff_xor2_1": 10, "ubdiff_and2_1": 10}))
-    value, lines = cellbench.spike(None, [cell_target(name) for name in order])
+    value, lines, more = cellbench.spike(None, [cell_target(name) for name in order])
     assert value == pytest.approx(0.58)
     assert len([line for line in lines if "lowest high rail" in line]) == 2
+    assert more == {"wrong_cases": 0}
 
 
 @pytest.mark.parametrize("order", [TWO_CELLS, TWO_CELLS[::-1]])
 def test_mismatch_picks_least_cell(monkeypatch, order):
     monkeypatch.setattr(cellbench, "simulate", fake_simulate({"ubdiff_xor2_1": 0.8, "ubdiff_and2_1": 0.8},
                                                              {"ubdiff_xor2_1": 7.0, "ubdiff_and2_1": 4.0}))
-    value, lines = cellbench.mismatch(None, [cell_target(name) for name in order])
+    value, lines, _ = cellbench.mismatch(None, [cell_target(name) for name in order])
     assert 4.0 / BISECTION < value <= 4.0
 
 
@@ -645,7 +656,8 @@ def test_main_prints_one_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cellbench, "simulate", fake_simulate({"ubdiff_xor2_1": 0.6}, {"ubdiff_xor2_1": 3.0}))
     assert cellbench.main("spike", bench_env(tmp_path)) == 0
     out, err = capsys.readouterr()
-    assert out == "high_min_frac = 0.6000\n"
+    # ratios 5:1 and 1:5 of each of the XOR2's four vectors are past the fake's bound of 3
+    assert out == "high_min_frac = 0.6000\nwrong_cases = 8\n"
 
     # the report names vectors with '=', which must stay out of stdout
     report = (tmp_path / "runs" / "report.txt").read_text()

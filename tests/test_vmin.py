@@ -161,3 +161,54 @@ def test_wrong_text_shows_three_vectors(count, tail):
     text = vmin.wrong_text(vmin.Evaluation(0.9, outcomes))
     assert text.count("Y does not fall") == 3
     assert text.endswith("Y does not fall" + tail)
+
+
+# early stop of an evaluation
+
+def fake_evaluation(monkeypatch, wrong_bits, workers=2):
+    """evaluate() over the XOR2's four vectors with runs that need no ngspice; returns the run order."""
+    cell = spec.load(cli.ROOT / "cells" / "ubdiff_xor2_1.yaml")
+    target = dualrail.target(cell, cellbench.logic_ports(cell))
+    ran = []
+    monkeypatch.setattr(ngspice, "workers", lambda: workers)
+    monkeypatch.setattr(dualrail, "run", lambda target, case, *rest: case)
+    monkeypatch.setattr(ngspice, "run_all", lambda batch: ran.extend(case.bits for case in batch) or batch)
+    monkeypatch.setattr(dualrail, "judge", lambda target, case, table, vdd:
+                        dualrail.Outcome(case, correct=case.bits not in wrong_bits))
+
+    class Context:
+        netlist = "cells.spice"
+        folder = cli.ROOT / "build" / "unused"
+        header = ""
+    return target, Context(), ran
+
+
+@pytest.mark.parametrize("hardest", [(0, 0), (1, 1)])
+def test_evaluation_runs_the_hardest_first_and_stops(monkeypatch, hardest):
+    target, context, ran = fake_evaluation(monkeypatch, {(1, 0)})
+    order = {(0, 0): 3, (0, 1): 2, (1, 0): 1, (1, 1): 0} if hardest == (1, 1) else \
+        {(0, 0): 0, (0, 1): 2, (1, 0): 1, (1, 1): 3}
+    found = vmin.evaluate(context, [target], 1.0, "probe", lambda cell, bits: order[bits])
+    assert ran[0] == hardest
+    # the wrong vector is in the first batch of two, so the second batch never runs
+    assert len(ran) == 2 and found.stopped
+    assert [outcome.case.bits for _, outcome in found.wrong] == [(1, 0)]
+
+
+def test_evaluation_without_a_wrong_vector_runs_them_all(monkeypatch):
+    target, context, ran = fake_evaluation(monkeypatch, set())
+    found = vmin.evaluate(context, [target], 1.0, "probe", lambda cell, bits: 0)
+    assert len(ran) == 4 and not found.stopped and not found.wrong
+
+
+def test_evaluation_without_an_order_runs_past_a_wrong_vector(monkeypatch):
+    target, context, ran = fake_evaluation(monkeypatch, {(0, 0)})
+    found = vmin.evaluate(context, [target], 1.0, "probe")
+    assert len(ran) == 4 and not found.stopped and len(found.wrong) == 1
+
+
+def test_a_wrong_vector_in_the_last_batch_is_found(monkeypatch):
+    target, context, ran = fake_evaluation(monkeypatch, {(1, 1)}, workers=1)
+    found = vmin.evaluate(context, [target], 1.0, "probe", lambda cell, bits: bits)
+    assert ran == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert found.wrong and not found.stopped

@@ -4,13 +4,17 @@ import sys
 import time
 
 from . import cli, draw, kit as kits, spec, versions
-from .templates import lvdcsl
+from .templates import lvdcsl, static
 
 COLUMNS = ["cell", "sites", "rounds", "candidates", "selection", "conflicts", "routing s", "build s"]
 
 
 def measure(kit, cell):
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    if cell.template == "static":
+        static.check(cell)
+        circuit = static.circuit(cell)
+    else:
+        circuit = lvdcsl.circuit(cell, cli.check(cell))
     start = time.perf_counter()
     drawn = draw.build(kit, circuit)
     total = time.perf_counter() - start

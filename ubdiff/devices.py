@@ -46,6 +46,9 @@ def draw(circuit, placed, columns, rules, sizes, directions=None):
                                          frame.BIAS_Y + frame.BIAS_WIDTH / 2))
 
     # devices: active, gate and gate contact
+    # Devices one column apart share a bare series node. The right one takes its gate contact one
+    # row further from its active, so that the two contacts and pads keep their spacing.
+    taken = {(item.device.strip, item.slot) for item in placed.values()}
     columns_used = {}
     for item in sorted(placed.values(), key=lambda item: (item.device.strip, item.slot)):
         device = item.device
@@ -55,6 +58,8 @@ def draw(circuit, placed, columns, rules, sizes, directions=None):
         drawn.add("", "Activ", box(left_x - sizes.active_end, bottom, right_x + sizes.active_end, top))
 
         gate_y = strip["gate"]
+        if (device.strip, item.slot - 1) in taken:
+            gate_y = frame.ROWS[frame.ROWS.index(gate_y) + (1 if strip["grow"] > 0 else -1)]
         half = rules.gate_length / 2
         if strip["grow"] > 0:
             drawn.add("", "GatPoly", box(gate_x - half, bottom - rules.poly_end, gate_x + half, gate_y))
@@ -67,6 +72,8 @@ def draw(circuit, placed, columns, rules, sizes, directions=None):
         result.terminals.append(Terminal(device.gate, [(item.slot, gate_row)], f"{device.name} gate"))
 
         for column, net in ((item.slot - 1, item.left), (item.slot + 1, item.right)):
+            if (device.strip, column) in taken:
+                continue
             key = (device.strip, column)
             span = columns_used.get(key)
             if span and span[0] != net:

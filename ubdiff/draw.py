@@ -77,8 +77,9 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
 
     layout = devices.draw(circuit, placed, columns, rules, sizes, directions(circuit))
     drawn = layout.drawn
+    mirror = symmetry.mirrored_nets(circuit)
     problem = route.Problem(circuit.name, columns, layout.terminals, fixed_shapes(drawn), circuit.ports,
-                            sizes, rules, symmetry.mirrored_nets(circuit))
+                            sizes, rules, mirror, symmetry.net_axes(circuit, set(mirror)))
     routed = problem.solve(route_limit)
     for net, elements in routed.wires.items():
         for element in elements:

@@ -4,9 +4,12 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
+from .templates.lvdcsl import Circuit
+
 SEED = 1
 CONFLICT_LIMIT = 200000
 ABUT = 2      # gate slots between devices that share a contact
+BARE = 1      # gate slots between devices that share a bare series node
 APART = 4     # gate slots between devices on separate diffusions
 EDGE = 2      # first gate slot, leaving slot 0 free of diffusion
 
@@ -71,17 +74,36 @@ def chains(devices):
     return count
 
 
-def least_span(devices):
-    """Least distance from the first to the last gate slot of one strip, ABUT within a chain and APART between."""
+def least_span(devices, bare=0):
+    """Least distance from the first to the last gate slot of one strip, ABUT within a chain and APART between;
+    each of the strip's bare series nodes saves a slot."""
     if not devices:
         raise PlacementError("a strip without devices has no span")
-    return ABUT * (len(devices) - 1) + (APART - ABUT) * (chains(devices) - 1)
+    return ABUT * (len(devices) - 1) + (APART - ABUT) * (chains(devices) - 1) - (ABUT - BARE) * bare
+
+
+def bare_nets(devices, ports=()):
+    """{net: (device, device)} for the tree's series nodes that join two devices and nothing else.
+
+    Such a node needs no contact, so its devices sit BARE slots apart with uncontacted diffusion between
+    their gates. Only the upper NMOS strip has a free row for the second gate contact."""
+    ends, gates = {}, set()
+    for device in devices:
+        gates.add(device.gate)
+        for net in (device.drain, device.source):
+            ends.setdefault(net, []).append(device)
+    return {net: tuple(found) for net, found in sorted(ends.items())
+            if len(found) == 2 and found[0] is not found[1] and net not in gates
+            and net not in ("VDD", "VSS") and net not in ports
+            and all(device.role == "tree" and device.strip == "nhi" for device in found)}
 
 
 @dataclass
 class Unit:
-    """Parallel fingers of one device, placed as one piece: finger k sits ABUT * k slots right of the first."""
+    """Devices placed as one piece: the parallel fingers of one device, finger k ABUT * k slots right of the
+    first and turned every other time, or two devices on a bare series node, BARE slots apart."""
     devices: list
+    bare: str = ""               # the node between the two devices of a bare pair
 
     @property
     def name(self):
@@ -93,35 +115,99 @@ class Unit:
 
     @property
     def span(self):
-        return ABUT * (len(self.devices) - 1)
+        return BARE if self.bare else ABUT * (len(self.devices) - 1)
+
+    def outer(self, device):
+        return device.drain if device.source == self.bare else device.source
 
     def ends(self, flipped):
-        """(left net, right net) of the whole unit; the fingers alternate their direction."""
+        """(left net, right net) of the whole unit."""
+        if self.bare:
+            ends = (self.outer(self.devices[0]), self.outer(self.devices[1]))
+            return ends[::-1] if flipped else ends
         left, right = terminals(self.first, flipped)
         return left, (right if len(self.devices) % 2 else left)
 
 
 def units(circuit):
-    """Devices grouped into units: the fingers of one static gate device, and every other device alone."""
+    """Devices grouped into units: the fingers of one static gate device, the two devices of each bare series
+    node, and every other device alone."""
     groups = {}
     order = []
+    bare = {}
+    for net, pair in bare_nets(circuit.devices, circuit.ports).items():
+        for device in pair:
+            bare[device.name] = net
     for device in circuit.devices:
         # fingers are named NAMEfK, and only fingers of one device make a unit
         key = device.name.rsplit("f", 1)[0] if device.role == "static" else device.name
+        if device.name in bare:
+            key = ("bare", bare[device.name])
         if key not in groups:
             groups[key] = []
             order.append(key)
         groups[key].append(device)
-    return [Unit(groups[key]) for key in order]
+    return [Unit(groups[key], key[1] if isinstance(key, tuple) else "") for key in order]
 
 
 def expand(unit, slot, flipped):
+    if unit.bare:
+        # unturned, the first device is on the left with the node on its right
+        left, right = unit.devices[::-1] if flipped else unit.devices
+        return {left.name: Placed(left, slot, left.source == unit.bare),
+                right.name: Placed(right, slot + BARE, right.drain == unit.bare)}
     return {device.name: Placed(device, slot + ABUT * index, flipped != bool(index % 2))
             for index, device in enumerate(unit.devices)}
 
 
 def place(circuit, limit=CONFLICT_LIMIT):
-    """{device name: Placed} and the cell width in slots; the mirror pairs sit symmetric about the centre."""
+    """{device name: Placed} and the cell width in slots; each stage's mirror axis goes into circuit.axes.
+
+    A cell with one output stage is placed in one model, with the mirror pairs symmetric about the centre.
+    A cell with more is placed as slices, one for each stage, side by side."""
+    stages = list(dict.fromkeys(device.stage for device in circuit.devices if device.role == "stage"))
+    if len(stages) > 1:
+        return place_slices(circuit, stages, limit)
+    placed, width = solve(circuit, limit)
+    for stage in stages:
+        circuit.axes[stage] = width - 1
+    return placed, width
+
+
+def part(circuit, label, devices):
+    names = {device.name for device in devices}
+    return Circuit(f"{circuit.name} {label}", circuit.ports, devices,
+                   {name: other for name, other in circuit.mirror.items() if name in names},
+                   left=[name for name in circuit.left if name in names])
+
+
+def place_slices(circuit, stages, limit):
+    """Each output stage as a symmetric block in the lower strips, its tree alone in the upper strip and
+    centred over it, and the slices side by side. Every model is small enough to be proved."""
+    placed, offset = {}, 0
+    for stage in stages:
+        block = part(circuit, f"{stage} stage", [device for device in circuit.devices
+                                                 if device.stage == stage and device.role == "stage"])
+        tree = part(circuit, f"{stage} tree", [device for device in circuit.devices
+                                               if device.stage == stage and device.role == "tree"])
+        block_placed, block_width = solve(block, limit)
+        tree_placed, tree_width = solve(tree, limit) if tree.devices else ({}, 0)
+        width = max(block_width, tree_width)
+        block_start = offset + (width - block_width) // 2
+        tree_start = offset + (width - tree_width) // 2
+        for items, start in ((block_placed, block_start), (tree_placed, tree_start)):
+            for name, item in items.items():
+                placed[name] = Placed(item.device, item.slot + start, item.flipped)
+        circuit.axes[stage] = 2 * block_start + block_width - 1
+        offset += width
+    unplaced = sorted({device.name for device in circuit.devices} - set(placed))
+    if unplaced:
+        raise PlacementError(f"{circuit.name}: {', '.join(unplaced)} belong to no slice")
+    return placed, offset
+
+
+def solve(circuit, limit=CONFLICT_LIMIT):
+    """One placement model: the least width, then the least net spans at that width."""
     model = cp_model.CpModel()
     devices = units(circuit)
     unit_of = {device.name: unit for unit in devices for device in unit.devices}
@@ -179,7 +265,8 @@ def place(circuit, limit=CONFLICT_LIMIT):
     sized_width = sized.get_int_var_from_proto_index(width.Index())
     for strip in sorted(strips):
         members = [device for unit in strips[strip] for device in unit.devices]
-        sized.Add(sized_width >= least_span(members) + 2 * EDGE + 1)
+        nodes = sum(1 for unit in strips[strip] if unit.bare)
+        sized.Add(sized_width >= least_span(members, nodes) + 2 * EDGE + 1)
     sized.Minimize(sized_width)
     engine = solver(limit)
     status = engine.Solve(sized)
@@ -193,10 +280,10 @@ def place(circuit, limit=CONFLICT_LIMIT):
     spans = []
     touching = {}
     for unit in devices:
-        device = unit.first
-        for net in (device.gate, device.drain, device.source):
-            if net not in ("VDD", "VSS"):
-                touching.setdefault(net, set()).add(unit.name)
+        for device in unit.devices:
+            for net in (device.gate, device.drain, device.source):
+                if net not in ("VDD", "VSS") and net != unit.bare:
+                    touching.setdefault(net, set()).add(unit.name)
     for net, names in sorted(touching.items()):
         if len(names) < 2:
             continue

@@ -12,7 +12,7 @@ from . import frame
 from .frame import column_x
 
 SEED = 1
-ROUNDS = 60                 # negotiation rounds at most
+ROUNDS = 200                # negotiation rounds at most
 CONFLICT_LIMIT = 200000     # selection
 PIN_ROWS = 3                # grid points in a Metal2 pin
 WIDEST_SPACE = 0.3
@@ -86,16 +86,17 @@ def element_shapes(element, sizes):
     return [("Via2", x - cut, y - cut, x + cut, y + cut)] + pad2
 
 
-def mirror_element(element, columns):
+def mirror_element(element, axis):
+    """The image of an element about the axis, given as the column sum of a column and its image."""
     kind, column, row = element
     if kind in ("h1", "h2"):
-        return (kind, columns - 2 - column, row)
-    return (kind, columns - 1 - column, row)
+        return (kind, axis - 1 - column, row)
+    return (kind, axis - column, row)
 
 
-def mirror_node(node, columns):
+def mirror_node(node, axis):
     layer, column, row = node
-    return (layer, columns - 1 - column, row)
+    return (layer, axis - column, row)
 
 
 def distance(first, second):
@@ -134,9 +135,10 @@ def bucket_keys(layer, rect, margin):
 class Problem:
     """The routing of one cell: terminals, the shapes already drawn and the grid between them."""
 
-    def __init__(self, name, columns, terminals, fixed, ports, sizes, rules, mirror=None):
+    def __init__(self, name, columns, terminals, fixed, ports, sizes, rules, mirror=None, axes=None):
         self.name = name
         self.columns = columns
+        self.axes = dict(axes or {})    # net -> its mirror axis as a column sum; the cell's centre by default
         self.sizes = sizes
         self.rules = rules
         self.spacing = {"Metal1": rules.metal1_space, "Metal2": rules.metal2_space,
@@ -328,6 +330,9 @@ class Problem:
             path.append(element)
         return path, goal
 
+    def axis(self, net):
+        return self.axes.get(net, self.columns - 1)
+
     # negotiation
 
     def groups(self):
@@ -354,13 +359,13 @@ class Problem:
         image_usable = self.usable[other]
         result = set()
         for element in self.usable[net]:
-            image = mirror_element(element, self.columns)
+            image = mirror_element(element, self.axis(net))
             if image not in image_usable:
                 continue
             if image in self.conflicts[element]:
                 continue
             result.add(element)
-        mirrored = sorted((mirror_node((1, column, row), self.columns)[1:]
+        mirrored = sorted((mirror_node((1, column, row), self.axis(net))[1:]
                            for terminal in self.terminals[net] for column, row in terminal.entries))
         own = sorted((column, row) for terminal in self.terminals[other] for column, row in terminal.entries)
         if mirrored != own or (net in self.ports) != (other in self.ports):
@@ -397,7 +402,7 @@ class Problem:
                         occupy(net, trees[net].elements, -1)
 
                 def cost(element, group=group):
-                    items = (element, mirror_element(element, self.columns))[:len(group)]
+                    items = (element, mirror_element(element, self.axis(group[0])))[:len(group)]
                     total = 0.0
                     for item in items:
                         others = sum(1 for owner in pressure[item] if owner not in group)
@@ -407,10 +412,11 @@ class Problem:
                 found = self.tree(group[0], usable[group], cost)
                 trees[group[0]] = found
                 if len(group) == 2:
-                    image = frozenset(mirror_element(element, self.columns) for element in found.elements)
+                    axis = self.axis(group[0])
+                    image = frozenset(mirror_element(element, axis) for element in found.elements)
                     pin = None
                     if found.pin is not None:
-                        pin = (self.columns - 1 - found.pin[0], found.pin[1])
+                        pin = (axis - found.pin[0], found.pin[1])
                     trees[group[1]] = Candidate(image, pin)
                 for net in group:
                     occupy(net, trees[net].elements, +1)
@@ -420,17 +426,20 @@ class Problem:
                 if trees[net] not in candidates[net]:
                     candidates[net].append(trees[net])
             clashing = set()
+            places = set()
             for net in self.nets:
                 for element in trees[net].elements:
                     if any(owner != net for owner in pressure[element]):
                         history[element] += HISTORY_STEP
                         clashing.add(net)
+                        places.add(element)
             if not clashing:
                 choice = {net: candidates[net].index(trees[net]) for net in self.nets}
                 return candidates, choice, number
             present *= PRESENT_GROWTH
+        shown = ", ".join(f"{kind} at column {column} row {row}" for kind, column, row in sorted(places)[:6])
         raise RoutingError(f"{self.name}: negotiation ended its {rounds} rounds with nets still in conflict: "
-                           f"{', '.join(sorted(clashing))}")
+                           f"{', '.join(sorted(clashing))} ({len(places)} elements, such as {shown})")
 
     # selection
 

@@ -1,5 +1,7 @@
 """Mirror checks of the output stage, on the placement and on the drawn shapes."""
 
+import re
+
 import klayout.db as db
 
 from . import frame
@@ -23,9 +25,10 @@ def placement(circuit, placed, columns):
         first, second = placed[name], placed[other]
         if first.device.strip != second.device.strip:
             problems.append(f"{circuit.name}: {name} in {first.device.strip} and {other} in {second.device.strip}")
-        if first.slot + second.slot != columns - 1:
+        axis = circuit.axes.get(first.device.stage, columns - 1)
+        if first.slot + second.slot != axis:
             problems.append(f"{circuit.name}: {name} at column {first.slot} is off the mirror position of "
-                            f"{other} at column {second.slot} (cell {columns} columns)")
+                            f"{other} at column {second.slot} (mirror axis at column {axis / 2:g})")
         if first.flipped == second.flipped:
             problems.append(f"{circuit.name}: {name} and {other} face the same way")
     return problems
@@ -58,13 +61,24 @@ def mirrored_nets(circuit):
     return result
 
 
+def net_axes(circuit, nets):
+    """{net: mirror axis as a column sum}, from the stage of the devices on each net."""
+    result = {}
+    for device in circuit.devices:
+        for net in (device.gate, device.drain, device.source):
+            if net in nets and device.stage in circuit.axes:
+                result.setdefault(net, circuit.axes[device.stage])
+    return result
+
+
 def stage_nodes(circuit):
     """{A: B, B: A} for the internal nodes of every output stage."""
     result = {}
     for device in circuit.devices:
-        if device.role != "stage" or not device.name.endswith("P1"):
+        found = re.fullmatch(r"(.*)P1(f\d+)?", device.name)
+        if device.role != "stage" or not found:
             continue
-        nets = lvdcsl.stage_nets(device.stage, device.name[:-len("P1")])
+        nets = lvdcsl.stage_nets(device.stage, found.group(1))
         result[nets["SA"]] = nets["SB"]
         result[nets["SB"]] = nets["SA"]
     return result
@@ -92,11 +106,12 @@ def mirror_problems(name, width, pairs, grid=5):
     """Problems of region pairs that must be exact mirror images about x = width / 2, one line each.
 
     Coordinates are in DBU (1 nm). Every pair is (layer, first, second, first region, second region),
-    and a region can be None for a net that is not drawn. A pair with no shapes on either side is a
-    problem, because a comparison of nothing would pass whatever the drawing holds."""
-    flip = db.Trans(db.Trans.M90, width, 0)
+    and a region can be None for a net that is not drawn. A pair may carry a sixth item, twice the x
+    of its own axis, where a cell has one output stage in each of several slices. A pair with no shapes
+    on either side is a problem, because a comparison of nothing would pass whatever the drawing holds."""
     problems = []
-    for layer, first, second, first_region, second_region in pairs:
+    for layer, first, second, first_region, second_region, *own_axis in pairs:
+        flip = db.Trans(db.Trans.M90, own_axis[0] if own_axis else width, 0)
         first_region = db.Region() if first_region is None else first_region.merged()
         second_region = db.Region() if second_region is None else second_region.merged()
         if first_region.is_empty() and second_region.is_empty():
@@ -128,7 +143,7 @@ def window(item, rules, sizes):
     return box(column_x(item.slot - 1) - sizes.active_end, low, column_x(item.slot + 1) + sizes.active_end, high)
 
 
-def device_pairs(circuit, placed, nets, shapes, rules, sizes):
+def device_pairs(circuit, placed, nets, shapes, rules, sizes, width):
     """Window regions of the mirror pairs with a terminal on one of the nets, and the problems in finding them."""
     by_name = {device.name: device for device in circuit.devices}
     pairs = []
@@ -145,9 +160,12 @@ def device_pairs(circuit, placed, nets, shapes, rules, sizes):
             problems.append(f"{circuit.name}: mirror pair {first}/{second} is not placed")
             continue
         windows = [db.Region(window(placed[device], rules, sizes)) for device in (first, second)]
+        stage = by_name[first].stage
+        axis = round(frame.SITE_WIDTH / DBU) * (circuit.axes[stage] + 1) if stage in circuit.axes else width
         for layer in DEVICE_LAYERS:
             region = shapes.get(("", layer), db.Region())
-            pairs.append((layer, f"device {first}", f"device {second}", region & windows[0], region & windows[1]))
+            pairs.append((layer, f"device {first}", f"device {second}", region & windows[0], region & windows[1],
+                          axis))
         compared += 1
     if not compared:
         problems.append(f"{circuit.name}: no mirror pair has a terminal on a mirrored net")
@@ -165,6 +183,9 @@ def layout(circuit, drawn, rules, sizes):
     if not nodes:
         return [f"{name}: no output stage with nodes A and B to check"]
     nets = {**mirrored_nets(circuit), **nodes}
+    width = round(drawn.width / DBU)
+    pitch = round(frame.SITE_WIDTH / DBU)
+    axes = {net: pitch * (axis + 1) for net, axis in net_axes(circuit, set(nets)).items()}
 
     # nets, on every layer either side is drawn on
     problems = []
@@ -174,19 +195,18 @@ def layout(circuit, drawn, rules, sizes):
             continue
         layers = sorted({layer for (owner, layer), region in drawn.shapes.items()
                          if owner in (net, image) and not region.is_empty()})
+        axis = axes.get(net, width)
         if not layers:
-            pairs.append(("", net, image, None, None))
+            pairs.append(("", net, image, None, None, axis))
         for layer in layers:
-            pairs.append((layer, net, image, drawn.shapes.get((net, layer)), drawn.shapes.get((image, layer))))
+            pairs.append((layer, net, image, drawn.shapes.get((net, layer)), drawn.shapes.get((image, layer)), axis))
 
     # devices on those nets
     placed = getattr(drawn, "placed", None)
     if placed:
-        windows, missing = device_pairs(circuit, placed, set(nets), drawn.shapes, rules, sizes)
+        windows, missing = device_pairs(circuit, placed, set(nets), drawn.shapes, rules, sizes, width)
         pairs += windows
         problems += missing
     else:
         problems.append(f"{name}: the drawing holds no placement to find the device windows in")
-
-    width = round(drawn.width / DBU)
     return problems + mirror_problems(name, width, pairs, round(frame.GRID / DBU))

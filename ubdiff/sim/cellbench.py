@@ -91,6 +91,14 @@ def load_cases(target, ratios, vectors=None):
     return cases
 
 
+def heavy_cases(target, vectors=None):
+    """Every vector with the heaviest table load on every output rail."""
+    rails = [rail for output in target.outputs for rail in (output, f"{output}_N")]
+    load = tuple(sorted((rail, dualrail.HEAVIEST) for rail in rails))
+    label = f"1:1 at {dualrail.HEAVIEST / dualrail.FF:g} fF"
+    return [dualrail.Case(bits, load, label) for bits in (dualrail.vectors(target) if vectors is None else vectors)]
+
+
 def simulate(context, target, cases, tag, bias=None, vdd=None):
     bias = bias or dualrail.BENCH_BIAS
     folder = context.folder / tag / target.cell
@@ -107,11 +115,13 @@ def describe(target, outcome):
 
 def spike(context, targets):
     """Lowest high rail over every cell, legal vector and load ratio from 1:5 to 5:1."""
-    lines, worst = [], None
+    lines, worst, wrong_count = [], None, 0
     for target in targets:
-        outcomes = simulate(context, target, load_cases(target, dualrail.SPIKE_RATIOS), "spike")
+        cases = load_cases(target, dualrail.SPIKE_RATIOS) + heavy_cases(target)
+        outcomes = simulate(context, target, cases, "spike")
         low = dualrail.worst_spike(outcomes)
         wrong = [outcome for outcome in outcomes if not outcome.correct]
+        wrong_count += len(wrong)
         equal = [outcome for outcome in outcomes if outcome.case.label == dualrail.ratio_label(1, True)]
         lines.append(f"{target.cell}: {len(outcomes)} runs, lowest high rail {low.high_min:.3f} VDD at "
                      f"{describe(target, low)}, {len(wrong)} wrong")
@@ -122,7 +132,7 @@ def spike(context, targets):
         lines += [f"  wrong: {describe(target, outcome)}: {', '.join(outcome.wrong)}" for outcome in wrong]
         if worst is None or low.high_min < worst[0]:
             worst = (low.high_min, describe(target, low))
-    return worst[0], lines
+    return worst[0], lines, {"wrong_cases": wrong_count}
 
 
 def mismatch(context, targets):
@@ -136,7 +146,7 @@ def mismatch(context, targets):
         ratio = dualrail.search_ratio(correct_at)
         lines.append(f"{target.cell}: every vector correct up to {ratio:.2f}:1 in both orders")
         least = ratio if least is None else min(least, ratio)
-    return least, lines
+    return least, lines, {}
 
 
 BENCHES = {"spike": ("high_min_frac", spike), "mismatch": ("ratio_max", mismatch)}
@@ -147,11 +157,13 @@ def main(kind, environ=None):
     figure, bench = BENCHES[kind]
     try:
         where = context(environ)
-        value, lines = bench(where, dual_rail_targets(where.netlist))
+        value, lines, more = bench(where, dual_rail_targets(where.netlist))
     except (BenchError, ngspice.SimError, measure.MeasureError, spec.SpecError, logic.LogicError) as error:
         print(f"{kind}: {error}", file=sys.stderr)
         return 1
     (where.folder / "report.txt").write_text("\n".join(lines) + "\n")
     # vectors are written with '=' and signoff reads every 'name = number', so they stay in the report
     print(f"{figure} = {value:.4f}")
+    for name, number in more.items():
+        print(f"{name} = {number}")
     return 0

@@ -27,6 +27,7 @@ MAX_STEP = 2e-12
 
 # the lightest load of the characterisation tables
 LIGHTEST = 1 * FF
+HEAVIEST = 15 * FF          # the largest load of the Liberty tables
 SPIKE_RATIOS = (1, 2, 3, 5)
 MISMATCH_TOP = 10.0
 MISMATCH_STEPS = 6

@@ -138,14 +138,19 @@ def lowest_supply(correct_at, low, high, steps):
 class Evaluation:
     vdd: float
     outcomes: list             # (target, outcome) pairs
+    stopped: bool = False      # ended at the first wrong batch, so not every vector ran
 
     @property
     def wrong(self):
         return [(target, outcome) for target, outcome in self.outcomes if not outcome.correct]
 
 
-def evaluate(context, targets, vdd, tag):
-    """Every legal vector of every target at equal lightest loads, in one pool."""
+def evaluate(context, targets, vdd, tag, order=None):
+    """Every legal vector of every target at equal lightest loads, in one pool.
+
+    With an order (a key of (cell, bits)), the vectors run in batches of one pool's size, hardest first,
+    and the evaluation stops after the first batch with a wrong vector: one wrong vector fails the supply.
+    """
     # each deck runs in its own folder, so a relative netlist path would not be found
     netlist = Path(context.netlist).resolve()
     runs, cases = [], []
@@ -155,9 +160,21 @@ def evaluate(context, targets, vdd, tag):
             runs.append(dualrail.run(target, case, dualrail.BENCH_BIAS, context.header, netlist,
                                      folder / f"run{index}", vdd))
             cases.append((target, case))
-    tables = ngspice.run_all(runs)
-    outcomes = [(target, dualrail.judge(target, case, table, vdd)) for (target, case), table in zip(cases, tables)]
-    return Evaluation(vdd, outcomes)
+    if order is None:
+        batches = [list(range(len(runs)))]
+    else:
+        ranked = sorted(range(len(runs)), key=lambda index: order(cases[index][0].cell, cases[index][1].bits))
+        size = ngspice.workers()
+        batches = [ranked[start:start + size] for start in range(0, len(ranked), size)]
+    outcomes = []
+    for batch in batches:
+        tables = ngspice.run_all([runs[index] for index in batch])
+        found = [(cases[index][0], dualrail.judge(cases[index][0], cases[index][1], table, vdd))
+                 for index, table in zip(batch, tables)]
+        outcomes += found
+        if order is not None and any(not outcome.correct for _, outcome in found):
+            break
+    return Evaluation(vdd, outcomes, len(outcomes) < len(runs))
 
 
 def wrong_text(evaluation, shown=3):
@@ -176,10 +193,16 @@ def bench(context, targets):
     lines += [f"  {MODELS[kind]}: {value:.4f} V" for kind, value in vth.items()]
 
     # supply search
+    # Every supply after the first runs the slowest vectors at the corner's own supply first and
+    # stops at the first wrong one, because the bench's timing is what fails first as the supply drops.
     evaluations = []
+    delays = {}
 
     def correct_at(vdd):
-        evaluation = evaluate(context, targets, vdd, f"vmin/{vdd:.4f}")
+        order = (lambda cell, bits: -delays[(cell, bits)]) if delays else None
+        evaluation = evaluate(context, targets, vdd, f"vmin/{vdd:.4f}", order)
+        if not delays:
+            delays.update({(target.cell, outcome.case.bits): outcome.delay for target, outcome in evaluation.outcomes})
         evaluations.append(evaluation)
         return not evaluation.wrong
 
@@ -190,6 +213,8 @@ def bench(context, targets):
                  f"({(high - FLOOR) / 2 ** steps * 1e3:.1f} mV):")
     for evaluation in evaluations:
         verdict = "correct" if not evaluation.wrong else f"{len(evaluation.wrong)} wrong: {wrong_text(evaluation)}"
+        if evaluation.stopped:
+            verdict += f" (stopped after {len(evaluation.outcomes)} runs)"
         lines.append(f"  {evaluation.vdd:.4f} V: {verdict}")
     if supply.floor:
         lines.append(f"lowest working supply {supply.vdd:.4f} V, the bottom of the range")
@@ -206,7 +231,8 @@ def bench(context, targets):
     if supply.floor:
         lines.append("cross-check below the supply skipped at the bottom of the range")
     else:
-        below = evaluate(context, targets, supply.vdd - MARGIN, "vmin/check_below")
+        below = evaluate(context, targets, supply.vdd - MARGIN, "vmin/check_below",
+                         lambda cell, bits: -delays[(cell, bits)])
         evaluations.append(below)
         if not below.wrong:
             raise cellbench.BenchError(f"cross-check failed: every vector correct at {below.vdd:.4f} V, "

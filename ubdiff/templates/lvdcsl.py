@@ -1,5 +1,6 @@
 """LVDCSL output stage with its evaluation tree."""
 
+import math
 from dataclasses import dataclass, field
 
 # mirror map of the output stage; the first of each pair is on the side of node A (sa)
@@ -7,6 +8,7 @@ MIRROR_PAIRS = [("P1", "P2"), ("H4", "H3"), ("P4", "P3"), ("T4", "T3"), ("T1", "
 SIZE_KEYS = ["P1", "P2", "H3", "H4", "P3", "P4", "T3", "T4", "T1", "T2", "T7", "T8", "T5", "T6", "tree"]
 
 LENGTH = 0.13
+MAX_FINGER = 1.0     # widest device in a strip, um
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
@@ -42,6 +44,7 @@ class Circuit:
     left: list = field(default_factory=list)         # devices of the Y side, placed left of the centre
     outputs: list = field(default_factory=list)      # output ports, where no stage names them
     columns: list = field(default_factory=list)      # (device, device) pairs on one gate column
+    axes: dict = field(default_factory=dict)         # stage output -> column sum of its mirror pairs, once placed
 
 
 def stage_nets(output, prefix):
@@ -72,17 +75,24 @@ def output_stage(output, prefix, sizes):
         ("T5", "n", "CLK_N", net["SA"], "VSS", "nlo"),
         ("T6", "n", "CLK_N", net["SB"], "VSS", "nlo"),
     ]
-    devices = [Device(f"{prefix}{name}", kind, gate, drain, source, sizes[name], strip, output, "stage")
-               for name, kind, gate, drain, source, strip in table]
+    # a device wider than a strip holds is drawn as equal fingers, and the fingers of a mirror pair pair up
+    names = {}
+    devices = []
+    for name, kind, gate, drain, source, strip in table:
+        count = max(1, math.ceil(sizes[name] / MAX_FINGER - 1e-9))
+        names[name] = [f"{prefix}{name}" if count == 1 else f"{prefix}{name}f{index}" for index in range(count)]
+        devices += [Device(finger, kind, gate, drain, source, round(sizes[name] / count, 3), strip, output, "stage")
+                    for finger in names[name]]
     mirror = {}
     for left, right in MIRROR_PAIRS:
-        mirror[f"{prefix}{left}"] = f"{prefix}{right}"
-        mirror[f"{prefix}{right}"] = f"{prefix}{left}"
+        for first, second in zip(names[left], names[right]):
+            mirror[first] = second
+            mirror[second] = first
     nets = {}
     for left, right in [("Y", "Y_N"), ("SA", "SB"), ("HY", "HN"), ("XF", "XT")]:
         nets[net[left]] = net[right]
         nets[net[right]] = net[left]
-    return devices, mirror, nets, [f"{prefix}{left}" for left, _ in MIRROR_PAIRS]
+    return devices, mirror, nets, [finger for left, _ in MIRROR_PAIRS for finger in names[left]]
 
 
 def circuit(spec, trees):
