@@ -287,7 +287,7 @@ The redesign of placement and routing was reviewed again against the requirement
      - Selection must end OPTIMAL. Whole-net candidates keep the model small, and the clear round is the hint. The counts are 200 negotiation rounds and 200,000 conflicts. ``ubdiff_xor2_1`` uses 5 rounds and 0 conflicts and ``ubdiff_pg8_1`` 167 rounds and 0 conflicts (``make bench``, see the layout document).
      - ``tests/test_route.py::test_selection_stopped_at_its_count_fails`` and ``test_selection_proves_the_least_cost``.
    * - R6
-     - The extracted carry gate misses vectors that its schematic netlist passed. At ss, at 1 fF on both rails, GG is still above 0.1 VDD at the bench's sample (1.15 ns after ``CLK`` rises) in the ten vectors where a kill above bit 0 meets G0 = 1, and ``PP_N`` in the all-propagate vector. The schematic netlist had all 567 cases right. At tt every case is right and the lowest high rail is 0.516 VDD at 5:1.
+     - The extracted carry gate misses vectors that its schematic netlist passed. At ss, at 1 fF on both rails, GG is still above 0.1 VDD at the bench's sample (1.15 ns after ``CLK`` rises) in the ten vectors where a kill above bit 0 meets G0 = 1, and ``PP_N`` in the all-propagate vector. The schematic netlist had all 567 cases right. At tt every case is right and the lowest high rail is 0.516 VDD at 5:1. A probe of P3..P0 = 0000, G3..G0 = 0111 at ss with ``CLK`` held high 4 ns longer shows both rails near 0.75 VDD at the sample and then ``GG_N`` falling to 0.06 VDD by 2.5 ns while GG returns to VDD. The gate resolves to the wrong value, so it is not only late.
      - high
-     - None yet, and the cell stays open. The cause is not found. The levers are the stage's sizes and the evaluation time that the phase generator gives a level, and the fix goes there, never into a later sample in the bench. A changed stage is reviewed before it is built.
+     - None yet, and the cell stays open. The open side's charge sharing with B is the case that the plan's risk table names, and its answer there is a change to the stage (for example isolating B from the tree's inner nodes) with a new review, or new sizes from a study run on the extracted cell. A later sample in the bench would not help, because the value is wrong.
      - The spike, mismatch and vmin benches on the extracted cell in every CI run; the ``load_mismatch`` and ``vdd_min`` rows in ``signoff/pending``.

@@ -62,3 +62,33 @@ def test_figures_against_ngspice_measurements(tmp_path, pdk_root):
     # the source's current is negative while it delivers
     assert ours.held == pytest.approx(-theirs["held"], rel=0.05)
     assert ours.held > 0
+
+
+# The carry gate's kill-then-generates vector, CLK to the falling GG, from the bench and from
+# ngspice's own measurement at an eight times finer step, at tt on the schematic netlist.
+def test_carry_gate_delay_against_ngspice_measurement(tmp_path, pdk_root):
+    cell = spec.load(cli.ROOT / "cells" / "ubdiff_pg8_1.yaml")
+    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(schematic.subckt(circuit))
+    target = dualrail.target(cell, circuit.ports)
+    corner = ngspice.TYPICAL
+    # P0..P3 = 0, G0..G2 = 1, G3 = 0: bit 3 kills, so GG falls
+    bits = (0, 0, 0, 0, 1, 1, 1, 0)
+    case = dualrail.Case(bits, tuple(sorted(dualrail.loads(target, 1, True).items())), "1:1")
+    header = ngspice.header(corner)
+
+    table = dualrail.run(target, case, dualrail.BENCH_BIAS, header, netlist, tmp_path / "first").execute()
+    ours = dualrail.judge(target, case, table, corner.vdd)
+
+    half = corner.vdd / 2
+    theirs = ngspice_measures(dualrail.deck(target, case, dualrail.BENCH_BIAS, header, netlist), tmp_path / "second", [
+        f"meas tran lowest min v(GG_N) from={dualrail.CLK_RISE:g}n to={dualrail.SAMPLE:g}n",
+        f"meas tran delay trig v(CLK) val={half:g} rise=1 targ v(GG) val={half:g} fall=1",
+        f"meas tran charge integ i(vvss) from={dualrail.CLK_FALL:g}n to={dualrail.STOP:g}n",
+        f"meas tran held avg i(vvdd) from={dualrail.HELD_FROM:g}n to={dualrail.SAMPLE:g}n",
+        "print lowest delay charge held"])
+
+    assert ours.correct
+    assert 100e-12 < theirs["delay"] < 1e-9
+    assert ours.delay == pytest.approx(theirs["delay"], abs=2e-12)
