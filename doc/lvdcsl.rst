@@ -465,7 +465,7 @@ The drawn carry gate runs through the same benches as the XOR2 in every CI run. 
      - 1.227
      - none: wrong at the corner's own supply
 
-These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten GG should fall and is still above 0.1 VDD at the sample, 1.15 ns after ``CLK`` rises. Each has a kill in a bit above bit 0 and G0 = 1, so XT stays joined through the set G devices to chain nodes that have no path to VSS, the charge-sharing case of the sizing section. They are wrong values, not late ones. With ``CLK`` held high 4 ns longer, the first of them at ss settles with GG at VDD and ``GG_N`` low, the opposite of its function (a one-off probe of the bench's deck, not kept).
+These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten GG should fall and is still above 0.1 VDD at the sample, 1.15 ns after ``CLK`` rises. Each has a kill in a bit above bit 0 and G0 = 1, so XT stays joined through the set G devices to chain nodes that have no path to VSS, the charge-sharing case of the sizing section. They are wrong values, not late ones. With ``CLK`` held high 4 ns longer, the vector P3..P0 = 0000, G3..G0 = 0111 at ss settles with GG at VDD and ``GG_N`` low, the opposite of its function (a one-off probe of the bench's deck, not kept).
 
 .. list-table::
    :header-rows: 1
