@@ -59,6 +59,18 @@ def missing(item, keys, what):
         raise ValueError(f"{what}: missing {', '.join(absent)}")
 
 
+def energies(record, pins, what):
+    """Checks that input_energy_pj gives a rise and a fall energy for exactly these pins."""
+    cell = record["cell"]
+    found = record["input_energy_pj"]
+    if not isinstance(found, dict) or set(found) != set(pins):
+        raise ValueError(f"{cell}: input_energy_pj must name exactly the {what}")
+    for pin, pair in found.items():
+        missing(pair, ("rise", "fall"), f"{cell}: energy of {pin}")
+        for edge in ("rise", "fall"):
+            finite(pair[edge], f"{cell}: {edge} energy of {pin}")
+
+
 def rails(record):
     """The true and complement output rails of a one-stage cell."""
     stages = record["stages"]
@@ -162,13 +174,7 @@ def check(record):
         raise ValueError(f"{cell}: no arc for " + ", ".join(f"{rail} {edge}" for rail, edge in sorted(absent)))
 
     # energy of each data rail
-    energies = record["input_energy_pj"]
-    if not isinstance(energies, dict) or set(energies) != set(data):
-        raise ValueError(f"{cell}: input_energy_pj must name exactly the data inputs")
-    for pin, pair in energies.items():
-        missing(pair, ("rise", "fall"), f"{cell}: energy of {pin}")
-        for edge in ("rise", "fall"):
-            finite(pair[edge], f"{cell}: {edge} energy of {pin}")
+    energies(record, data, "data inputs")
 
     # setup and hold
     points = index(record["constraint_slews_ns"], f"{cell}: constraint_slews_ns")
@@ -243,13 +249,7 @@ def static_check(record):
         if set(NAME.findall(state["when"])) - set(pins):
             raise ValueError(f"{cell}: leakage state {state['when']!r} names more than the inputs")
         finite(state["value"], f"{cell}: leakage when {state['when']}")
-    energies = record["input_energy_pj"]
-    if not isinstance(energies, dict) or set(energies) != set(pins):
-        raise ValueError(f"{cell}: input_energy_pj must name exactly the inputs")
-    for pin, pair in energies.items():
-        missing(pair, ("rise", "fall"), f"{cell}: energy of {pin}")
-        for edge in ("rise", "fall"):
-            finite(pair[edge], f"{cell}: {edge} energy of {pin}")
+    energies(record, pins, "inputs")
 
     slews = index(record["slews_ns"], f"{cell}: slews_ns")
     loads = index(record["loads_pf"], f"{cell}: loads_pf")

@@ -356,13 +356,15 @@ def capacitances(runner):
     jobs.append(("CLK", runner.make(stimulus(target, bits, fall_slew=DEFAULT_SLEW), DEFAULT_LOAD,
                                     "capacitance CLK")))
     tables = runner.execute([run for _, run in jobs])
-    result = {}
-    for (port, _), table in zip(jobs, tables):
-        charges = [charge(table, port, edge, vdd) for edge in ("fall", "rise")]
-        if min(charges) <= 0:
-            raise CharacteriseError(f"{port}: no charge on one of its edges ({charges[0]:.3g}, {charges[1]:.3g} C)")
-        result[port] = sum(charges) / 2 / vdd * 1e12
-    return result
+    return {port: capacitance(table, port, vdd) for (port, _), table in zip(jobs, tables)}
+
+
+def capacitance(table, port, vdd):
+    """The mean of a pin's fall and rise charge over the swing, in pF."""
+    charges = [charge(table, port, edge, vdd) for edge in ("fall", "rise")]
+    if min(charges) <= 0:
+        raise CharacteriseError(f"{port}: no charge on one of its edges ({charges[0]:.3g}, {charges[1]:.3g} C)")
+    return sum(charges) / 2 / vdd * 1e12
 
 
 def input_energies(runner, leakage_nw):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..sim import measure, ngspice
 from . import runs
-from .cell import CONSTRAINT_SLEWS, DEFAULT_SLEW, NS, SEARCH_STEPS, SLEWS, CharacteriseError, charge
+from .cell import CONSTRAINT_SLEWS, DEFAULT_SLEW, NS, SEARCH_STEPS, SLEWS, CharacteriseError, capacitance
 
 # The generator drives the CLK and CLK_N pins of a whole level, so its loads run to 150 fF.
 LOADS = (0.01, 0.03, 0.07, 0.15)
@@ -208,7 +208,7 @@ def constraints(runner):
 
 
 def capacitances(runner):
-    """Charge over swing of CK (PRE low) and of PRE (CK low), the mean of fall and rise, in pF."""
+    """Charge over swing of CK and of PRE, each toggled with the other low, in pF."""
     vdd = runner.setup.vdd
     jobs = []
     for pin in (CLOCK, PRESET):
@@ -216,13 +216,7 @@ def capacitances(runner):
         jobs.append((pin, runner.make(runs.Stimulus({CLOCK: 0, PRESET: 0}, edges, STOP), ENERGY_LOAD,
                                       f"capacitance {pin}")))
     tables = runner.execute([run for _, run in jobs])
-    result = {}
-    for (pin, _), table in zip(jobs, tables):
-        charges = [charge(table, pin, edge, vdd) for edge in ("rise", "fall")]
-        if min(charges) <= 0:
-            raise CharacteriseError(f"{pin}: no charge on one of its edges ({charges[0]:.3g}, {charges[1]:.3g} C)")
-        result[pin] = sum(charges) / 2 / vdd * 1e12
-    return result
+    return {pin: capacitance(table, pin, vdd) for (pin, _), table in zip(jobs, tables)}
 
 
 def input_energies(runner, leakage_nw):
