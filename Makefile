@@ -23,14 +23,14 @@ $(VENV)/.installed: pyproject.toml | $(VENV)/bin/python
 venv: $(VENV)/.installed
 
 # cells whose layout the build draws
-LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1 ubdiff_xor2_1 ubdiff_pg8_1 ubdiff_phase_1
+LAYOUT_CELLS := ubdiff_tap_1 ubdiff_fill_1 ubdiff_xor2_1 ubdiff_pg8_1 ubdiff_phase_1 ubdiff_inv_1 ubdiff_buf_1
 
 cells: $(SETUP)
 	$(PYTHON) -m ubdiff.cli cdl --all
 	$(PYTHON) -m ubdiff.cli build $(LAYOUT_CELLS)
 
 # cells that are drawn and characterised
-CHAR_CELLS := ubdiff_xor2_1 ubdiff_phase_1
+CHAR_CELLS := ubdiff_xor2_1 ubdiff_phase_1 ubdiff_inv_1 ubdiff_buf_1
 
 # extraction checks the layout against the committed schematic
 lib: cells

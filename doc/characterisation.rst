@@ -45,6 +45,8 @@ Static cells
 
 A static cell with a latch, such as the phase generator, is written with a ``latch`` group from its description (enable, data and preset) and the output functions as given there. Its runs are in ``ubdiff/characterise/static.py``: the delay and transition tables of every arc from CK and PRE over four slews and four loads from 10 to 150 fF (both outputs carry the same load, because each output's delay depends on the other through the feedback), recovery and removal of PRE's release against CK rising by bisection at the two constraint slews, the pin capacitances, three leakage states that the pins alone decide, and the energies. An input pin's internal power is what its edges cost while both outputs stay where they are, because ``signoff`` measures a pin's energy in such states. What an edge spends on moving the outputs goes to the internal power of the output that rises. The phase generator document gives the figures.
 
+A gate with one input and no state (``ubdiff_inv_1``, ``ubdiff_buf_1``) gets the same tables from one run a table point, in which the input rises and falls. Its sense comes from its function, and its two leakage states are the input low and high. Every edge of its input moves the output, so the whole energy of an edge goes to the output's internal power and the input pin carries none.
+
 Runs
 ----
 

@@ -199,9 +199,10 @@ def test_energy_of_a_period(tmp_path, pdk_root, monkeypatch):
     load = static.ENERGY_LOAD
     monkeypatch.setattr(static, "SLEWS", (static.DEFAULT_SLEW,))
     monkeypatch.setattr(static, "LOADS", (load,))
-    leakage = static.leakage(runner)[0]["value"]
-    quiet = static.input_energies(runner, leakage)
-    arcs = static.delay_arcs(runner, leakage, quiet)
+    plan = static.plan(cell, {"CLK": "CK & !IQ", "CLK_N": "!CK | IQ"}, True)
+    leakage = static.leakage(runner, plan.leakage)[0]["value"]
+    quiet = static.input_energies(runner, leakage, plan)
+    arcs = static.delay_arcs(runner, leakage, quiet, plan)
     booked = (rising(arcs, "CLK")["energy_pj"][0][0] + rising(arcs, "CLK_N")["energy_pj"][0][0]
               + 2 * load * corner.vdd ** 2 + quiet["CK"]["rise"] + quiet["CK"]["fall"]
               + leakage * 1e-9 * PERIOD * 1e-9 * 1e12)
@@ -211,3 +212,34 @@ def test_energy_of_a_period(tmp_path, pdk_root, monkeypatch):
     spent = static.supply_energy(run, cell, start, start + PERIOD, 0.0)
     print(f"one period: {spent:.5f} pJ from VDD, {booked:.5f} pJ booked")
     assert spent == pytest.approx(booked, rel=0.1)
+
+
+# gates
+
+def gate_setup(cell="ubdiff_inv_1", outputs=("Y",)):
+    return runs.Setup(cell, ("A", *outputs, "VDD", "VSS"), ("A",), outputs, Path("cells.spice"), "", 1.2, None)
+
+
+@pytest.mark.parametrize("function, sense, moved", [("!A", "negative_unate", ["fall", "rise"]),
+                                                    ("A", "positive_unate", ["rise", "fall"])])
+def test_plan_of_a_gate(function, sense, moved):
+    plan = static.plan(gate_setup(), {"Y": function}, False)
+    assert not plan.latch
+    assert [(arc[0], arc[1], arc[2], arc[3], arc[7]) for arc in plan.arcs] == [
+        ("Y", moved[0], "A", "rise", sense), ("Y", moved[1], "A", "fall", sense)]
+    assert plan.leakage == [({"A": 0}, "!A"), ({"A": 1}, "A")]
+    stimulus = plan.makers["toggle_A"](0.06)
+    assert [(edge.time, edge.level) for edge in stimulus.edges] == [(static.RISE, 1), (static.FALL, 0)]
+
+
+def test_plan_refuses_what_it_cannot_run():
+    with pytest.raises(CharacteriseError, match="does not depend on A"):
+        static.plan(gate_setup(), {"Y": "A | !A"}, False)
+    two = runs.Setup("two", ("A", "B", "Y", "VDD", "VSS"), ("A", "B"), ("Y",), Path("cells.spice"), "", 1.2, None)
+    with pytest.raises(CharacteriseError, match="only gates with one input or a latch"):
+        static.plan(two, {"Y": "A & B"}, False)
+
+
+def test_a_gate_has_no_quiet_edge():
+    plan = static.plan(gate_setup(), {"Y": "!A"}, False)
+    assert static.input_energies(None, 0.0, plan) == {"A": {"rise": 0.0, "fall": 0.0}}

@@ -277,3 +277,39 @@ def test_model_simulates(record, tmp_path, initial):
     # 0.3 ns after CK rises CLK_N has fallen (0.2179 ns) and CLK has not yet risen (0.442 ns)
     assert result.stdout.split() == ["preset", "01", "released", "01", "low", "01", "gap", "00", "high", "10",
                                      "asserted", "01"]
+
+
+# a gate: no latch, no clock, no constraints
+
+@pytest.fixture
+def buffer(cases):
+    return yaml.safe_load((cases / "record_buf_typ.yaml").read_text())
+
+
+def test_gate_cell_group(buffer):
+    text = liberty.library([buffer], "typ")
+    assert "latch (" not in text and "recovery" not in text and "clock : true" not in text
+    group = text[text.index("pin (Y)"):]
+    assert 'function : "A";' in group
+    assert 'related_pin : "A";' in group and "timing_sense : positive_unate;" in group
+    assert "cell_rise (drive_4x4)" in group and "cell_fall (drive_4x4)" in group
+
+
+def test_gate_model(buffer):
+    text = verilog.static_model(buffer, (1, 1))
+    assert "wire IQ" not in text and "assign Y = A;" in text
+    rise, fall = buffer["arcs"][0]["delay_ns"][1][1], buffer["arcs"][1]["delay_ns"][1][1]
+    assert f"(A => Y) = ({liberty.number(rise)}, {liberty.number(fall)});" in text
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda record: record.update(clock="A"), "a latch needs its clock among the inputs"),
+    (lambda record: record["constraints"].append({"pin": "A", "kind": "recovery", "edge": "fall",
+                                                  "related": "A", "values_ns": [[0, 0], [0, 0]]}),
+     "a gate without a latch has no constraints"),
+    (lambda record: record["arcs"].pop(), "combinational arc from A to Y has edges rise, not fall, rise"),
+])
+def test_gate_refused(buffer, garble, message):
+    garble(buffer)
+    with pytest.raises(ValueError, match=re.escape(message)):
+        liberty.static_check(buffer)

@@ -221,13 +221,18 @@ def static_check(record):
     outputs = record["functions"]
     if not isinstance(outputs, dict) or not outputs or not set(outputs) <= set(ports):
         raise ValueError(f"{cell}: functions must map output ports to functions")
-    if record["clock"] not in pins or not set(pins) <= set(ports) or set(pins) & set(outputs):
-        raise ValueError(f"{cell}: inputs must be ports other than the outputs, the clock among them")
     latch = record["latch"]
-    missing(latch, ("state", "enable", "data", "preset"), f"{cell}: latch")
-    names = set(pins) | {latch["state"]}
-    for what, text in [*((f"function of {pin}", text) for pin, text in outputs.items()),
-                       *((f"latch {key}", latch[key]) for key in ("enable", "data", "preset") if latch[key])]:
+    if not set(pins) <= set(ports) or set(pins) & set(outputs):
+        raise ValueError(f"{cell}: inputs must be ports other than the outputs")
+    if (record["clock"] in pins) != (latch is not None):
+        raise ValueError(f"{cell}: a latch needs its clock among the inputs, and a gate has neither")
+    names = set(pins)
+    texts = [(f"function of {pin}", text) for pin, text in outputs.items()]
+    if latch is not None:
+        missing(latch, ("state", "enable", "data", "preset"), f"{cell}: latch")
+        names.add(latch["state"])
+        texts += [(f"latch {key}", latch[key]) for key in ("enable", "data", "preset") if latch[key]]
+    for what, text in texts:
         try:
             strangers = logic.literals(logic.parse(text)) - names
         except logic.LogicError as error:
@@ -278,11 +283,14 @@ def static_check(record):
             if edges != wanted[kind]:
                 raise ValueError(f"{cell}: {kind} arc from {related} to {output} has edges "
                                  f"{', '.join(sorted(edges))}, not {', '.join(sorted(wanted[kind]))}")
-        if not any(related == record["clock"] and kind == "combinational" for related, kind, _ in groups):
-            raise ValueError(f"{cell}: no arc from {record['clock']} to {output}")
+        for pin in [record["clock"]] if latch is not None else pins:
+            if not any(related == pin and kind == "combinational" for related, kind, _ in groups):
+                raise ValueError(f"{cell}: no arc from {pin} to {output}")
 
     # recovery and removal of the preset's release, each once
     points = index(record["constraint_slews_ns"], f"{cell}: constraint_slews_ns")
+    if latch is None and record["constraints"]:
+        raise ValueError(f"{cell}: a gate without a latch has no constraints")
     seen = set()
     for item in record["constraints"]:
         missing(item, CONSTRAINT_KEYS, f"{cell}: constraint")
@@ -324,12 +332,13 @@ def static_cell_group(record):
                   f"      value : {number(state['value'])};", "    }"]
     for supply, kind in SUPPLIES.items():
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
-    lines += [f"    latch ({latch['state']}, {latch['state']}N) {{",
-              f'      enable : "{latch["enable"]}";',
-              f'      data_in : "{latch["data"]}";']
-    if latch["preset"]:
-        lines.append(f'      preset : "{latch["preset"]}";')
-    lines.append("    }")
+    if latch is not None:
+        lines += [f"    latch ({latch['state']}, {latch['state']}N) {{",
+                  f'      enable : "{latch["enable"]}";',
+                  f'      data_in : "{latch["data"]}";']
+        if latch["preset"]:
+            lines.append(f'      preset : "{latch["preset"]}";')
+        lines.append("    }")
 
     for pin in record["inputs"]:
         energy = record["input_energy_pj"][pin]

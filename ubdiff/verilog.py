@@ -83,24 +83,25 @@ def model(record, point):
 
 
 def static_model(record, point):
-    """Verilog text of a static cell with a latch, timed at one point of the delay tables."""
+    """Verilog text of a static cell, with its latch if it has one, timed at one point of the delay tables."""
     liberty.static_check(record)
     slew, load, lines = opening(record, point)
     latch = record["latch"]
-    state = latch["state"]
     outputs = record["functions"]
 
     lines += [f"  input {', '.join(record['inputs'])};",
-              f"  output {', '.join(outputs)};",
-              f"  wire {state};",
-              "",
-              "  // a continuous loop, so that a preset held from time 0 is seen at once"]
-    enable, data = (expression(logic.parse(latch[key]), False) for key in ("enable", "data"))
-    held = f"{enable} ? {data} : {state}"
-    if latch["preset"]:
-        lines.append(f"  assign {state} = {expression(logic.parse(latch['preset']), False)} | ({held});")
-    else:
-        lines.append(f"  assign {state} = {held};")
+              f"  output {', '.join(outputs)};"]
+    if latch is not None:
+        state = latch["state"]
+        lines += [f"  wire {state};",
+                  "",
+                  "  // a continuous loop, so that a preset held from time 0 is seen at once"]
+        enable, data = (expression(logic.parse(latch[key]), False) for key in ("enable", "data"))
+        held = f"{enable} ? {data} : {state}"
+        if latch["preset"]:
+            lines.append(f"  assign {state} = {expression(logic.parse(latch['preset']), False)} | ({held});")
+        else:
+            lines.append(f"  assign {state} = {held};")
     lines.append("")
     for output, function in outputs.items():
         lines.append(f"  assign {output} = {expression(logic.parse(function))};")

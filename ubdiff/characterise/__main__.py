@@ -32,12 +32,13 @@ def record(name, corner, netlist, folder):
     if description.template == "static":
         setup = runs.Setup(name, tuple(ports[0]), tuple(description.inputs), tuple(description.outputs),
                            Path(netlist).resolve(), ngspice.header(corner), corner.vdd, None)
-        result = static.characterise(setup, folder, area(lef))
         latch = description.latch
+        result = static.characterise(setup, folder, area(lef), dict(description.outputs), latch is not None)
         result.update(corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
-                      functions=dict(description.outputs),
-                      latch={"state": latch.state, "enable": latch.enable, "data": latch.data,
-                             "preset": latch.preset})
+                      functions=dict(description.outputs), latch=None)
+        if latch:
+            result["latch"] = {"state": latch.state, "enable": latch.enable, "data": latch.data,
+                               "preset": latch.preset}
         return result
     target = dualrail.target(description, ports[0])
     driven = tuple(characterisation.rails(target) + ["CLK", "CLK_N"])

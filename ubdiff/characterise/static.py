@@ -1,9 +1,11 @@
-"""Timing, capacitance, energy and leakage of the phase generator at one corner."""
+"""Timing, capacitance, energy and leakage of a static cell at one corner."""
 
 import math
 import time as clock
+from dataclasses import dataclass
 from pathlib import Path
 
+from .. import logic
 from ..sim import measure, ngspice
 from . import runs
 from .cell import CONSTRAINT_SLEWS, DEFAULT_SLEW, NS, SEARCH_STEPS, SLEWS, CharacteriseError, capacitance
@@ -75,15 +77,53 @@ def assertion(slew):
     return runs.Stimulus({CLOCK: 0, PRESET: 0}, edges, STOP)
 
 
-# (output, output edge, related, related edge, start, stimulus, timing type, sense)
-ARCS = [
-    ("CLK", "rise", CLOCK, "rise", RISE, clock_cycle, "combinational", "positive_unate"),
-    ("CLK", "fall", CLOCK, "fall", FALL, clock_cycle, "combinational", "positive_unate"),
-    ("CLK_N", "fall", CLOCK, "rise", RISE, clock_cycle, "combinational", "negative_unate"),
-    ("CLK_N", "rise", CLOCK, "fall", FALL, clock_cycle, "combinational", "negative_unate"),
-    ("CLK", "fall", PRESET, "rise", PRE_RISE, assertion, "clear", "negative_unate"),
-    ("CLK_N", "rise", PRESET, "rise", PRE_RISE, assertion, "preset", "positive_unate"),
+# (output, output edge, related, related edge, start, stimulus, timing type, sense) of the phase generator
+PHASE_ARCS = [
+    ("CLK", "rise", CLOCK, "rise", RISE, "clock_cycle", "combinational", "positive_unate"),
+    ("CLK", "fall", CLOCK, "fall", FALL, "clock_cycle", "combinational", "positive_unate"),
+    ("CLK_N", "fall", CLOCK, "rise", RISE, "clock_cycle", "combinational", "negative_unate"),
+    ("CLK_N", "rise", CLOCK, "fall", FALL, "clock_cycle", "combinational", "negative_unate"),
+    ("CLK", "fall", PRESET, "rise", PRE_RISE, "assertion", "clear", "negative_unate"),
+    ("CLK_N", "rise", PRESET, "rise", PRE_RISE, "assertion", "preset", "positive_unate"),
 ]
+
+
+def toggle(pin):
+    """One input up and down: every arc of a one-input gate."""
+    def make(slew):
+        return runs.Stimulus({pin: 0}, [runs.Edge(RISE, pin, 1, slew), runs.Edge(FALL, pin, 0, slew)], STOP)
+    return make
+
+
+@dataclass
+class Plan:
+    """What to run for one static cell: its arcs, the stimuli behind them, and its quiet states."""
+    arcs: list
+    makers: dict                  # stimulus name -> slew -> Stimulus
+    latch: bool
+    inputs: tuple
+    leakage: list                 # (levels, when)
+
+
+def plan(setup, functions, latch):
+    """The phase generator's plan, or that of a gate with one input and no state."""
+    if latch:
+        return Plan(PHASE_ARCS, {"clock_cycle": clock_cycle, "assertion": assertion}, True, tuple(setup.driven),
+                    LEAKAGE_STATES)
+    if len(setup.driven) != 1:
+        raise CharacteriseError(f"{setup.cell}: only gates with one input or a latch are characterised")
+    pin = setup.driven[0]
+    arcs = []
+    for output, text in functions.items():
+        expr = logic.parse(text)
+        high, low = (logic.evaluate(expr, {pin: level}) for level in (True, False))
+        if high == low:
+            raise CharacteriseError(f"{setup.cell}: {output} does not depend on {pin}")
+        sense = "positive_unate" if high else "negative_unate"
+        for edge, start in (("rise", RISE), ("fall", FALL)):
+            moved = edge if high else ("fall" if edge == "rise" else "rise")
+            arcs.append((output, moved, pin, edge, start, f"toggle_{pin}", "combinational", sense))
+    return Plan(arcs, {f"toggle_{pin}": toggle(pin)}, False, (pin,), [({pin: 0}, f"!{pin}"), ({pin: 1}, pin)])
 
 
 def supply_energy(table, setup, start, stop, leakage_nw):
@@ -93,17 +133,27 @@ def supply_energy(table, setup, start, stop, leakage_nw):
     return (taken - leakage_nw * 1e-9 * (stop - start) * NS) * 1e12
 
 
-def delay_arcs(runner, leakage_nw, quiet):
-    """Delay, transition and energy tables of every arc. quiet: the input energies with the outputs still."""
+def delay_arcs(runner, leakage_nw, quiet, cell_plan):
+    """Delay, transition and energy tables of every arc. quiet: the input energies with the outputs still.
+
+    An input edge's energy goes to the output that it raises, less that load's CV^2, or to the one that it
+    lowers where it raises none, and the other arcs of the same edge get none.
+    """
     setup, vdd = runner.setup, runner.setup.vdd
-    stimuli = {(maker, row, column): runner.make(maker(slew), load, f"{maker.__name__} {slew:g} ns {load:g} pF")
-               for maker in (clock_cycle, assertion) for row, slew in enumerate(SLEWS)
+    stimuli = {(name, row, column): runner.make(maker(slew), load, f"{name} {slew:g} ns {load:g} pF")
+               for name, maker in cell_plan.makers.items() for row, slew in enumerate(SLEWS)
                for column, load in enumerate(LOADS)}
     keys = list(stimuli)
     tables = dict(zip(keys, runner.execute([stimuli[key] for key in keys])))
 
+    receivers = {}
+    for output, edge, related, related_edge, _, maker, _, _ in cell_plan.arcs:
+        event = (maker, related, related_edge)
+        if event not in receivers or (edge == "rise" and receivers[event][1] == "fall"):
+            receivers[event] = (output, edge)
+
     arcs = []
-    for output, edge, related, related_edge, start, maker, kind, sense in ARCS:
+    for output, edge, related, related_edge, start, maker, kind, sense in cell_plan.arcs:
         delay = [[0.0] * len(LOADS) for _ in SLEWS]
         transition = [[0.0] * len(LOADS) for _ in SLEWS]
         energy = [[0.0] * len(LOADS) for _ in SLEWS]
@@ -112,10 +162,10 @@ def delay_arcs(runner, leakage_nw, quiet):
                 table = tables[(maker, row, column)]
                 delay[row][column], transition[row][column] = arc_times(table, related, related_edge, output,
                                                                         edge, start - SETTLE, vdd)
-                # the rising output takes the whole edge's energy, less its load's CV^2 and the quiet input's
-                if edge == "rise":
+                if receivers[(maker, related, related_edge)] == (output, edge):
                     spent = supply_energy(table, setup, start - SETTLE, start + WINDOW, leakage_nw)
-                    energy[row][column] = spent - load * vdd ** 2 - quiet[related][related_edge]
+                    charged = load * vdd ** 2 if edge == "rise" else 0.0
+                    energy[row][column] = spent - charged - quiet[related][related_edge]
         arcs.append({"output": output, "edge": edge, "related": related, "related_edge": related_edge,
                      "type": kind, "sense": sense, "delay_ns": delay, "transition_ns": transition,
                      "energy_pj": energy})
@@ -208,23 +258,26 @@ def constraints(runner):
 
 
 def capacitances(runner):
-    """Charge over swing of CK and of PRE, each toggled with the other low, in pF."""
+    """Charge over swing of each input, toggled with the others low, in pF."""
     vdd = runner.setup.vdd
     jobs = []
-    for pin in (CLOCK, PRESET):
+    for pin in runner.setup.driven:
         edges = [runs.Edge(RISE, pin, 1, DEFAULT_SLEW), runs.Edge(FALL, pin, 0, DEFAULT_SLEW)]
-        jobs.append((pin, runner.make(runs.Stimulus({CLOCK: 0, PRESET: 0}, edges, STOP), ENERGY_LOAD,
-                                      f"capacitance {pin}")))
+        initial = {port: 0 for port in runner.setup.driven}
+        jobs.append((pin, runner.make(runs.Stimulus(initial, edges, STOP), ENERGY_LOAD, f"capacitance {pin}")))
     tables = runner.execute([run for _, run in jobs])
     return {pin: capacitance(table, pin, vdd) for (pin, _), table in zip(jobs, tables)}
 
 
-def input_energies(runner, leakage_nw):
+def input_energies(runner, leakage_nw, cell_plan):
     """Energy from VDD on each edge of CK (PRE high) and of PRE (CK low), in pJ.
 
     These are the edges that leave both outputs where they are. What an edge spends on moving an output
-    goes to that output's internal power instead, as Liberty counts it.
+    goes to that output's internal power instead, as Liberty counts it. Every edge of a gate's only
+    input moves an output, so a gate has no quiet edge.
     """
+    if not cell_plan.latch:
+        return {pin: {"rise": 0.0, "fall": 0.0} for pin in cell_plan.inputs}
     setup = runner.setup
     jobs = {}
     for pin, other in ((CLOCK, PRESET), (PRESET, CLOCK)):
@@ -241,11 +294,11 @@ LEAKAGE_STATES = [({CLOCK: 0, PRESET: 0}, "!CK & !PRE"), ({CLOCK: 0, PRESET: 1},
                   ({CLOCK: 1, PRESET: 1}, "CK & PRE")]
 
 
-def leakage(runner):
+def leakage(runner, states=None):
     """Power from every source in the states that the pins alone decide, in nW; the parked state first."""
     setup = runner.setup
     result = []
-    for index, (levels, when) in enumerate(LEAKAGE_STATES):
+    for index, (levels, when) in enumerate(states or LEAKAGE_STATES):
         lines = [f"* ubdiff characterisation {setup.cell} leakage {when}", setup.header.rstrip(),
                  f".include {setup.netlist}", f"vvdd VDD 0 {setup.vdd:g}", "vvss VSS 0 0",
                  "vstep step 0 0", "rstep step 0 1k"]
@@ -263,13 +316,14 @@ def leakage(runner):
     return result
 
 
-def characterise(setup, folder, area):
+def characterise(setup, folder, area, functions=None, latch=True):
     started = clock.monotonic()
     runner = Runner(setup, folder)
-    states = leakage(runner)
-    energies = input_energies(runner, states[0]["value"])
-    arcs = delay_arcs(runner, states[0]["value"], energies)
-    constraint_list = constraints(runner)
+    cell_plan = plan(setup, functions or {}, latch)
+    states = leakage(runner, cell_plan.leakage)
+    energies = input_energies(runner, states[0]["value"], cell_plan)
+    arcs = delay_arcs(runner, states[0]["value"], energies, cell_plan)
+    constraint_list = constraints(runner) if cell_plan.latch else []
     capacitance = capacitances(runner)
     for value in [v for arc in arcs for table in (arc["delay_ns"], arc["transition_ns"]) for row in table
                   for v in row]:
@@ -277,7 +331,7 @@ def characterise(setup, folder, area):
             raise CharacteriseError(f"{setup.cell}: a delay or transition of {value!r} ns")
     return {
         "kind": "static", "cell": setup.cell, "area_um2": area, "ports": list(setup.ports),
-        "inputs": list(setup.driven), "clock": CLOCK,
+        "inputs": list(setup.driven), "clock": CLOCK if cell_plan.latch else "",
         "slews_ns": list(SLEWS), "loads_pf": list(LOADS), "constraint_slews_ns": list(CONSTRAINT_SLEWS),
         "capacitance_pf": capacitance, "leakage_nw": states, "cell_leakage_nw": states[0]["value"],
         "arcs": arcs, "constraints": constraint_list, "input_energy_pj": energies,

@@ -86,4 +86,4 @@ GDS, extraction output, waveforms and routed results are built in `build/` and n
 
 ## Status
 
-The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. Every build checks that the devices and wires of A and B, and of the header nodes, are exact mirror images, and the planted fault that moves a B-side device off its mirror position is caught by that check. The extracted capacitance of B is 4.4 % above that of A, over the 2 % row, because the nets around the two nodes are not mirrored (review finding A1), so that row stays pending. The phase generator `ubdiff_phase_1` (39 sites, 58 transistors on the static template) is drawn and signed off in the same checks, with a Liberty latch for its PRE retiming, and its testbench (`benches/phase.py`) meets both non-overlap rows and the polarity row at both corners. The planted fault that swaps its outputs is caught by the polarity row. The carry gate `ubdiff_pg8_1` (53 sites, placed as two slices) is drawn and passes the DRC, LVS, LEF, extraction, originality and abutment checks, and the planted fault that swaps P and G in its tree is caught by the function check. On its extracted netlist it is correct on all 81 vectors at tt, but at ss 11 vectors fail at equal loads, so the load mismatch and lowest supply rows are open for it, and it is not characterised yet. `ubdiff_and2_1` is described and has its CDL, and the sizing study runs it on a schematic netlist, but it is not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
+The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. Every build checks that the devices and wires of A and B, and of the header nodes, are exact mirror images, and the planted fault that moves a B-side device off its mirror position is caught by that check. The extracted capacitance of B is 4.4 % above that of A, over the 2 % row, because the nets around the two nodes are not mirrored (review finding A1), so that row stays pending. The phase generator `ubdiff_phase_1` (39 sites, 58 transistors on the static template) is drawn and signed off in the same checks, with a Liberty latch for its PRE retiming, and its testbench (`benches/phase.py`) meets both non-overlap rows and the polarity row at both corners. The planted fault that swaps its outputs is caught by the polarity row. The carry gate `ubdiff_pg8_1` (53 sites, placed as two slices) is drawn and passes the DRC, LVS, LEF, extraction, originality and abutment checks, and the planted fault that swaps P and G in its tree is caught by the function check. On its extracted netlist it is correct on all 81 vectors at tt, but at ss 11 vectors fail at equal loads, so the load mismatch and lowest supply rows are open for it, and it is not characterised yet. The inverter `ubdiff_inv_1` (7 sites) and the buffer `ubdiff_buf_1` (9 sites) are drawn, characterised and signed off on the static template; the place-and-route flow needs a buffer in the library. `ubdiff_and2_1` is described and has its CDL, and the sizing study runs it on a schematic netlist, but it is not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
