@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/ubdiff.toml
 
-.PHONY: venv cells lib characterise views pytest signoff test bench clean
+.PHONY: venv cells lib characterise views coverage block pytest signoff test bench clean
 
 # The virtual environment is made and filled only for the default PYTHON.
 # Another interpreter given on the command line is used as it is.
@@ -36,6 +36,7 @@ CHAR_CELLS := ubdiff_xor2_1 ubdiff_phase_1 ubdiff_inv_1 ubdiff_buf_1
 lib: cells
 	$(SIGNOFF) extract $(CONFIG) $(LAYOUT_CELLS)
 	$(MAKE) --no-print-directory characterise
+	$(PYTHON) -m ubdiff.block platform build/platform/ubdiff --cells $(LAYOUT_CELLS)
 
 # Liberty and Verilog come from ngspice runs on the extracted netlists
 characterise: $(SETUP)
@@ -54,6 +55,23 @@ views: cells
 	cp build/views/lib/*.lib views/lib/
 	cp build/views/verilog/*.v views/verilog/
 
+# The coverage block: every row cell placed and routed by ORFS on a platform written from our views.
+# ORFS runs in build/block/work; the final database, GDS and a picture are copied to build/block.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/coverage/base
+
+coverage: $(SETUP)
+	$(PYTHON) -m ubdiff.block coverage block/coverage --cells $(LAYOUT_CELLS)
+
+block: $(SETUP)
+	$(PYTHON) -m ubdiff.block platform build/platform/ubdiff --cells $(LAYOUT_CELLS)
+	rm -rf $(BLOCK)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/coverage/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK)/work UBDIFF_ROOT=$(CURDIR) FLOW_HOME=$(FLOW_HOME) finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+	$(PYTHON) -m ubdiff.block check $(BLOCK)/6_final.odb --gds $(BLOCK)/6_final.gds --picture $(BLOCK)/coverage.png
+
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
@@ -62,7 +80,7 @@ signoff:
 
 # A failed step still prints its time, and the later steps are not run.
 test: $(SETUP)
-	@for step in pytest lib signoff; do \
+	@for step in pytest lib block signoff; do \
 		start=$$(date +%s); \
 		status=0; \
 		$(MAKE) --no-print-directory $$step || status=$$?; \

@@ -290,4 +290,33 @@ The redesign of placement and routing was reviewed again against the requirement
      - The extracted carry gate misses vectors that its schematic netlist passed. At ss, at 1 fF on both rails, GG is still above 0.1 VDD at the bench's sample (1.15 ns after ``CLK`` rises) in the ten vectors where a kill above bit 0 meets G0 = 1, and ``PP_N`` in the all-propagate vector. The schematic netlist had all 567 cases right. At tt every case is right and the lowest high rail is 0.516 VDD at 5:1. A probe of P3..P0 = 0000, G3..G0 = 0111 at ss with ``CLK`` held high 4 ns longer shows both rails near 0.75 VDD at the sample and then ``GG_N`` falling to 0.06 VDD by 2.5 ns while GG returns to VDD. The gate resolves to the wrong value, so it is not only late.
      - high
      - None yet, and the cell stays open. The open side's charge sharing with B is the case that the plan's risk table names, and its answer there is a change to the stage (for example isolating B from the tree's inner nodes) with a new review, or new sizes from a study run on the extracted cell. A later sample in the bench would not help, because the value is wrong.
-     - The spike, mismatch and vmin benches on the extracted cell in every CI run; the ``load_mismatch`` and ``vdd_min`` rows in ``signoff/pending``.
+     - The spike, mismatch and vmin benches on the extracted cell in every CI run, and the ``load_mismatch`` row in ``signoff/pending``. The ``vdd_min`` row is a stretch row, and at ss it has no value because the cell fails at the corner's own supply.
+
+Review of the synchroniser and the first block
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - ``cla8`` cannot be the first routed block. It needs the input, AND2, output, bias and reset cells, so ``signoff``'s routed check would stay open until all of them exist, and ``cla8`` would never use the next release's drives.
+     - high
+     - The tool writes a coverage block from the cell list, with every logic row cell in an R0 and an MX row, inputs and outputs on pins, and BIAS and the phases across rows. It is the routed block of every CI run, and ``cla8`` stays the demonstrator.
+     - ``tests/test_block.py::test_every_logic_cell_in_an_r0_and_an_mx_row`` and ``test_committed_coverage_is_the_generated_one``; ``signoff``'s routed item in every CI run (routed block document).
+   * - S2
+     - Power-strap via stacks land on the cells' own Metal2 at the VDD rail. The outputs, clocks and tree tops cross y = 3.78 um on Metal2, the power grid drops its stacks wherever no fixed instance stands, and a 2.2 um strap covers about seven XOR2 columns, so some row shorts a signal to VDD.
+     - high
+     - Power comes down only into taps, placed FIXED under 0.6 um Metal4 straps before the power grid. The Metal1 rails are written with their nets, not as follow-pins. The tap keeps its 2 sites, because the stack's Metal2 pad is 0.2 um wide and 0.52 um from the next cell's nearest pin track.
+     - ``signoff``'s routed DRC and LVS of the coverage block (4 rows, 3 straps in each row).
+   * - S3
+     - Clock-tree synthesis buffers ``CLK`` (a Liberty clock pin) but not ``CLK_N``, so ``CLK`` falls a buffer delay late at every gate while ``CLK_N`` rises on time, and the precharge gap at the pins goes negative.
+     - medium
+     - Every phase and BIAS net is dont-touch from the block's constraints on, with no clock tree or repair on them. Our own timing check owns the block's timing.
+     - ``make block`` compares the pins on ``CLK``, ``CLK_N`` and BIAS in the netlist and in the final database, and stops when they differ (``tests/test_block.py`` for the comparison itself). The routed non-overlap row waits for ``cla8``.
+

@@ -10,5 +10,6 @@ These documents describe the design of the ubdiff cell kit and how it is checked
    pg8_vectors
    characterisation
    phase
+   block
    layout
    design_review
