@@ -33,7 +33,7 @@ Platform
 
 The rails are not follow-pins, because follow-pins would put VDD on the top edge of an R0 row, which is VSS on our site. The straps land only in taps. The tap is 2 sites wide and has no Metal2, and the via stack that the power grid draws into it has a 0.2 um by 0.72 um Metal2 pad, 0.52 um from the nearest pin track of the next cell, so the tap did not need to grow for 0.6 um straps.
 
-The strap pitch is set by the widest cell. A row holds two segments of 56 sites between three taps, which takes the carry gate (53 sites), and every transistor is then within 13.4 um of a tap.
+The strap pitch is set by the widest cell. A row holds two segments of 56 sites between three taps, which takes the carry gate (53 sites), and every transistor is then within 13.4 um of a tap, under the kit's latch-up distance (LU.a, 20 um), which the platform writer checks.
 
 Coverage block
 --------------

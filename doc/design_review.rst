@@ -191,7 +191,7 @@ These cases came out of the sizing study (LVDCSL document). They change sizes an
    * - L6
      - The three benches do not fit the CI budget once the carry gate is in the library. The study's report run, the same bench code on the three schematic cells, took 2,930 runs and 631 s on 6 workers at ss and 1,958 runs and 414 s at tt, about 1.3 s of one core a run. On 2 cores that is 31 and 21 minutes, against 22 minutes for the whole of ``signoff run`` in the plan's budget. The carry gate takes 2,754 of the runs at ss (567 spike, 1,215 mismatch, 972 lowest supply).
      - high
-     - None yet, and nothing is to be skipped. The carry gate's issue needs a faster method before the cell joins the benches: for example fewer runs in the mismatch search once the row's bound is passed, a shorter transient, or the lowest supply searched on the vectors that failed first with every vector run once at the result.
+     - The lowest supply is now searched with the slowest vectors first, stopping a supply at its first wrong batch, with every vector run at the supply that is reported (481 runs at tt on the carry gate and the XOR2, where a full search took about 1,000). With the carry gate in the spike, mismatch and vmin benches, a clean CI run on 2 cores took 25 min for ``signoff run`` (1,476 s in the spec check) and 35 min in all at c358c9a, inside the 60 minutes. The spike bench's 1,296 carry-gate runs are now the largest part, and nothing was skipped to make room.
      - The run counts and times of the study's report runs at 1869b16 (LVDCSL document, "Runs").
 
 Found in characterisation

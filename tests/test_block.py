@@ -115,3 +115,25 @@ def test_a_net_missing_from_the_database_fails():
 
 def test_a_net_with_no_pins_in_the_netlist_fails():
     assert block.check_nets(NETLIST, [], ["BIAS"]) == ["BIAS has no pins in the netlist"]
+
+
+class Kit:
+    def __init__(self, limit):
+        self.limit = limit
+
+    def rule(self, key):
+        assert key == "LU_a"
+        return self.limit
+
+
+def test_taps_within_the_latch_up_distance(monkeypatch):
+    reach = block.SEGMENT * frame.SITE_WIDTH / 2
+    assert block.latch_up_reach(Kit(reach + 0.01)) == pytest.approx(reach)
+    with pytest.raises(block.BlockError, match="over the kit's LU.a"):
+        block.latch_up_reach(Kit(reach - 0.01))
+
+
+def test_the_kits_latch_up_distance(pdk_root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
+    from ubdiff import kit
+    assert block.latch_up_reach(kit.load()) < kit.load().rule("LU_a")

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import frame, spec
+from . import frame, kit as kits, spec
 from .sim import cellbench
 
 ROOT = Path.cwd()
@@ -56,6 +56,15 @@ def straps():
     step = (tap_width() + SEGMENT) * SITE
     centre = tap_width() * SITE / 2
     return round(2 * step, 3), round(centre, 3), round(centre + step, 3)
+
+
+def latch_up_reach(found_kit):
+    """Farthest distance from a row segment's middle to the nearest tap, in um, checked against the kit."""
+    reach = SEGMENT * SITE / 2
+    limit = found_kit.rule("LU_a")
+    if reach > limit:
+        raise BlockError(f"segments of {SEGMENT} sites leave {reach:g} um to a tap, over the kit's LU.a of {limit:g} um")
+    return reach
 
 
 def platform_files(views, cells):
@@ -335,6 +344,7 @@ def main(argv=None):
     views = ROOT / "views"
     try:
         if arguments.command in ("platform", "coverage"):
+            latch_up_reach(kits.load())
             folder = ROOT / arguments.folder
             folder.mkdir(parents=True, exist_ok=True)
             cells = arguments.cells if arguments.command == "platform" else logic_cells(arguments.cells)
@@ -355,7 +365,7 @@ def main(argv=None):
             picture(arguments.gds, arguments.picture)
             print(f"wrote {arguments.picture}")
         return 0
-    except (BlockError, OSError, spec.SpecError) as error:
+    except (BlockError, OSError, spec.SpecError, kits.KitError) as error:
         print(f"ubdiff.block: {error}", file=sys.stderr)
         return 1
 
