@@ -33,6 +33,21 @@ def ngspice_measures(deck, folder, lines):
     return values
 
 
+def both_ways(target, case, corner, netlist, tmp_path, high, low):
+    """The bench's outcome of one case, and ngspice's own measurements of the same deck."""
+    header = ngspice.header(corner)
+    table = dualrail.run(target, case, dualrail.BENCH_BIAS, header, netlist, tmp_path / "first").execute()
+    ours = dualrail.judge(target, case, table, corner.vdd)
+    half = corner.vdd / 2
+    theirs = ngspice_measures(dualrail.deck(target, case, dualrail.BENCH_BIAS, header, netlist), tmp_path / "second", [
+        f"meas tran lowest min v({high}) from={dualrail.CLK_RISE:g}n to={dualrail.SAMPLE:g}n",
+        f"meas tran delay trig v(CLK) val={half:g} rise=1 targ v({low}) val={half:g} fall=1",
+        f"meas tran charge integ i(vvss) from={dualrail.CLK_FALL:g}n to={dualrail.STOP:g}n",
+        f"meas tran held avg i(vvdd) from={dualrail.HELD_FROM:g}n to={dualrail.SAMPLE:g}n",
+        "print lowest delay charge held"])
+    return ours, theirs
+
+
 # Our figures from the sampled waveform against ngspice's own measurements of the
 # same run at an eight times finer step: the high rail's lowest point, CLK to the
 # falling rail, the charge into VSS at precharge entry and the mean supply current
@@ -41,18 +56,7 @@ def test_figures_against_ngspice_measurements(tmp_path, pdk_root):
     target, netlist = xor2(tmp_path)
     corner = ngspice.SLOW
     case = dualrail.Case((0, 0), tuple(sorted(dualrail.loads(target, 5, True).items())), "5:1")
-    header = ngspice.header(corner)
-
-    table = dualrail.run(target, case, dualrail.BENCH_BIAS, header, netlist, tmp_path / "first").execute()
-    ours = dualrail.judge(target, case, table, corner.vdd)
-
-    half = corner.vdd / 2
-    theirs = ngspice_measures(dualrail.deck(target, case, dualrail.BENCH_BIAS, header, netlist), tmp_path / "second", [
-        f"meas tran lowest min v(Y_N) from={dualrail.CLK_RISE:g}n to={dualrail.SAMPLE:g}n",
-        f"meas tran delay trig v(CLK) val={half:g} rise=1 targ v(Y) val={half:g} fall=1",
-        f"meas tran charge integ i(vvss) from={dualrail.CLK_FALL:g}n to={dualrail.STOP:g}n",
-        f"meas tran held avg i(vvdd) from={dualrail.HELD_FROM:g}n to={dualrail.SAMPLE:g}n",
-        "print lowest delay charge held"])
+    ours, theirs = both_ways(target, case, corner, netlist, tmp_path, "Y_N", "Y")
 
     assert ours.correct
     assert ours.high_min == pytest.approx(theirs["lowest"] / corner.vdd, abs=0.01)
@@ -76,18 +80,7 @@ def test_carry_gate_delay_against_ngspice_measurement(tmp_path, pdk_root):
     # P0..P3 = 0, G0..G2 = 1, G3 = 0: bit 3 kills, so GG falls
     bits = (0, 0, 0, 0, 1, 1, 1, 0)
     case = dualrail.Case(bits, tuple(sorted(dualrail.loads(target, 1, True).items())), "1:1")
-    header = ngspice.header(corner)
-
-    table = dualrail.run(target, case, dualrail.BENCH_BIAS, header, netlist, tmp_path / "first").execute()
-    ours = dualrail.judge(target, case, table, corner.vdd)
-
-    half = corner.vdd / 2
-    theirs = ngspice_measures(dualrail.deck(target, case, dualrail.BENCH_BIAS, header, netlist), tmp_path / "second", [
-        f"meas tran lowest min v(GG_N) from={dualrail.CLK_RISE:g}n to={dualrail.SAMPLE:g}n",
-        f"meas tran delay trig v(CLK) val={half:g} rise=1 targ v(GG) val={half:g} fall=1",
-        f"meas tran charge integ i(vvss) from={dualrail.CLK_FALL:g}n to={dualrail.STOP:g}n",
-        f"meas tran held avg i(vvdd) from={dualrail.HELD_FROM:g}n to={dualrail.SAMPLE:g}n",
-        "print lowest delay charge held"])
+    ours, theirs = both_ways(target, case, corner, netlist, tmp_path, "GG_N", "GG")
 
     assert ours.correct
     assert 100e-12 < theirs["delay"] < 1e-9

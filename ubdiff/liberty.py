@@ -420,25 +420,16 @@ def lookup(group, template, rows, indent):
 def templates(records):
     found = {}
     for record in records:
-        if record.get("kind") == "static":
-            sizes = {
-                f"drive_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
-                    ("input_net_transition", "total_output_net_capacitance", record["slews_ns"], record["loads_pf"]),
-                f"drive_power_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
-                    ("input_transition_time", "total_output_net_capacitance", record["slews_ns"], record["loads_pf"]),
-                f"constraint_{len(record['constraint_slews_ns'])}x{len(record['constraint_slews_ns'])}":
-                    ("related_pin_transition", "constrained_pin_transition", record["constraint_slews_ns"],
-                     record["constraint_slews_ns"]),
-            }
-        else:
-            sizes = {
-            f"delay_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
-                ("input_net_transition", "total_output_net_capacitance", record["slews_ns"], record["loads_pf"]),
-            f"power_{len(record['slews_ns'])}x{len(record['loads_pf'])}":
-                ("input_transition_time", "total_output_net_capacitance", record["slews_ns"], record["loads_pf"]),
-            f"constraint_{len(record['constraint_slews_ns'])}x{len(record['constraint_slews_ns'])}":
-                ("related_pin_transition", "constrained_pin_transition", record["constraint_slews_ns"],
-                 record["constraint_slews_ns"]),
+        delay, power = ("drive", "drive_power") if record.get("kind") == "static" else ("delay", "power")
+        grid = f"{len(record['slews_ns'])}x{len(record['loads_pf'])}"
+        points = record["constraint_slews_ns"]
+        sizes = {
+            f"{delay}_{grid}": ("input_net_transition", "total_output_net_capacitance", record["slews_ns"],
+                                record["loads_pf"]),
+            f"{power}_{grid}": ("input_transition_time", "total_output_net_capacitance", record["slews_ns"],
+                                record["loads_pf"]),
+            f"constraint_{len(points)}x{len(points)}": ("related_pin_transition", "constrained_pin_transition",
+                                                        points, points),
         }
         for name, (first, second, index_1, index_2) in sizes.items():
             entry = (first, second, [float(value) for value in index_1], [float(value) for value in index_2])
