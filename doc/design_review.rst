@@ -29,7 +29,7 @@ First review
      - ``CLK`` and ``CLK_N`` swapped are still a legal non-overlapping pair. Both gap rows pass, and the planted swap fault could never be caught.
      - high
      - A phase polarity row requires ``CLK`` to rise within a quarter period of CK rising. A swap made only in the gates is stopped by the build's function check of the description, and ``signoff``'s logic check would see it too. A swap made in the whole description (gates and output functions) leaves every view consistent, so only the polarity row can see it.
-     - The ``phase_swap`` fault swaps the outputs in the whole description, rebuilds the cell and fails the polarity row (0.60 period where 0.25 is the limit, in ``signoff run``'s faults check). ``tests/test_static.py::test_swapped_drivers_fail`` and ``test_swapped_outputs_pass`` cover the two kinds of swap in the function check.
+     - The ``phase_swap`` fault swaps the outputs in the whole description, rebuilds the cell and fails the polarity row (0.60 of a period at tt and 0.66 at ss where 0.25 is the limit, in ``signoff run``'s faults check). ``tests/test_static.py::test_swapped_drivers_fail`` and ``test_swapped_outputs_pass`` cover the two kinds of swap in the function check.
    * - 4
      - A gate still evaluates correctly with 100 ps of clock overlap, so a Liberty constraint for the non-overlap fails ``signoff``'s arc check, and ``signoff`` does not time a block built from cells.
      - medium

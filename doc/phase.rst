@@ -128,7 +128,7 @@ Figures from ``signoff sim signoff/ubdiff.toml phase`` on the extracted netlist,
      - 446 ps
      -
 
-With the outputs swapped in the description, ``CLK`` rises 0.60 of a period after CK, and the polarity row fails (the ``phase_swap`` fault).
+With the outputs swapped in the description, ``CLK`` rises 0.60 (tt) and 0.66 (ss) of a period after CK, and the polarity row fails (the ``phase_swap`` fault in ``signoff``'s faults check).
 
 The Liberty view has the latch as ``latch (IQ, IQN)`` with enable ``!CK``, data ``0`` and preset ``PRE``. CK has combinational arcs to both outputs, PRE a clear arc to ``CLK`` and a preset arc to ``CLK_N``, and PRE's release has recovery and removal limits against CK rising. Some values from the characterisation runs at a 60 ps input slew:
 
