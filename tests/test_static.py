@@ -71,7 +71,7 @@ def test_fingers(width, count, each):
 
 @pytest.mark.parametrize("width, count", [(1.001, 2), (1.005, 2)])
 def test_fingers_off_grid(width, count):
-    with pytest.raises(static.StaticError, match=f"m: {width} um does not split into {count} fingers on the 0.005 um"):
+    with pytest.raises(static.StaticError, match=f"m: {width} um does not split into {count} equal fingers on the 0.005 um"):
         static.fingers(width, "m")
 
 
@@ -136,10 +136,10 @@ def test_supply_as_gate_output(cases):
      "half must be one of lower, upper, not 'middle'"),
     ("outputs:\n  CLK: \"CK & !IQ\"\n  CLK_N: \"!CK | IQ\"\n", "", 2, "cell lacks required key outputs"),
     ("outputs:\n  CLK: \"CK & !IQ\"\n  CLK_N: \"!CK | IQ\"", "outputs: {}", 6, "outputs must map each output"),
-    ("\"CK & !IQ\"", "\"CK & !IX\"", 7, "function of CLK uses IX"),
+    ("\"CK & !IQ\"", "\"CK & !IX\"", 7, "function of CLK uses IX, which is not an input or the latch state"),
     ("net: held", "net: CLK", 9, "latch net CLK is a port"),
     ("net: held", "net: PRE", 9, "latch net PRE is a port"),
-    ("n: 2.0, p: 3.0}", "n: 1.005, p: 3.0}", 19, "gate clk_pre: 1.005 um does not split into 2 fingers"),
+    ("n: 2.0, p: 3.0}", "n: 1.005, p: 3.0}", 19, "gate clk_pre: 1.005 um does not split into 2 equal fingers"),
     # a default off the grid is reported at the first gate that takes it
     ("sizes: {n: 0.5", "sizes: {n: 0.503", 13, "gate hold: 0.503 um does not split"),
 ])

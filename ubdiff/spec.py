@@ -131,7 +131,7 @@ class Reader:
             raise self.error(node, f"{what} {value!r} is not a valid name")
         return value
 
-    def expression(self, node, what, rails):
+    def expression(self, node, what, rails, known="a declared input rail"):
         text = self.text(node, what)
         try:
             expr = logic.parse(text)
@@ -139,7 +139,7 @@ class Reader:
             raise self.error(node, f"{what} {text!r}: {error}") from error
         unknown = sorted(logic.literals(expr) - rails)
         if unknown:
-            raise self.error(node, f"{what} uses {', '.join(unknown)}, which is not a declared input rail")
+            raise self.error(node, f"{what} uses {', '.join(unknown)}, which is not {known}")
         return text, expr
 
     # cell
@@ -215,7 +215,8 @@ class Reader:
             output = self.name(key_node, "output")
             if output in inputs or output in outputs or output in ("VDD", "VSS"):
                 raise self.error(key_node, f"output {output} clashes with another port")
-            outputs[output], _ = self.expression(value_node, f"function of {output}", names)
+            outputs[output], _ = self.expression(value_node, f"function of {output}", names,
+                                                 "an input or the latch state")
 
         defaults = self.static_sizes(found["sizes"][1])
         gates = self.gates(found["gates"][1], defaults, set(inputs) | set(outputs))
@@ -233,7 +234,7 @@ class Reader:
         texts = {}
         for key in ("enable", "data", "preset"):
             if key in found:
-                texts[key], _ = self.expression(found[key][1], f"latch {key}", set(inputs))
+                texts[key], _ = self.expression(found[key][1], f"latch {key}", set(inputs), "an input")
         return static.Latch(state, net, texts["enable"], texts["data"], texts.get("preset", ""))
 
     def static_sizes(self, node):

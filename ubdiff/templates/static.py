@@ -66,7 +66,7 @@ def fingers(width, what):
     count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
     each = width / count
     if abs(round(each / GRID) * GRID - each) > 1e-9:
-        raise StaticError(f"{what}: {width:g} um does not split into {count} fingers on the {GRID} um grid")
+        raise StaticError(f"{what}: {width:g} um does not split into {count} equal fingers on the {GRID} um grid")
     return count, round(each, 3)
 
 
