@@ -46,7 +46,7 @@ Placement
 
 Pairwise ordering alone cannot prove a strip's least width, because it cannot count. The width solve therefore carries a lower bound for each strip from its diffusion graph, whose nodes are nets and whose edges are devices. A connected part with k odd-degree nets needs at least max(1, k/2) chains, every device takes two columns after the first in its chain, and each break between chains costs two more. The carry gate's 14-device generate tree, placed alone, is one chain with three bare kill nodes (below), so its bound is 28 columns, and the solve proves 28 OPTIMAL in about 3 s, where without the bound it stopped FEASIBLE (``tests/test_place.py::test_carry_tree_alone``). The bound is left out of the second solve, which runs at a fixed width.
 
-A cell with more than one output stage is placed in slices, one for each stage, side by side. Each stage is placed first as a symmetric block in the lower strips, its tree is then placed alone in the upper NMOS strip and centred over the block, and every one of these models must end OPTIMAL. The stage's mirror pairs are symmetric about the centre of its own block, and the routing and the mirror checks use that axis. Placed in one model, the 50 devices of ``ubdiff_pg8_1`` left the net-span solve FEASIBLE after 200,000 conflicts. In slices the whole placement takes about 15 s, most of it in the two stage blocks.
+A cell with more than one output stage is placed in slices, one for each stage, side by side. Each stage is placed first as a symmetric block in the lower strips, its tree is then placed alone in the upper NMOS strip and centred over the block, and every one of these models must end OPTIMAL. The stage's mirror pairs are symmetric about the centre of its own block, and the routing and the mirror checks use that axis. Placed in one model, the 50 devices of ``ubdiff_pg8_1`` left the net-span solve FEASIBLE after 200,000 conflicts. In slices the whole placement takes about 5 s.
 
 A series node of a tree that joins exactly two devices and nothing else needs no contact, so the two devices are placed as one unit one column apart with bare diffusion between their gates. The right one of the pair takes its gate contact one routing row further from its active (y = 5.46 um instead of 5.94 um), so that the two gate contacts and their Metal1 pads keep their spacing. The strip bound counts one column less for each such node. The bare node's junction is 0.35 um times the width against 0.83 um for a contacted shared node (``tests/test_pg8.py`` compares the two in Magic's extraction). The kill pairs of the carry gate's generate tree are such nodes.
 
