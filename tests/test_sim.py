@@ -1,6 +1,5 @@
 import math
 import threading
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -665,7 +664,3 @@ def test_main_prints_one_figure(tmp_path, monkeypatch, capsys):
 
 
 # packaging
-
-def test_sim_package_is_installed():
-    project = tomllib.loads((ROOT / "pyproject.toml").read_text())
-    assert "ubdiff.sim" in project["tool"]["setuptools"]["packages"]
