@@ -1,11 +1,12 @@
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from ubdiff import spec
 from ubdiff.characterise import cell, runs
-from ubdiff.sim import dualrail, ngspice
+from ubdiff.sim import cellbench, dualrail, ngspice
 from ubdiff.sim.measure import MeasureError
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -262,6 +263,43 @@ def test_bisect_ends(threshold, message):
             cell.bisect_all(EchoRunner(), searches, 4)
     else:
         assert cell.bisect_all(EchoRunner(), searches, 4)["setup"] >= threshold
+
+
+# push-out judge
+
+@pytest.mark.parametrize("late", ["GG", "PP"])
+@pytest.mark.parametrize("push, works", [(1.09, True), (1.11, False)])
+def test_push_out_bound(late, push, works):
+    reference = {"GG": 0.10, "PP": 0.25}
+    delays = dict(reference, **{late: push * reference[late]})
+    assert cell.in_time(delays.get, reference, ["GG", "PP"]) is works
+
+
+@pytest.fixture(scope="module")
+def pg8():
+    carry = spec.load(CELLS / "ubdiff_pg8_1.yaml")
+    return dualrail.target(carry, cellbench.logic_ports(carry))
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_constraint_judge_reads_every_falling_output(monkeypatch, pg8, late):
+    # the judge sees a table of delays, so that no run is needed
+    monkeypatch.setattr(cell, "evaluated", lambda table, target, bits, vdd: table["evaluated"])
+    monkeypatch.setattr(cell, "evaluation", lambda table, output, vdd: (table[output], 0.0))
+    bits = dualrail.vectors(pg8)[0]
+    outputs = cell.falling_outputs(pg8, bits)
+    assert len(outputs) == 2
+    reference = dict(zip(outputs, (0.10, 0.25)))
+    runner = SimpleNamespace(target=pg8, setup=SimpleNamespace(vdd=VDD))
+    judge = cell.constraint_search(runner, cell.falling_rails(pg8, bits)[0], "setup", bits, 0.02, 0.02,
+                                   reference).judge
+
+    def run(push, evaluated=True):
+        return dict(reference, evaluated=evaluated, **{outputs[late]: push * reference[outputs[late]]})
+
+    assert judge(run(1.09))
+    assert not judge(run(1.11))
+    assert not judge(run(1.0, evaluated=False))
 
 
 # input charge

@@ -212,3 +212,15 @@ def test_a_wrong_vector_in_the_last_batch_is_found(monkeypatch):
     found = vmin.evaluate(context, [target], 1.0, "probe", lambda cell, bits: bits)
     assert ran == [(0, 0), (0, 1), (1, 0), (1, 1)]
     assert found.wrong and not found.stopped
+
+
+# figure
+
+@pytest.mark.parametrize("thresholds", [{"n": 0.30, "p": 0.40}, {"n": 0.40, "p": 0.30}])
+def test_ratio_is_over_the_larger_threshold(thresholds):
+    assert vmin.supply_ratio(0.96, thresholds) == pytest.approx(1.2)
+
+
+def test_ratio_without_thresholds_fails():
+    with pytest.raises(ValueError):
+        vmin.supply_ratio(0.96, {})

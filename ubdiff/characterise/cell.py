@@ -262,6 +262,11 @@ def bisect_all(runner, searches, steps=SEARCH_STEPS):
     return {search.key: search.working for search in searches}
 
 
+def in_time(delay, reference, outputs):
+    """True while no output is later than PUSH_OUT times its reference; delay maps an output to its delay."""
+    return all(delay(output) <= PUSH_OUT * reference[output] for output in outputs)
+
+
 def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference):
     """Setup of a rail's fall or hold of its return against CLK rising, between 50 % points."""
     target, vdd = runner.target, runner.setup.vdd
@@ -278,7 +283,7 @@ def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference):
     def judge(table):
         if not evaluated(table, target, bits, vdd):
             return False
-        return all(evaluation(table, output, vdd)[0] <= PUSH_OUT * reference[output] for output in outputs)
+        return in_time(lambda output: evaluation(table, output, vdd)[0], reference, outputs)
 
     failing, working = SETUP_RANGE if kind == "setup" else HOLD_RANGE
     return Search((rail, kind, bits, clk_slew, data_slew), failing, working, make, judge)

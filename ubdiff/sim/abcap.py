@@ -9,7 +9,7 @@ from .. import spec
 from . import cellbench, dualrail, ngspice
 
 FREQUENCY = 1e6         # Hz, far below any pole of the stage
-SUBCKT = re.compile(r"^(\s*\.subckt\s+(\S+))((?:\s+[^\s=]+)*)\s*$", re.IGNORECASE | re.MULTILINE)
+SUBCKT = re.compile(r"^([ \t]*\.subckt[ \t]+(\S+))((?:[ \t]+[^\s=]+)*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 class CapError(Exception):

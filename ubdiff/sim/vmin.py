@@ -185,6 +185,11 @@ def wrong_text(evaluation, shown=3):
     return text + (f"; and {hidden} more" if hidden > 0 else "")
 
 
+def supply_ratio(vdd, thresholds):
+    """The supply over twice the larger threshold."""
+    return vdd / (2 * max(thresholds.values()))
+
+
 def bench(context, targets):
     """Lowest working supply over twice the larger of the NMOS and PMOS thresholds."""
     vth = {kind: threshold(context.header, context.folder / "vth" / kind, kind) for kind in MODELS}
@@ -241,7 +246,7 @@ def bench(context, targets):
 
     runs = sum(len(evaluation.outcomes) for evaluation in evaluations)
     lines.append(f"{len(evaluations)} supplies, {runs} transient runs and 2 threshold sweeps")
-    ratio = supply.vdd / (2 * max(vth.values()))
+    ratio = supply_ratio(supply.vdd, vth)
     lines.append(f"ratio to twice the larger threshold: {ratio:.4f}")
     return ratio, lines
 
