@@ -6,7 +6,7 @@ import time
 from . import cli, draw, kit as kits, spec, versions
 from .templates import lvdcsl, static
 
-COLUMNS = ["cell", "sites", "rounds", "candidates", "selection", "conflicts", "routing s", "build s"]
+COLUMNS = ["cell", "sites", "rounds", "candidates", "selection", "conflicts", "placement s", "routing s", "build s"]
 
 
 def measure(kit, cell):
@@ -20,7 +20,7 @@ def measure(kit, cell):
     total = time.perf_counter() - start
     stats = drawn.routed.stats
     return [cell.name, str(drawn.columns), str(stats["rounds"]), str(stats["candidates"]), stats["status"],
-            str(stats["conflicts"]), f"{stats['seconds']:.1f}", f"{total:.1f}"]
+            str(stats["conflicts"]), f"{drawn.placement_seconds:.1f}", f"{stats['seconds']:.1f}", f"{total:.1f}"]
 
 
 def main(argv=None):

@@ -1,5 +1,7 @@
 """Layout of a dual-rail cell: placement, devices, routing and the shapes written with klayout.db."""
 
+import time
+
 import klayout.db as db
 
 from . import devices, frame, place, route, symmetry
@@ -70,7 +72,9 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
     if problems:
         raise LayoutError(f"{circuit.name}: " + "; ".join(problems))
 
+    start = time.perf_counter()
     placed, columns = place.place(circuit, place_limit)
+    placement_seconds = time.perf_counter() - start
     problems = symmetry.placement(circuit, placed, columns)
     if problems:
         raise LayoutError("; ".join(problems))
@@ -88,6 +92,7 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
     fill_notches(drawn, rules)
     fill_areas(drawn, rules)
     drawn.placed = placed
+    drawn.placement_seconds = placement_seconds
     drawn.routed = routed
     # static cells have no output stage, so there is nothing to mirror
     problems = symmetry.layout(circuit, drawn, rules, sizes) if circuit.mirror else []
