@@ -19,7 +19,7 @@ def built_packages(folder):
 
 
 # A plain install holds what setuptools' build_py copies, so run it on a copy of the sources.
-# The venv has no wheel package, so build_py stands in for a whole wheel build.
+# build_py stands in for a whole wheel build, which would need the wheel package too.
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     source = tmp_path_factory.mktemp("source")
