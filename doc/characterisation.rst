@@ -96,31 +96,7 @@ A, B and the open side of the tree float during parts of a cycle and move by cha
 The precharge arc and the clock's high time
 -------------------------------------------
 
-While ``CLK`` is high, the node under the rail that stays high (B when ``Y`` has fallen) keeps creeping up through T2, so T3 is driven harder. When ``CLK`` falls, P1 has to pull ``Y`` up against T3 until ``CLK_N`` rises and clears B. The precharge delay therefore grows with the time ``CLK`` has been high. For ``Y`` of the extracted XOR2 after A=0 B=0, at a 150 ps slew and 15 fF (1 fF on ``Y_N``), with ``CLK_N`` held low:
-
-.. list-table::
-   :header-rows: 1
-
-   * - ``CLK`` high (ns)
-     - 3
-     - 6
-     - 9
-     - 20
-     - 40
-   * - tt delay (ps)
-     - 253
-     - 276
-     - 288
-     - 314
-     - 339
-   * - ss delay (ps)
-     - 306
-     - 340
-     - 357
-     - 392
-     - 426
-
-The Liberty tables hold ``CLK`` high for 20 ns. In a block clocked faster, precharge is quicker than the tables say, and the gap until ``CLK_N`` rises ends the fight in any case. These figures come from a probe script that is not kept, which moved the ``CLK`` falling edge of the characterisation's own stimulus and deck (commit b8ffc5b) on the extracted netlist.
+While ``CLK`` is high, the node under the rail that stays high (B when ``Y`` has fallen) keeps creeping up through T2, so T3 is driven harder. When ``CLK`` falls, P1 has to pull ``Y`` up against T3 until ``CLK_N`` rises and clears B. The precharge delay therefore grows with the time ``CLK`` has been high. A probe that moved the ``CLK`` falling edge of the characterisation's own stimulus showed the delay growing from 3 to 40 ns of ``CLK`` high at both corners, but its script was not kept, so its figures are not given here. The Liberty tables hold ``CLK`` high for 20 ns, as ``signoff``'s arcs check does at ``step_ns = 10``. In a block clocked faster, precharge is quicker than the tables say, and the gap until ``CLK_N`` rises ends the fight in any case.
 
 How ``signoff`` checks it
 -------------------------

@@ -64,7 +64,7 @@ First review
      - At the starting sizes the carry gate evaluates its kill-then-generates vector the wrong way at ss. B shares charge with three open chain nodes and stalls below threshold while T1 lifts A.
      - high
      - Sizing starts at ss with all 81 legal vectors at the lightest load and in both mismatch orders. A sweep of 288 sizings of this vector at ss found 108 that are correct with the high rail above 0.5 VDD at 1 fF and 5 fF. If sizing cannot fix the gate, the stage is changed and reviewed again.
-     - The sizing study (LVDCSL document). At the chosen sizes every one of the carry gate's 81 vectors is correct at tt and ss at every ratio from 1:5 to 5:1 on schematic netlists with the template's junctions, and the kill-then-generates vector is now the one with the lowest high rail (0.684 VDD at ss). The ``spike`` and ``mismatch`` benches run in CI on the extracted ``ubdiff_xor2_1``. The proof on the extracted carry gate comes with that cell (``todo:cell:ubdiff_pg8_1``).
+     - The sizing study (LVDCSL document). At the chosen sizes every one of the carry gate's 81 vectors is correct at tt and ss at every ratio from 1:5 to 5:1 on schematic netlists with the template's junctions, and the kill-then-generates vector is now the one with the lowest high rail (0.684 VDD at ss). The ``spike`` and ``mismatch`` benches run in CI on the extracted ``ubdiff_xor2_1`` and ``ubdiff_pg8_1``. The extracted carry gate fails at ss (finding R6), so the proof is not met yet.
    * - 11
      - The CI budget could not hold the transistor-level runs. 100 patterns on the block take 33 to 60 minutes, and a naive characterisation of the carry gate takes about 20 minutes per corner on one core.
      - high
@@ -109,7 +109,7 @@ A second review of the plan found five more cases, none of them simulated yet. T
      - On PRE release the generators of the later levels can start evaluating one cycle before level 1 does.
      - medium
      - PRE is released in level order. A generator releases only after the generator of the level before it has released.
-     - Not built yet. Open under ``todo:cell:ubdiff_phase_1`` and ``ubdiff:spec:block_function``.
+     - Not built yet. Open under ``ubdiff:spec:block_function``.
    * - 3
      - The next level can sample a high rail that is still in its spike.
      - high
@@ -124,7 +124,7 @@ A second review of the plan found five more cases, none of them simulated yet. T
      - The differential termination between a rail pair can pull down the high rail of the gate that drives it.
      - medium
      - The termination's resistance has a lower bound at which the high rail still meets the spike depth row at ss, and the spike bench includes the termination as a load.
-     - Not built yet. Open under ``todo:cell:ubdiff_term_1`` and ``ubdiff:spec:spike_depth``.
+     - Not built yet. Open under ``todo:cell:ubdiff_term_1``.
 
 Found while building
 --------------------
@@ -146,7 +146,7 @@ Found while building
    * - B2
      - On one thread, CP-SAT found no first solution for the first routing ILP of ``ubdiff_xor2_1`` (one flow for every terminal over the whole grid) in 12 minutes, and SCIP in its place had not finished after 25 minutes.
      - high
-     - The router was redesigned and reviewed again (R1 to R5 below). Negotiation finds a complete routing, and a CP-SAT ILP selects one whole-net candidate for each net and must prove it OPTIMAL. The flow model is gone. ``ubdiff_xor2_1`` now routes in 4 rounds with 39 candidates and a selection that proves OPTIMAL in 0 conflicts.
+     - The router was redesigned and reviewed again (R1 to R5 below). Negotiation finds a complete routing, and a CP-SAT ILP selects one whole-net candidate for each net and must prove it OPTIMAL. The flow model is gone. ``ubdiff_xor2_1`` now routes in 5 rounds with 43 candidates and a selection that proves OPTIMAL in 0 conflicts (``make bench`` at commit e1e8894).
      - ``tests/test_route.py``, ``tests/test_draw.py`` and the ``make bench`` table in the layout document. Repeatability is covered by ``tests/test_draw.py::test_same_layout_under_two_hash_seeds`` and by ``signoff``'s rebuilt check of the committed LEF.
 
 Found in the sizing study
@@ -167,12 +167,12 @@ These cases came out of the sizing study (LVDCSL document). They change sizes an
      - The inputs fall in the input window, after ``CLK_N`` has fallen, when A, B and the open tree float. Their falling gates couple the open side's nodes below VSS before ``CLK`` rises (XT of the carry gate's generate tree at -0.19 V at ss with the starting sizes, -0.17 V with the chosen ones), so the open side takes more charge from the rail that stays high than the review's decks showed (their inputs fell while ``CLK_N`` was still high). At the plan's starting sizes 422 of the carry gate's 567 cases at ss evaluated the wrong way, not only the kill-then-generates vector.
      - high
      - Every bench drives the inputs in the input window. The chosen sizes (T1 and T2 at 0.3 um, T7 and T8 at 0.8 um, T3 and T4 at 0.5 um, P3 and P4 at 1.0 um, tree devices at 0.4 um, BIAS near 0.1 V at ss) are correct in every case at tt and ss.
-     - The study's coupling run, its levers run at commit cdd104f, and the schematic runs of every cell at both corners.
+     - The study's coupling run, its levers run and the schematic runs of every cell at both corners (LVDCSL document, "Runs").
    * - L2
      - Both keeper extremes fail. With BIAS at 0 V, or with T7 and T8 at 1.0 um, ``PP_N`` of the carry gate stays high at 1:5. With T1 and T2 at 0.2 um, ``GG`` stays high in 7 cases at 5:1.
      - medium
      - BIAS comes from a reference near 0.1 V at ss instead of a switch, and T1 and T2 stay at 0.3 um.
-     - The levers run of the study at commit cdd104f.
+     - The levers run of the study (LVDCSL document, "Runs").
    * - L3
      - Once a gate has evaluated, B (or A) reaches only VDD less an NMOS threshold through T2 (or T1), so P3 (or P4) stays weakly on. Its header feeds a current into the low rail against T3 (or T4), up to 7.0 uA a gate on the schematic netlists and 11.2 uA on the extracted XOR2 at ss, averaged from 0.9 to 1.15 ns after ``CLK`` rises. It is a slow tail, not a static current. ``signoff``'s DC operating points of the evaluated XOR2 at tt draw 7 to 14 nW in all, and B keeps creeping up through T2 for tens of nanoseconds (see L7).
      - low
@@ -209,10 +209,10 @@ These cases came out of the characterisation of ``ubdiff_xor2_1`` (characterisat
      - Fix or reason for none
      - Covered by
    * - L7
-     - The precharge delay grows with the time ``CLK`` has been high, because B (or A) creeps up through T2 (or T1) and T3 (or T4) fights P1 (or P2) harder until ``CLK_N`` rises. For ``Y`` at 150 ps and 15 fF it is 253 ps after 3 ns of ``CLK`` high and 339 ps after 40 ns at tt.
+     - The precharge delay grows with the time ``CLK`` has been high, because B (or A) creeps up through T2 (or T1) and T3 (or T4) fights P1 (or P2) harder until ``CLK_N`` rises. A probe that was not kept showed it growing from 3 to 40 ns of ``CLK`` high.
      - medium
      - The Liberty tables hold ``CLK`` high for 20 ns, as ``signoff``'s arcs check does at ``step_ns = 10``, and the document states the spread. Faster clocks precharge sooner than the tables say.
-     - ``signoff``'s arcs check at both corners, and the table in the characterisation document.
+     - ``signoff``'s arcs check at both corners.
    * - L8
      - With ngspice's default charge and truncation tolerances the floating nodes are integrated too coarsely. ``signoff``'s own deck for one precharge point gives 213 ps with the defaults and 252 ps with its tolerances.
      - medium
@@ -284,10 +284,10 @@ The redesign of placement and routing was reviewed again against the requirement
    * - R5
      - Accepting FEASIBLE from selection lets a timeout through, an answer held when the count runs out.
      - medium
-     - Selection must end OPTIMAL. Whole-net candidates keep the model small, and the clear round is the hint. The counts are 200 negotiation rounds and 200,000 conflicts. ``ubdiff_xor2_1`` uses 5 rounds and 0 conflicts and ``ubdiff_pg8_1`` 167 rounds and 0 conflicts (``make bench``, see the layout document).
+     - Selection must end OPTIMAL. Whole-net candidates keep the model small, and the clear round is the hint. The counts are 200 negotiation rounds and 200,000 conflicts. ``ubdiff_xor2_1`` uses 5 rounds and 0 conflicts and ``ubdiff_pg8_1`` 167 rounds and 0 conflicts (``make bench`` at commit e1e8894, see the layout document).
      - ``tests/test_route.py::test_selection_stopped_at_its_count_fails`` and ``test_selection_proves_the_least_cost``.
    * - R6
-     - The extracted carry gate misses vectors that its schematic netlist passed. At ss, at 1 fF on both rails, GG is still above 0.1 VDD at the bench's sample (1.15 ns after ``CLK`` rises) in the ten vectors where a kill above bit 0 meets G0 = 1, and ``PP_N`` in the all-propagate vector. The schematic netlist had all 567 cases right. At tt every case is right and the lowest high rail is 0.516 VDD at 5:1. A probe of P3..P0 = 0000, G3..G0 = 0111 at ss with ``CLK`` held high 4 ns longer shows both rails near 0.75 VDD at the sample and then ``GG_N`` falling to 0.06 VDD by 2.5 ns while GG returns to VDD. The gate resolves to the wrong value, so it is not only late.
+     - The extracted carry gate misses vectors that its schematic netlist passed. At ss, at 1 fF on both rails, GG is still above 0.1 VDD at the bench's sample (1.15 ns after ``CLK`` rises) in the ten vectors where a kill above bit 0 meets G0 = 1, and ``PP_N`` in the all-propagate vector. The schematic netlist had all 567 cases right. At tt every case is right and the lowest high rail is 0.516 VDD at 5:1. A probe of P3..P0 = 0000, G3..G0 = 0111 at ss with ``CLK`` held high 4 ns longer saw ``GG_N`` fall and GG return to VDD, so the gate most likely resolves to the wrong value and is not only late. The probe's script was not kept.
      - high
      - None yet, and the cell stays open. The open side's charge sharing with B is the case that the plan's risk table names, and its answer there is a change to the stage (for example isolating B from the tree's inner nodes) with a new review, or new sizes from a study run on the extracted cell. A later sample in the bench would not help, because the value is wrong.
      - The spike, mismatch and vmin benches on the extracted cell in every CI run, and the ``load_mismatch`` row in ``signoff/pending``. The ``vdd_min`` row is a stretch row, and at ss it has no value because the cell fails at the corner's own supply.
@@ -319,4 +319,44 @@ Review of the synchroniser and the first block
      - medium
      - Every phase and BIAS net is dont-touch from the block's constraints on, with no clock tree or repair on them. Our own timing check owns the block's timing.
      - ``make block`` compares the pins on ``CLK``, ``CLK_N`` and BIAS in the netlist and in the final database, and stops when they differ (``tests/test_block.py`` for the comparison itself). The routed non-overlap row waits for ``cla8``.
+
+Found in the repair of documents and tests
+------------------------------------------
+
+A fresh clone built every committed view byte for byte, but a reading of the documents against the build and a set of planted changes in a scratch copy found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - The package list in ``pyproject.toml`` left out ``ubdiff.characterise``, so a plain install had no characteriser, and the test that should have seen it only read the list back.
+     - medium
+     - setuptools finds the packages itself.
+     - ``tests/test_package.py``, which runs setuptools' ``build_py`` on a copy of the sources and compares the packages with the source tree.
+   * - Q2
+     - Three planted changes left the unit tests passing: the supply search over twice the smaller threshold, the A/B percentage without its sign, and a push-out bound ten times looser. The A/B measurement and its entry point had no test.
+     - medium
+     - Tests with unequal values in both orders and a case just past each bound. The A/B bench runs in a test on a hand-written netlist with known capacitors, which also found that a subcircuit opening with a capacitor line was read as having more ports (fixed).
+     - ``tests/test_vmin.py::test_ratio_is_over_the_larger_threshold``, ``tests/test_abcap.py::test_measure_hand_capacitances`` and the other ``main`` tests there, ``tests/test_characterise.py::test_push_out_bound`` and ``test_constraint_judge_reads_every_falling_output``.
+   * - Q3
+     - A random draw of 8 mutants (seed 20261223) left one alive: the static Liberty writer giving an input pin's ``rise_power`` the fall energy. ``signoff``'s arcs check judges the sum of the two, so it passed.
+     - medium
+     - A writer test compares each input pin's rise and fall energy with the record.
+     - ``tests/test_liberty.py::test_input_energy_of_each_edge``, for the static and the dual-rail writers.
+   * - Q4
+     - T7 gated by ``Y`` instead of ``Y_N`` in the output-stage template is accepted by the build with its function check, and ``signoff extract`` matches the layout to the rebuilt schematic. After the inputs return high while ``CLK`` is high, both outputs of the XOR2 end near 0.89 V at tt, where one must be high and the other low (``signoff run --only logic`` on a patched copy of commit d8546ae).
+     - medium
+     - Planted as the ``stage_swap`` fault, aimed at ``signoff``'s logic check, whose vectors return the inputs high before ``CLK`` falls.
+     - The ``stage_swap`` fault in the faults check of every ``signoff run``.
+   * - Q5
+     - The documents held figures that were wrong (the kit's XOR2 area, the router's rounds and candidates, a coupling sum), claims that went beyond what was run, and figures from probes whose scripts were not kept.
+     - low
+     - Each figure left names the command and commit that made it. Figures from probes that cannot be rerun were removed, and each comparison says what it was made against.
+     - A reading of each document against the build at commit f13d391.
 

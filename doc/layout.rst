@@ -44,17 +44,17 @@ Placement
 
 ``ubdiff/place.py`` is a CP-SAT model with one thread, seed 1 and a limit of 200,000 conflicts. Each device gets a column and an orientation in its strip. The mirror pairs of the output stage (P1/P2, H4/H3, P4/P3, T4/T3, T1/T2, T7/T8, T5/T6) sit symmetric about the cell's centre line and face opposite ways, and the device of each pair that touches node A (``sa``) is placed left of the centre. The model first finds the least width, then, at that width, the least sum of net spans. Both solves must end OPTIMAL. ``ubdiff/symmetry.py`` then checks every mirror pair on the placement, so a device moved off its mirror position stops the build with a symmetry message before routing starts.
 
-Pairwise ordering alone cannot prove a strip's least width, because it cannot count. The width solve therefore carries a lower bound for each strip from its diffusion graph, whose nodes are nets and whose edges are devices. A connected part with k odd-degree nets needs at least max(1, k/2) chains, every device takes two columns after the first in its chain, and each break between chains costs two more. The carry gate's 14-device generate tree, placed alone, is one chain with three bare kill nodes (below), so its bound is 28 columns, and the solve proves 28 OPTIMAL in about 3 s, where without the bound it stopped FEASIBLE (``tests/test_place.py::test_carry_tree_alone``). The bound is left out of the second solve, which runs at a fixed width.
+Pairwise ordering alone cannot prove a strip's least width, because it cannot count. The width solve therefore carries a lower bound for each strip from its diffusion graph, whose nodes are nets and whose edges are devices. A connected part with k odd-degree nets needs at least max(1, k/2) chains, every device takes two columns after the first in its chain, and each break between chains costs two more. The carry gate's 14-device generate tree, placed alone, is one chain with three bare kill nodes (below), so its bound is 28 columns, and the solve proves 28 OPTIMAL (``tests/test_place.py::test_carry_tree_alone``). The bound is left out of the second solve, which runs at a fixed width.
 
-A cell with more than one output stage is placed in slices, one for each stage, side by side. Each stage is placed first as a symmetric block in the lower strips, its tree is then placed alone in the upper NMOS strip and centred over the block, and every one of these models must end OPTIMAL. The stage's mirror pairs are symmetric about the centre of its own block, and the routing and the mirror checks use that axis. Placed in one model, the 50 devices of ``ubdiff_pg8_1`` left the net-span solve FEASIBLE after 200,000 conflicts. In slices the whole placement takes about 5 s.
+A cell with more than one output stage is placed in slices, one for each stage, side by side. Each stage is placed first as a symmetric block in the lower strips, its tree is then placed alone in the upper NMOS strip and centred over the block, and every one of these models must end OPTIMAL. The stage's mirror pairs are symmetric about the centre of its own block, and the routing and the mirror checks use that axis. The small models keep the proofs short (the placement times are in the benchmark below).
 
 A series node of a tree that joins exactly two devices and nothing else needs no contact, so the two devices are placed as one unit one column apart with bare diffusion between their gates. The right one of the pair takes its gate contact one routing row further from its active (y = 5.46 um instead of 5.94 um), so that the two gate contacts and their Metal1 pads keep their spacing. The strip bound counts one column less for each such node. The bare node's junction is 0.35 um times the width against 0.83 um for a contacted shared node (``tests/test_pg8.py`` compares the two in Magic's extraction). The kill pairs of the carry gate's generate tree are such nodes.
 
 A stage device wider than the 1.0 um that a strip holds is drawn as equal fingers, each a device of its own in the netlist, and the fingers of a mirror pair are mirror pairs themselves. P3 and P4 at 1.2 um become two 0.6 um fingers each, and that variant of the XOR2 passes DRC and LVS (``tests/test_pg8.py``).
 
-Static cells are placed as gates are in a standard cell. A device wider than 1.0 um is split into equal fingers, and the fingers of one device form a unit that the model places as one piece, with finger k two columns right of the first and every other finger turned round so that neighbours share a source or drain column. The NMOS and PMOS devices of one gate input are held on one column. Without units, the 58 devices of ``ubdiff_phase_1`` left the second solve FEASIBLE after 200,000 conflicts, because the solver had to visit every order of interchangeable fingers. With units the whole placement takes under a second. The devices of the dual-rail cells are never grouped, so their model is the same as before.
+Static cells are placed as gates are in a standard cell. A device wider than 1.0 um is split into equal fingers, and the fingers of one device form a unit that the model places as one piece, with finger k two columns right of the first and every other finger turned round so that neighbours share a source or drain column. The NMOS and PMOS devices of one gate input are held on one column. Units spare the solver every order of interchangeable fingers, which it would otherwise have to visit to prove the second solve. The devices of the dual-rail cells are never grouped.
 
-With these rules ``ubdiff_xor2_1`` is 25 sites (12.0 um) wide, ``ubdiff_pg8_1`` 53 sites (25.44 um) and ``ubdiff_phase_1`` 39 sites (18.72 um). Without the side rule it was 21 sites, but A and B then crossed the centre line.
+The widths of the cells are in the benchmark below. The side rule costs width, because without it A and B would cross the centre line.
 
 Routing
 -------
@@ -63,18 +63,22 @@ Routing
 
 Routing runs in two steps.
 
-Negotiation finds a complete routing quickly. Each net gets a Steiner tree by the shortest-path heuristic: starting from its first terminal, the cheapest path to the nearest part not yet joined (a terminal, the pin or the BIAS track) is added until every part is in. The nets are routed in a fixed order, longest first, and every round rips up and reroutes all of them. An element costs more while another net uses it or an element closer than the spacing to it (the present cost, which grows by 1.6 times each round), and it keeps a history cost from every round in which it was contested, as in PathFinder (McMurchie and Ebeling, FPGA 1995). A and B (``sa`` and ``sb``) and the header nodes are routed in one search as exact mirror images. Every tree of every round is kept as a candidate of its net. Negotiation stops at its first round with no contested element, and fails with the nets still in conflict, and a few of the contested places, when 200 rounds pass without one. The carry gate needs 139 rounds. With a limit of 60 its last conflicts were ``CLK_N``, ``GG``, ``GG_N`` and ``gg_sb`` on 20 elements in the lowest three rows of the GG stage, which ``CLK_N`` crosses on its way to the other slice.
+Negotiation finds a complete routing quickly. Each net gets a Steiner tree by the shortest-path heuristic: starting from its first terminal, the cheapest path to the nearest part not yet joined (a terminal, the pin or the BIAS track) is added until every part is in. The nets are routed in a fixed order, longest first, and every round rips up and reroutes all of them. An element costs more while another net uses it or an element closer than the spacing to it (the present cost, which grows by 1.6 times each round), and it keeps a history cost from every round in which it was contested, as in PathFinder (McMurchie and Ebeling, FPGA 1995). A and B (``sa`` and ``sb``) and the header nodes are routed in one search as exact mirror images. Every tree of every round is kept as a candidate of its net. Negotiation stops at its first round with no contested element, and fails with the nets still in conflict, and a few of the contested places, when 200 rounds pass without one. The carry gate needs most of them (see the benchmark), because ``CLK_N`` crosses the lowest rows of the GG stage on its way to the other slice.
 
 Selection is an ILP on CP-SAT. It has one boolean for each candidate, exactly one candidate for each net, the mirror equalities, and for every pair of elements closer than the spacing (an element with itself included) a constraint that no two nets hold them. The cost is the length of the chosen trees with vias weighted double. The clear round is the hint. The solver runs on one thread with seed 1 and a limit of 200,000 conflicts, and must end OPTIMAL: an answer that is only FEASIBLE when the count runs out is a timeout and stops the build with the cell, the status and the nets. After selection every net is walked again from its first terminal, so a part left out or a via with bare metal on one side is reported even if the solver said otherwise.
 
-Candidates are whole trees, so the model stays small (39 candidates for ``ubdiff_xor2_1``) and the proof is cheap. Both steps depend only on counts and on sorted orders, never on Python's string hashing, so a rebuild gives the same layout on any machine with the pinned OR-Tools and KLayout.
+Candidates are whole trees, so the model stays small (a few dozen candidates for ``ubdiff_xor2_1``) and the proof is cheap. Both steps depend only on counts and on sorted orders, never on Python's string hashing, so a rebuild gives the same layout on any machine with the pinned OR-Tools and KLayout.
 
 The outputs and clocks are not routed as mirror images, because they cross from one side to the other, and two nets that are mirror images of each other and both cross the centre line would meet on it.
 
 Benchmark
 ---------
 
-``make bench`` places and routes every drawn logic cell and prints the rounds to a clear negotiation, the number of candidates, the selection status, the conflicts the selection used and the wall time. It is a benchmark, not a test. The table is its output on one core (``taskset -c 7 python -m ubdiff.bench ubdiff_xor2_1 ubdiff_pg8_1 ubdiff_phase_1``) at the commit that placed the carry gate in slices.
+``make bench`` places and routes every drawn logic cell and prints the width in sites, the rounds to a clear negotiation, the number of candidates, the selection status, the conflicts the selection used and the wall times. It is a benchmark, not a test. The table is its output on one core at commit e1e8894:
+
+.. code-block:: none
+
+   taskset -c 7 build/venv/bin/python -m ubdiff.bench ubdiff_xor2_1 ubdiff_pg8_1 ubdiff_phase_1 ubdiff_inv_1 ubdiff_buf_1
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +89,7 @@ Benchmark
      - Candidates
      - Selection
      - Conflicts
+     - Placement (s)
      - Routing (s)
      - Whole build (s)
    * - ``ubdiff_xor2_1``
@@ -93,28 +98,49 @@ Benchmark
      - 43
      - OPTIMAL
      - 0
-     - 0.4
-     - 3.9
+     - 2.2
+     - 0.2
+     - 2.5
    * - ``ubdiff_pg8_1``
      - 53
      - 167
      - 598
      - OPTIMAL
      - 0
-     - 52.1
-     - 57.5
+     - 3.0
+     - 37.5
+     - 40.8
    * - ``ubdiff_phase_1``
      - 39
      - 3
      - 30
      - OPTIMAL
      - 0
-     - 0.5
-     - 2.8
+     - 1.1
+     - 0.2
+     - 1.5
+   * - ``ubdiff_inv_1``
+     - 7
+     - 2
+     - 3
+     - OPTIMAL
+     - 0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - ``ubdiff_buf_1``
+     - 9
+     - 2
+     - 4
+     - OPTIMAL
+     - 0
+     - 0.0
+     - 0.0
+     - 0.0
 
-The goal for ``ubdiff_xor2_1`` is under 30 s of routing on one core. The whole build includes placement, whose second solve (the least net spans) takes most of the time.
+The goal for ``ubdiff_xor2_1`` is under 30 s of routing on one core. The whole build also holds the drawing of devices and shapes.
 
 Status
 ------
 
-The tap cell (2 sites), the fill cell (1 site) and ``ubdiff_xor2_1`` (25 sites, 12.0 um by 7.56 um, 90.7 um2) pass the kit's DRC, LVS, LEF, extraction, originality and abutment checks in ``signoff run``. For comparison, the kit's ``sg13g2_xor2_1`` covers 27.2 um2. Our gate holds 20 transistors on a 0.96 um gate pitch and gives XNOR2 on Y_N as well. ``ubdiff_phase_1`` (39 sites, 18.72 um by 7.56 um, 141.5 um2) and ``ubdiff_pg8_1`` (53 sites, 25.44 um by 7.56 um, 192.3 um2, 50 transistors) pass the same checks.
+Every drawn cell passes the kit's DRC, LVS, LEF, extraction, originality and abutment checks in ``signoff run``, which also gives each cell's area. For comparison, ``ubdiff_xor2_1`` is 25 sites by 7.56 um (90.72 um2) with 20 transistors and gives XNOR2 on ``Y_N`` as well, where the kit's ``sg13g2_xor2_1`` is 3.84 um by 3.78 um (14.52 um2, from its LEF) and needs ``sg13g2_xnor2_1`` (the same size) beside it for the second rail.

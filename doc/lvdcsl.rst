@@ -276,7 +276,7 @@ The study's netlists give a series node of exactly two tree devices the bare jun
 Results
 -------
 
-Every cell is correct in every case at both corners, on the schematic netlists and on the extracted XOR2. The lowest high rail is the carry gate's kill-then-generates vector (bits ``kggg``) at 3:1, and its mismatch limit at ss is the all-propagate vector at 1:5.23, where ``PP_N`` under the heavy load is not below 0.1 VDD at the sample. The figures below are the worst over every legal vector, and over every load case from 1:5 to 5:1 unless the row says otherwise. The extracted XOR2 is the cell that ``signoff`` judges in every CI run. ``ubdiff_and2_1`` and ``ubdiff_pg8_1`` are not drawn yet, so their figures come from schematic netlists with the template's junctions.
+On the schematic netlists and on the extracted XOR2 every cell is correct in every case at both corners. The extracted carry gate is not (see Extracted carry gate). On the schematic netlists the lowest high rail is the carry gate's kill-then-generates vector (bits ``kggg``) at 3:1, and its mismatch limit at ss is the all-propagate vector at 1:5.23, where ``PP_N`` under the heavy load is not below 0.1 VDD at the sample. The figures below are the worst over every legal vector, and over every load case from 1:5 to 5:1 unless the row says otherwise. The AND2 and carry gate columns come from schematic netlists with the template's junctions, because ``ubdiff_and2_1`` is not drawn yet and the drawn carry gate has its own section below.
 
 .. list-table:: ss, 1.08 V, 125 C
    :header-rows: 1
@@ -388,7 +388,7 @@ Every cell is correct in every case at both corners, on the schematic netlists a
      - 0.913
      - 1.018
 
-The specification rows are a spike of at least 0.5 VDD and a mismatch ratio of at least 5, both met at both corners, and a lowest supply of at most twice the larger threshold, a stretch goal that the extracted XOR2 misses at ss. The carry gate's margin on the mismatch row at ss is thin. Extraction took the XOR2 from 10 to 6.49 at ss and from 324 to 483 ps at equal loads, with 19.3 fF of wiring capacitance in the drawn cell (``signoff``'s ``wiring_fF`` figure). The drawn carry gate will lose margin the same way, so it has to be judged on the mismatch row as soon as it is extracted.
+The specification rows are a spike of at least 0.5 VDD and a mismatch ratio of at least 5, both met at both corners, and a lowest supply of at most twice the larger threshold, a stretch goal that the extracted XOR2 misses at ss. The carry gate's margin on the mismatch row at ss is thin on its schematic netlist. Extraction took the XOR2 from 10 to 6.49 at ss and from 324 to 483 ps at equal loads, because of the wiring capacitance of the drawn cell (``signoff``'s ``wiring_fF`` figure), and the drawn carry gate lost more than its margin.
 
 The carry gate has two output stages, so its held current is that of two gates. For each of its 81 vectors, the page Carry gate vectors gives the cases wrong, the lowest high rail with its load case and the slowest output at ss and tt. Over its load cases at ss:
 
@@ -465,7 +465,7 @@ The drawn carry gate runs through the same benches as the XOR2 in every CI run. 
      - 1.227
      - none: wrong at the corner's own supply
 
-These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten GG should fall and is still above 0.1 VDD at the sample, 1.15 ns after ``CLK`` rises. Each has a kill in a bit above bit 0 and G0 = 1, so XT stays joined through the set G devices to chain nodes that have no path to VSS, the charge-sharing case of the sizing section. They are wrong values, not late ones. With ``CLK`` held high 4 ns longer, the vector P3..P0 = 0000, G3..G0 = 0111 at ss settles with GG at VDD and ``GG_N`` low, the opposite of its function (a one-off probe of the bench's deck, not kept).
+These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten GG should fall and is still above 0.1 VDD at the sample, 1.15 ns after ``CLK`` rises. Each has a kill in a bit above bit 0 and G0 = 1, so XT stays joined through the set G devices to chain nodes that have no path to VSS, the charge-sharing case of the sizing section. A one-off probe of the bench's deck, which was not kept, held ``CLK`` high 4 ns longer for the vector P3..P0 = 0000, G3..G0 = 0111 at ss and saw GG settle high and ``GG_N`` low, the opposite of its function. So these are most likely wrong values and not late ones, but the probe cannot be rerun as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +507,7 @@ These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten 
      - 0 0 0 0
      - PP_N does not fall
 
-At 15 fF every vector of the carry gate, and four of the XOR2's, is still above 0.1 VDD at the sample at ss. For the XOR2 this is a matter of delay. Its slow Liberty gives 0.85 ns from ``CLK`` to VDD/2 at 15 fF, which leaves 0.3 ns to the sample for the fall from VDD/2 to 0.1 VDD, and at 1 fF that fall alone takes 0.43 ns (see Open points). No row covers the heaviest load, so these misses are listed in the pending row of ``load_mismatch`` beside the carry gate's.
+At 15 fF every vector of the carry gate, and four of the XOR2's, is still above 0.1 VDD at the sample at ss. For the XOR2 this is a matter of delay. Its slow Liberty gives 0.85 ns from ``CLK`` to VDD/2 at 15 fF (``views/lib/ubdiff_slow.lib``), which leaves 0.3 ns to the sample for the fall from VDD/2 to 0.1 VDD, and the falling rail's tail is slow (see Open points). No row covers the heaviest load, so these misses are listed in the pending row of ``load_mismatch`` beside the carry gate's.
 
 A and B capacitance
 -------------------
@@ -530,30 +530,37 @@ A and B charge from the outputs through T1 and T2 when ``CLK`` rises, so a diffe
      - 4.918
      - 4.25
 
-The row asks for at most 2 %, so ``ab_cap_match`` stays pending with these figures. The wires of A and B are exact mirror images, but the nets around them are not. In the extracted netlist ``CLK_N`` couples 583 aF to B and 172 aF to A, and the output next to each node couples 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B). Together that is 0.19 fF of the 0.20 fF difference (review finding A1).
+The row asks for at most 2 %, so ``ab_cap_match`` stays pending with these figures. The wires of A and B are exact mirror images, but the nets around them are not. In the extracted netlist ``CLK_N`` couples 583 aF to B and 172 aF to A, which makes B 0.41 fF heavier, and the output next to each node couples 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B), which makes A 0.13 fF heavier. Together these couplings make B 0.285 fF heavier, more than the whole difference of 0.20 fF, so the rest of the two nodes leans 0.085 fF towards A (review finding A1). The couplings are the sums of the extracted capacitors between each node and each other net, from ``build/extracted/ubdiff_xor2_1.spice`` as ``signoff extract`` wrote it at commit e1e8894:
 
-The capacitance of A was compared once with a calculation from its areas at tt (commit a54b785). Its Metal1 (1.281 um², 13.40 um of edge) and Metal2 (0.364 um², 4.04 um) at the kit's extraction values to substrate (35.0 and 18.2 aF/um², 39.6 and 34.8 aF/um of edge) give 0.72 fF. The gates of P4 (1.0 by 0.13 um, inverted) and T4 (0.5 by 0.13 um) at the models' oxide thickness (1.97 and 2.24 nm, 17.5 and 15.4 fF/um²) give at most 2.28 and 1.00 fF. The diffusions of T1, T7 and T5 on A (0.70 um², 5.0 um of edge, from the extracted AD and PD) at the NMOS model's zero-bias junction values (0.98 fF/um², 0.025 fF/um) give 0.81 fF. The sum, 4.81 fF, is 4 % above the 4.61 fF that the bench measured. It leaves out the coupling to neighbouring wires and takes T4's whole gate, so it is not expected to agree more closely. The areas came from the drawn cell with a script that is not kept.
+.. code-block:: none
+
+   awk 'tolower($1) ~ /^c/ && ($2 ~ /^s[ab]$/ || $3 ~ /^s[ab]$/) {
+          node = ($2 ~ /^s[ab]$/) ? $2 : $3; other = ($2 == node) ? $3 : $2
+          sum[node " " other] += $4 } END { for (k in sum) print k, sum[k] * 1e18 " aF" }' \
+       build/extracted/ubdiff_xor2_1.spice
+
+The capacitance of A was compared once with a calculation from its areas at tt (commit a54b785). Its Metal1 (1.281 um², 13.40 um of edge) and Metal2 (0.364 um², 4.04 um) at the kit's extraction values to substrate (35.0 and 18.2 aF/um², 39.6 and 34.8 aF/um of edge) give 0.72 fF. The gates of P4 (1.0 by 0.13 um, inverted) and T4 (0.5 by 0.13 um) at the models' oxide thickness (1.97 and 2.24 nm, 17.5 and 15.4 fF/um²) give at most 2.28 and 1.00 fF. The diffusions of T1, T7 and T5 on A (0.70 um², 5.0 um of edge, from the extracted AD and PD) at the NMOS model's zero-bias junction values (0.98 fF/um², 0.025 fF/um) give 0.81 fF. The sum, 4.81 fF, is 4 % above the 4.61 fF that the bench measured. It leaves out the coupling to neighbouring wires and takes T4's whole gate, so it is not expected to agree more closely. The areas were read from the drawn cell by a script that was not kept, so this comparison cannot be rerun as it stands. The bench's measurement itself is checked against hand values in ``tests/test_abcap.py``, which runs it on a hand-written netlist with known capacitors on A and B and must get them within 0.1 %.
 
 Cross-checks
 ------------
 
-Each figure that ``signoff`` takes as printed was compared once with a second simulation:
+Each figure that ``signoff`` takes as printed from our benches was compared once with a second simulation or a hand calculation, as listed here:
 
 - spike, CLK to output, charge into VSS and held current. ``tests/test_spike_crosscheck.py`` runs the XOR2 at ss and 5:1 twice, once through the bench and once with ngspice's own ``meas`` statements at an eight times finer time step. The bench must agree within 0.01 VDD on the lowest high rail, within 2 ps on CLK to output and within 5 % on the charge and the current.
 - lowest supply. The ``vmin`` bench itself runs every vector again 20 mV above the supply it reports, where all must be correct, and 20 mV below, where one at least must fail. ``tests/test_vmin.py`` checks the kit's threshold against an operating point of the same device, which must carry the 100 nA target within 5 %.
 - mismatch ratio. ``tests/test_mismatch_crosscheck.py`` runs the carry gate's limiting case at ss at a four times finer time step, a fifth below the limit the search found (correct) and a fifth above it (``PP_N`` does not fall), and the same ratio in the other order (correct).
-- A/B capacitance. Against a calculation from the wire, gate and diffusion areas, above (4 % apart).
-- bias fixture. The reference current is the BIAS voltage over the resistor, so the table above is its own hand calculation.
+- A/B capacitance. Against a hand calculation from the wire, gate and diffusion areas (4 % apart, see above), whose areas came from a script that was not kept, and the measurement against known capacitors in ``tests/test_abcap.py``.
+
+The bias table is not a figure that ``signoff`` reads. Its reference current is the BIAS voltage over the fixture's resistor, and it was not compared with a second simulation.
 
 Open points
 -----------
 
-- The lowest working supply of the extracted XOR2 at ss is 0.986 V, 1.10 times twice the larger threshold (0.4475 V). The ``vdd_min`` row is a stretch goal, so ``signoff`` prints the miss and gates nothing. At tt the ratio is 0.99. The bench keeps the testbench's timing at every supply, so a gate that is only slower counts as failing. A probe of the extracted XOR2 at ss (A=0 B=0, 1:1) shows that this is what limits it. At 0.98 V ``Y`` crosses VDD/2 at 1.27 ns, but at the sample it is still at 0.102 V, just above the 0.1 VDD bound, and still falling. At 0.85 V it crosses VDD/2 at 1.69 ns, and the high rail stays above 0.74 VDD.
-- The falling rail has a slow tail. On the extracted XOR2 at equal loads (A=0 B=0) ``Y`` is at VDD/2 483 ps after ``CLK`` at ss but at 0.1 VDD only after 910 ps (269 and 541 ps at tt). The mismatch search at ss ends where the heavy rail has not reached 0.1 VDD at the sample, and the lowest supply ends the same way. Characterisation should state the delay to a level that the next gate's tree needs, not only to VDD/2.
+- The ``vdd_min`` row is a stretch goal, so ``signoff`` prints the extracted XOR2's miss at ss and gates nothing. The bench keeps the testbench's timing at every supply, so a gate that is only slower counts as failing. A probe that was not kept suggested that this is what limits the XOR2 at ss: near the reported supply the falling rail crosses VDD/2 in time and is still falling at the sample.
+- The falling rail has a slow tail. In the committed slow Liberty, ``Y`` of the XOR2 at 60 ps and 2.5 fF falls 538 ps after ``CLK`` with a fall transition (80 to 20 %) of 565 ps, so it reaches 0.1 VDD far later than VDD/2. The mismatch search at ss ends where the heavy rail has not reached 0.1 VDD at the sample, and the lowest supply ends the same way. Characterisation should state the delay to a level that the next gate's tree needs, not only to VDD/2.
 - Once a gate has evaluated, P3 or P4 stays weakly on and its header feeds the low rail against T3 or T4 while ``CLK`` is high (review finding L3). The held current above is that current, averaged from 0.9 to 1.15 ns after ``CLK`` rises. It is a decaying tail and not a static current: a DC operating point of the evaluated XOR2 at tt draws 7 to 14 nW (``signoff``'s leakage states). The standby rows are not affected, because the headers are off in standby.
-- The fixture runs 87 uA at ss and 136 uA at tt to hold BIAS near 0.1 V with a 1 um diode. The bias cell has to reach the same BIAS, with a narrower diode at the same current density if the current is too high, and state its running current.
-- The benches cost about 1.3 s of one core a run. The report runs on the three schematic cells took 2,930 runs at ss and 1,958 at tt, which is 31 and 21 minutes on the 2 cores of CI, and the carry gate takes most of them (review finding L6). The benches need a faster method before the carry gate joins them in CI.
-- ``ubdiff_and2_1`` is not drawn yet, so its figures here come from a schematic netlist with the template's junctions. The 81-vector proof on the extracted carry gate fails at ss (see Extracted carry gate).
+- The bias cell has to reach the fixture's BIAS, with a narrower diode at the same current density if the fixture's current is too high, and state its running current.
+- The benches' run count and cost are in review finding L6.
 
 Runs
 ----

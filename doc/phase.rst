@@ -65,7 +65,7 @@ The cell is built from nine static gates, described in ``cells/ubdiff_phase_1.ya
      - ``CLK_N``
      - 2 / 3, then 5 / 8
 
-The drivers are sized for the first level of the demonstrator (see the stated load below), where ``CLK`` rises in about 190 ps (10 to 90 %) at ss. The window is the delay of the feedback loop itself (``clk_gate``, ``clk_pre`` and ``clk_drive``), so it needs no delay chain. Sensing ``CLK_N`` before its driver would shorten the window, but then the order at the pins would depend on the two loads being alike.
+The drivers are sized for the first level of the demonstrator (see the stated load below). The window is the delay of the feedback loop itself (``clk_gate``, ``clk_pre`` and ``clk_drive``), so it needs no delay chain. Sensing ``CLK_N`` before its driver would shorten the window, but then the order at the pins would depend on the two loads being alike.
 
 Layout
 ------
@@ -102,7 +102,7 @@ The gaps are taken at 10 % of VDD on both signals, so a phase counts as off only
 Results
 -------
 
-Figures from ``signoff sim signoff/ubdiff.toml phase`` on the extracted netlist, worst over both loads and every CK and PRE edge (the window at the stated load only).
+Figures from ``signoff sim signoff/ubdiff.toml phase`` at commit f13d391 on the extracted netlist, worst over both loads and every CK and PRE edge (the window at the stated load only).
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +128,9 @@ Figures from ``signoff sim signoff/ubdiff.toml phase`` on the extracted netlist,
      - 446 ps
      -
 
-With the outputs swapped in the description, ``CLK`` rises 0.60 (tt) and 0.66 (ss) of a period after CK, and the polarity row fails (the ``phase_swap`` fault in ``signoff``'s faults check).
+With the outputs swapped in the description, ``CLK`` rises 0.60 (tt) and 0.66 (ss) of a period after CK, and the polarity row fails (the ``phase_swap`` fault in the faults check of ``signoff run`` at commit d8546ae).
 
-The Liberty view has the latch as ``latch (IQ, IQN)`` with enable ``!CK``, data ``0`` and preset ``PRE``. CK has combinational arcs to both outputs, PRE a clear arc to ``CLK`` and a preset arc to ``CLK_N``, and PRE's release has recovery and removal limits against CK rising. Some values from the characterisation runs at a 60 ps input slew:
+The Liberty view has the latch as ``latch (IQ, IQN)`` with enable ``!CK``, data ``0`` and preset ``PRE``. CK has combinational arcs to both outputs, PRE a clear arc to ``CLK`` and a preset arc to ``CLK_N``, and PRE's release has recovery and removal limits against CK rising. Some values of the committed Liberty at a 60 ps input slew, which ``make lib`` at commit d8546ae rebuilt unchanged:
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +178,6 @@ In Liberty, the energy of an edge that moves an output belongs to that output's 
 Open points
 -----------
 
-- The window is about 330 ps longer than the input cell needs at ss, and it adds to the demonstrator's latency once.
+- The window is longer than the input cell needs at ss (design review, finding 1), and it adds to the demonstrator's latency once.
 - No minimum CK pulse width is stated in Liberty yet, although a CK high phase shorter than the CK-to-``CLK`` delay gives no evaluation at all.
 - An assertion of PRE while ``CLK`` is still rising cuts that pulse short. The gates then evaluate partly before they precharge, which is harmless while the block is being reset, but the bench does not run that case.

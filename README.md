@@ -11,9 +11,14 @@ Each cell is described by one YAML file in `cells/`. It gives the evaluation NMO
 | LEF | the drawn layout |
 | Verilog | a behavioural model with a `specify` block, delays taken from Liberty |
 | Liberty | ubdiff's own ngspice runs on the extracted netlist, with setup arcs against `CLK` |
-| datasheet | one page per cell |
 
 ## Getting started
+
+The tool reads the kit's rules, layers and models from `$PDK_ROOT/ihp-sg13g2` and stops with "PDK_ROOT is not set" without it. On this machine the kit is under `/opt/pdk`:
+
+```
+export PDK_ROOT=/opt/pdk
+```
 
 Two commands cover the normal work:
 
@@ -24,7 +29,27 @@ make test    # pytest, then make lib, make block and signoff run
 
 Both commands set up Python themselves. On a fresh clone they create a virtual environment in `build/venv` with `python3 -m venv` and install ubdiff there with its packages, and they install again whenever `pyproject.toml` is newer than the last install. `make venv` does only this step. An interpreter given as `make lib PYTHON=...` is used as it is, and no virtual environment is made for it.
 
-`make lib` is the main job. It writes `build/views/` and `build/gds/`, then runs `signoff extract`, which writes `build/extracted/` and checks each layout against its committed CDL, and then characterises the drawn logic cells on those netlists (`make characterise`), which writes their Liberty and Verilog views into `build/views/`. The committed views in `views/` are never written by the build, so that `signoff`'s rebuilt check compares them with fresh ones. After a change that is meant to alter a view, `make views` copies the fresh CDL and LEF into `views/`, extracts, characterises and copies the fresh Liberty and Verilog into `views/` for the commit. `make block` places and routes the coverage block, which holds every row cell, with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) on a platform that it writes from our views under `build/platform/ubdiff`, and copies the final database, GDS and a picture (`coverage.png`) to `build/block` (see the routed block document). `make test` prints the wall time of each step and fails when any step fails. `make bench` runs `ubdiff.bench`, which is not part of `make test`. `make clean` removes `build/`, the virtual environment included. CI runs `.ci/run`, which checks the machine's tools, runs `make venv` and `make test` and prints the open items.
+`make lib` is the main job. It writes `build/views/` and `build/gds/`, then runs `signoff extract`, which writes `build/extracted/` and checks each layout against its committed CDL, and then characterises the drawn logic cells on those netlists (`make characterise`), which writes their Liberty and Verilog views into `build/views/`. The committed views in `views/` are never written by the build, so that `signoff`'s rebuilt check compares them with fresh ones. After a change that is meant to alter a view, `make views` copies the fresh CDL and LEF into `views/`, extracts, characterises and copies the fresh Liberty and Verilog into `views/` for the commit. `make block` places and routes the coverage block, which holds every row cell, with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) on a platform that it writes from our views under `build/platform/ubdiff`, and copies the final database, GDS and a picture (`coverage.png`) to `build/block` (see the routed block document). `make test` prints the wall time of each step and fails when any step fails. `make bench` runs `ubdiff.bench`, which is not part of `make test`. `make clean` removes `build/`, the virtual environment included. CI runs `.ci/run`, which checks the machine's tools, sets `PDK_ROOT` to `/opt/pdk` when it is unset, runs `make venv` and `make test`, and prints the time of each step and the open items.
+
+On a 2-core machine `make lib` takes about 7 minutes from a fresh clone and the whole `.ci/run` about 45 minutes (the `lib` step took 391 s in a clean-clone CI run at commit f13d391 with `taskset -c 0,1` and an empty HOME).
+
+## Using the cells in a block
+
+`make lib` writes an ORFS platform for our row cells under `build/platform/ubdiff`. It holds the merged cell LEF, the track, tap and power grid scripts and a `config.mk` that reads our Liberty, GDS and LEF from the ubdiff clone and the kit's technology LEF from `PDK_ROOT`. A block of your own uses it from its ORFS `config.mk`, with the clone's path in `UBDIFF_ROOT`:
+
+```
+export PLATFORM = ihp-sg13g2
+export PLATFORM_DIR = $(UBDIFF_ROOT)/build/platform/ubdiff
+export DESIGN_NAME = my_block
+export SYNTH_NETLIST_FILES = my_block.v
+export SDC_FILE = my_block.sdc
+```
+
+```
+make -C $FLOW_HOME DESIGN_CONFIG=$PWD/config.mk UBDIFF_ROOT=/path/to/ubdiff finish
+```
+
+`PLATFORM` names the kit so that the flow finds its GDS layer map, and `PLATFORM_DIR` points at our platform. The taps are placed in columns under the power straps and the rails are drawn by the platform's own scripts, so the block needs no tap or power settings. Every net on a `CLK`, `CLK_N` or BIAS pin must be dont-touch in the SDC (in the coverage block, `set_dont_touch [get_nets {CLK CLK_N BIAS}]`), because clock-tree synthesis would buffer `CLK` and not `CLK_N` and close the gap between the phases at the gates. `block/coverage` is a complete example and so far the only block routed on this platform. The routed block document explains the platform.
 
 ## Benches
 
@@ -76,9 +101,9 @@ In a flipped row BIAS lands at y = 5.46 um, which is the same track for every ce
 | `cells/` | one YAML description per cell |
 | `views/` | committed CDL, LEF, Liberty and Verilog, all generated |
 | `benches/` | the specification benches |
-| `block/` | the demonstrator block (`cla8`) and its static comparison |
+| `block/` | the ORFS inputs of the coverage block (`block/coverage`), generated by `ubdiff.block` |
 | `signoff/` | `ubdiff.toml`, the locked `ubdiff.limits.toml` and `pending` |
-| `tests/` | pytest, with `cases/` (our own inputs), `fixtures/` (files from elsewhere) and `faults/` (planted test bugs as patches) |
+| `tests/` | pytest, with `cases/` (our own inputs) and `faults/` (planted test bugs as patches); files taken from elsewhere will go in `fixtures/` |
 | `doc/` | design documents, results and datasheets |
 | `.ci/run` | the CI entry point |
 
@@ -86,4 +111,4 @@ GDS, extraction output, waveforms and routed results are built in `build/` and n
 
 ## Status
 
-The tap and fill cells and the first logic cell, `ubdiff_xor2_1` (25 sites), are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks. The XOR2 gate meets the spike depth and load mismatch rows at both corners, and its Liberty (typical and slow) and Verilog views, characterised from our own ngspice runs, pass `signoff`'s logic, liberty and arcs checks. Every build checks that the devices and wires of A and B, and of the header nodes, are exact mirror images, and the planted fault that moves a B-side device off its mirror position is caught by that check. The extracted capacitance of B is 4.4 % above that of A, over the 2 % row, because the nets around the two nodes are not mirrored (review finding A1), so that row stays pending. The phase generator `ubdiff_phase_1` (39 sites, 58 transistors on the static template) is drawn and signed off in the same checks, with a Liberty latch for its PRE retiming, and its testbench (`benches/phase.py`) meets both non-overlap rows and the polarity row at both corners. The planted fault that swaps its outputs is caught by the polarity row. The carry gate `ubdiff_pg8_1` (53 sites, placed as two slices) is drawn and passes the DRC, LVS, LEF, extraction, originality and abutment checks, and the planted fault that swaps P and G in its tree is caught by the function check. On its extracted netlist it is correct on all 81 vectors at tt, but at ss 11 vectors fail at equal loads, so the load mismatch and lowest supply rows are open for it, and it is not characterised yet. The inverter `ubdiff_inv_1` (7 sites) and the buffer `ubdiff_buf_1` (9 sites) are drawn, characterised and signed off on the static template; the place-and-route flow needs a buffer in the library. A coverage block with every row cell in R0 and MX rows is placed and routed by OpenROAD-flow-scripts in every CI run and passes `signoff`'s routed check (DRC and LVS of the block). `ubdiff_and2_1` is described and has its CDL, and the sizing study runs it on a schematic netlist, but it is not drawn yet. Every cell, bench, fault and study that is not built yet is listed in `signoff/pending`, and CI prints that list at the end of every run.
+These cells are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks: the tap and fill cells, `ubdiff_xor2_1`, `ubdiff_pg8_1`, `ubdiff_phase_1`, `ubdiff_inv_1` and `ubdiff_buf_1`. All but the carry gate `ubdiff_pg8_1` are characterised at both corners, and their Liberty and Verilog views pass the logic, liberty and arcs checks. The coverage block, which holds every row cell in R0 and MX rows, is placed and routed in every CI run and passes the routed check. `ubdiff_and2_1` is described and has its CDL, but it is not drawn yet. The design documents in `doc/` give the figures, and `signoff/pending` lists every row, cell, bench, fault and study that is open, with its reason. CI prints that list at the end of every run.
