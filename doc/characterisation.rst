@@ -147,7 +147,7 @@ With 2 workers, as on a 2-core CI machine, the slow corner at commit b8ffc5b (49
 Cross-checks
 ------------
 
-``signoff``'s arcs check re-simulates every delay and transition table at one grid point and at sharp bends, the pin capacitances of A, A_N, B, B_N and ``CLK``, the leakage and the energies of every data rail and output, and all agree. The energy of a cycle of ``Y`` at tt, 20 ps and 15 fF is 61.1 fJ in our tables and 63.0 fJ in its run. Setups and holds are not re-simulated there, so ``tests/test_characterise_crosscheck.py`` runs the setup search of A for the schematic XOR2 at tt and then a deck of its own, spelled out in the test without the characteriser's stimulus code, at a four times finer step. With A falling 20 ps before the setup found, the output must be in time, and 30 ps after it the output must be late by more than the bound or wrong. A setup measured on the wrong edge of A should fail the first of these.
+``signoff``'s arcs check re-simulates every delay and transition table at one grid point and at sharp bends, the pin capacitances of A, A_N, B, B_N and ``CLK``, the leakage and the energies of every data rail and output. Every one of these items of ``ubdiff_xor2_1`` passed at both corners in the clean-clone CI run at commit f13d391. In that run the energy of a cycle of ``Y`` at tt, 20 ps and 15 fF is 61.14 fJ in our tables and 62.98 fJ in ``signoff``'s own simulation. Setups and holds are not re-simulated there, so ``tests/test_characterise_crosscheck.py`` runs the setup search of A for the schematic XOR2 at tt and then a deck of its own, spelled out in the test without the characteriser's stimulus code, at a four times finer step. With A falling 20 ps before the setup found, the output must be in time, and 30 ps after it the output must be late by more than the bound or wrong. A setup measured on the wrong edge of A should fail the first of these.
 
 Open points
 -----------

@@ -358,5 +358,5 @@ A fresh clone built every committed view byte for byte, but a reading of the doc
      - The documents held figures that were wrong (the kit's XOR2 area, the router's rounds and candidates, a coupling sum), claims that went beyond what was run, and figures from probes whose scripts were not kept.
      - low
      - Each figure left names the command and commit that made it. Figures from probes that cannot be rerun were removed, and each comparison says what it was made against.
-     - A reading of each document against the build at commit f13d391.
+     - A reading of the layout, LVDCSL, characterisation, phase generator and design review documents and the README against the build and the clean-clone CI run at commit f13d391.
 

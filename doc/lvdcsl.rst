@@ -602,6 +602,6 @@ Each figure on this page comes from one of these runs. The study runs were made 
      - 1869b16
      - the page Carry gate vectors
 
-The figures of the extracted carry gate come from ``make test`` (its ``signoff run``, reports under ``build/signoff/ubdiff/spec/``) at the commit that placed the carry gate in slices.
+The figures of the extracted carry gate and the A/B capacitance table come from the bench reports (``build/signoff/ubdiff/spec/``) of ``signoff run`` in a clean-clone CI run (``.ci/run`` on 2 cores) at commit f13d391.
 
-The probe of the extracted XOR2's falling rail under Open points is a one-off script, not kept. It ran the bench's deck for A=0 B=0 at 1:1 at ss and tt, and at ss with the supply at 0.98, 0.95, 0.90 and 0.85 V.
+The probes named on this page were one-off scripts that were not kept, so their figures are not given.

@@ -128,7 +128,7 @@ Figures from ``signoff sim signoff/ubdiff.toml phase`` at commit f13d391 on the 
      - 446 ps
      -
 
-With the outputs swapped in the description, ``CLK`` rises 0.60 (tt) and 0.66 (ss) of a period after CK, and the polarity row fails (the ``phase_swap`` fault in the faults check of ``signoff run`` at commit d8546ae).
+With the outputs swapped in the description, ``CLK`` rises 0.60 (tt) and 0.66 (ss) of a period after CK, and the polarity row fails (the ``phase_swap`` fault in the faults check of ``signoff run`` in a clean-clone CI run at commit f13d391).
 
 The Liberty view has the latch as ``latch (IQ, IQN)`` with enable ``!CK``, data ``0`` and preset ``PRE``. CK has combinational arcs to both outputs, PRE a clear arc to ``CLK`` and a preset arc to ``CLK_N``, and PRE's release has recovery and removal limits against CK rising. Some values of the committed Liberty at a 60 ps input slew, which ``make lib`` at commit d8546ae rebuilt unchanged:
 

@@ -31,7 +31,7 @@ Both commands set up Python themselves. On a fresh clone they create a virtual e
 
 `make lib` is the main job. It writes `build/views/` and `build/gds/`, then runs `signoff extract`, which writes `build/extracted/` and checks each layout against its committed CDL, and then characterises the drawn logic cells on those netlists (`make characterise`), which writes their Liberty and Verilog views into `build/views/`. The committed views in `views/` are never written by the build, so that `signoff`'s rebuilt check compares them with fresh ones. After a change that is meant to alter a view, `make views` copies the fresh CDL and LEF into `views/`, extracts, characterises and copies the fresh Liberty and Verilog into `views/` for the commit. `make block` places and routes the coverage block, which holds every row cell, with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) on a platform that it writes from our views under `build/platform/ubdiff`, and copies the final database, GDS and a picture (`coverage.png`) to `build/block` (see the routed block document). `make test` prints the wall time of each step and fails when any step fails. `make bench` runs `ubdiff.bench`, which is not part of `make test`. `make clean` removes `build/`, the virtual environment included. CI runs `.ci/run`, which checks the machine's tools, sets `PDK_ROOT` to `/opt/pdk` when it is unset, runs `make venv` and `make test`, and prints the time of each step and the open items.
 
-On a 2-core machine `make lib` takes about 7 minutes from a fresh clone and the whole `.ci/run` about 45 minutes (the `lib` step took 391 s in a clean-clone CI run at commit f13d391 with `taskset -c 0,1` and an empty HOME).
+On a 2-core machine `make lib` takes about 7 minutes from a fresh clone and the whole `.ci/run` about 42 minutes (a clean-clone CI run at commit f13d391 with `taskset -c 0,1` and an empty HOME, whose `lib` step took 391 s).
 
 ## Using the cells in a block
 
