@@ -556,7 +556,7 @@ The bias table is not a figure that ``signoff`` reads. Its reference current is 
 Open points
 -----------
 
-- The ``vdd_min`` row is a stretch goal, so ``signoff`` prints the extracted XOR2's miss at ss and gates nothing. The bench keeps the testbench's timing at every supply, so a gate that is only slower counts as failing. A probe that was not kept suggested that this is what limits the XOR2 at ss: near the reported supply the falling rail crosses VDD/2 in time and is still falling at the sample.
+- The ``vdd_min`` row is a stretch goal, so ``signoff`` prints its miss and gates nothing. The extracted XOR2 missed it at ss in the run at 91496b0 (Results), and today the carry gate fails at the corner's own supply. The bench keeps the testbench's timing at every supply, so a gate that is only slower counts as failing. A probe that was not kept suggested that this is what limits the XOR2 at ss: near the reported supply the falling rail crosses VDD/2 in time and is still falling at the sample.
 - The falling rail has a slow tail. In the committed slow Liberty, ``Y`` of the XOR2 at 60 ps and 2.5 fF falls 538 ps after ``CLK`` with a fall transition (80 to 20 %) of 565 ps, so it reaches 0.1 VDD far later than VDD/2. The mismatch search at ss ends where the heavy rail has not reached 0.1 VDD at the sample, and the lowest supply ends the same way. Characterisation should state the delay to a level that the next gate's tree needs, not only to VDD/2.
 - Once a gate has evaluated, P3 or P4 stays weakly on and its header feeds the low rail against T3 or T4 while ``CLK`` is high (review finding L3). The held current above is that current, averaged from 0.9 to 1.15 ns after ``CLK`` rises. It is a decaying tail and not a static current: a DC operating point of the evaluated XOR2 at tt draws 7 to 14 nW (``signoff``'s leakage states). The standby rows are not affected, because the headers are off in standby.
 - The bias cell has to reach the fixture's BIAS, with a narrower diode at the same current density if the fixture's current is too high, and state its running current.
@@ -604,4 +604,4 @@ Each figure on this page comes from one of these runs. The study runs were made 
 
 The figures of the extracted carry gate and the A/B capacitance table come from the bench reports (``build/signoff/ubdiff/spec/``) of ``signoff run`` in a clean-clone CI run (``.ci/run`` on 2 cores) at commit f13d391.
 
-The probes named on this page were one-off scripts that were not kept, so their figures are not given.
+The probes named on this page were one-off scripts that were not kept, so their figures are not given. The areas of the A/B hand calculation also came from a script that was not kept, and they are given with the commit of the drawn cell they were read from.
