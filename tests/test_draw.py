@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ubdiff import cli, draw, kit, route, spec
+from ubdiff import draw, kit, route, spec
 from ubdiff.templates import lvdcsl
 
 ROOT = Path(__file__).parents[1]
@@ -16,7 +16,7 @@ ROOT = Path(__file__).parents[1]
 @pytest.fixture(scope="module")
 def xor2():
     cell = spec.load(ROOT / "cells" / "ubdiff_xor2_1.yaml")
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    circuit = lvdcsl.circuit(cell)
     return draw.build(kit.load(), circuit)
 
 

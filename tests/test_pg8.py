@@ -13,7 +13,7 @@ CASES = cli.ROOT / "tests" / "cases"
 
 def circuit_of(path):
     cell = spec.load(path)
-    return lvdcsl.circuit(cell, cli.check(cell))
+    return lvdcsl.circuit(cell)
 
 
 @pytest.fixture(scope="module")
@@ -88,7 +88,7 @@ def built(tmp_path, cell_path, pdk_root, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk_root))
     found = kit.load()
     cell = spec.load(cell_path)
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    circuit = lvdcsl.circuit(cell)
     drawn = draw.build(found, circuit)
     drawn.write_gds(found, tmp_path / f"{cell.name}.gds")
     (tmp_path / f"{cell.name}.cdl").write_text(netlist.cdl(circuit, cell_path.name))
@@ -170,4 +170,4 @@ def test_pg_swap_is_caught_by_the_function_check(tmp_path):
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     with pytest.raises(Exception, match="tree gives 0 but function gives 1 at P0=0 P1=0 P2=1 P3=1"):
-        cli.check(spec.load(tmp_path / "cells" / "ubdiff_pg8_1.yaml"))
+        lvdcsl.check(spec.load(tmp_path / "cells" / "ubdiff_pg8_1.yaml"))

@@ -30,7 +30,7 @@ def assert_no_overlap(placed, bare=()):
 @pytest.fixture(scope="module")
 def circuit():
     cell = spec.load(cli.ROOT / "cells" / "ubdiff_xor2_1.yaml")
-    return lvdcsl.circuit(cell, cli.check(cell))
+    return lvdcsl.circuit(cell)
 
 
 @pytest.fixture(scope="module")

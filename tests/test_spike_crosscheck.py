@@ -10,7 +10,7 @@ from ubdiff.templates import lvdcsl
 
 def xor2(tmp_path):
     cell = spec.load(cli.ROOT / "cells" / "ubdiff_xor2_1.yaml")
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    circuit = lvdcsl.circuit(cell)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(schematic.subckt(circuit))
     return dualrail.target(cell, circuit.ports), netlist
@@ -72,7 +72,7 @@ def test_figures_against_ngspice_measurements(tmp_path, pdk_root):
 # ngspice's own measurement at an eight times finer step, at tt on the schematic netlist.
 def test_carry_gate_delay_against_ngspice_measurement(tmp_path, pdk_root):
     cell = spec.load(cli.ROOT / "cells" / "ubdiff_pg8_1.yaml")
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    circuit = lvdcsl.circuit(cell)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(schematic.subckt(circuit))
     target = dualrail.target(cell, circuit.ports)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ubdiff import cli, frame, kit, logic, place, spec
+from ubdiff import frame, kit, logic, place, spec
 from ubdiff.templates import lvdcsl, static
 
 from test_place import assert_no_overlap
@@ -209,7 +209,7 @@ def test_columns_share_a_slot(circuit, placement):
 
 def test_xor2_units_are_devices():
     cell = spec.load(CELLS / "ubdiff_xor2_1.yaml")
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    circuit = lvdcsl.circuit(cell)
     units = place.units(circuit)
     assert [unit.devices for unit in units] == [[device] for device in circuit.devices]
 

@@ -27,7 +27,7 @@ def check(side_a, side_b, layer="Metal2", first="sa", second="sb"):
 @pytest.fixture(scope="module")
 def circuit():
     cell = spec.load(cli.ROOT / "cells" / "ubdiff_xor2_1.yaml")
-    return lvdcsl.circuit(cell, cli.check(cell))
+    return lvdcsl.circuit(cell)
 
 
 @pytest.fixture(scope="module")

@@ -3,20 +3,14 @@
 import sys
 import time
 
-from . import cli, draw, kit as kits, spec, versions
-from .templates import lvdcsl, static
+from . import cli, kit as kits, spec, templates, versions
 
 COLUMNS = ["cell", "sites", "rounds", "candidates", "selection", "conflicts", "placement s", "routing s", "build s"]
 
 
 def measure(kit, cell):
-    if cell.template == "static":
-        static.check(cell)
-        circuit = static.circuit(cell)
-    else:
-        circuit = lvdcsl.circuit(cell, cli.check(cell))
     start = time.perf_counter()
-    drawn = draw.build(kit, circuit)
+    drawn = templates.get(cell).layout(kit, cell)
     total = time.perf_counter() - start
     stats = drawn.routed.stats
     return [cell.name, str(drawn.columns), str(stats["rounds"]), str(stats["candidates"]), stats["status"],
@@ -30,7 +24,7 @@ def main(argv=None):
     rows = []
     for path in cli.cell_paths(names):
         cell = spec.load(path)
-        if cell.template in spec.PHYSICAL:
+        if templates.get(cell).circuit(cell) is None:
             continue
         rows.append(measure(kit, cell))
 

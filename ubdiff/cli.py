@@ -9,8 +9,8 @@ from . import versions
 # place and route import OR-Tools, so a missing package stops the import
 # before main() can check the versions
 try:
-    from . import draw, kit as kits, lef, logic, netlist, place, route, spec
-    from .templates import lvdcsl, physical, static
+    from . import draw, kit as kits, lef, logic, place, route, spec, templates
+    from .templates import static
 except ModuleNotFoundError as error:
     if error.name not in versions.PINS:
         raise
@@ -25,19 +25,6 @@ def cell_paths(names):
     return sorted((ROOT / "cells").glob("*.yaml"))
 
 
-def check(cell):
-    trees = []
-    for stage in cell.stages:
-        prefix = "" if len(cell.stages) == 1 else f"{stage.output.lower()}_"
-        tree = logic.build_tree(stage.true, stage.false, prefix)
-        logic.check_function(tree, stage.function, cell.inputs, cell.legal, cell.name)
-        problems = logic.structure_check(tree.devices)
-        if problems:
-            raise logic.LogicError(f"{cell.name}: structure check: " + "; ".join(problems[:4]))
-        trees.append(tree)
-    return trees
-
-
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -45,20 +32,10 @@ def write(path, text):
 
 def build(path, views, layout=True):
     cell = spec.load(path)
+    template = templates.get(cell)
     kit = kits.load() if layout else None
-    if cell.template in spec.PHYSICAL:
-        text = physical.cdl(cell)
-        drawn = physical.build(kit, cell) if layout else None
-    elif cell.template == "static":
-        static.check(cell)
-        circuit = static.circuit(cell)
-        text = netlist.cdl(circuit, f"cells/{path.name}")
-        drawn = draw.build(kit, circuit) if layout else None
-    else:
-        trees = check(cell)
-        circuit = lvdcsl.circuit(cell, trees)
-        text = netlist.cdl(circuit, f"cells/{path.name}")
-        drawn = draw.build(kit, circuit) if layout else None
+    text = template.cdl(cell)
+    drawn = template.layout(kit, cell) if layout else None
 
     for folder in views:
         write(folder / "cdl" / f"{cell.name}.cdl", text)
@@ -90,14 +67,7 @@ def main(argv=None):
         for path in cell_paths(arguments.cells):
             if arguments.command == "check":
                 cell = spec.load(path)
-                if cell.template in spec.PHYSICAL:
-                    print(f"{path.stem}: physical cell, no logic to check")
-                    continue
-                if cell.template == "static":
-                    static.check(cell)
-                else:
-                    check(cell)
-                print(f"{path.stem}: function and structure checks pass")
+                print(f"{path.stem}: {templates.get(cell).check(cell)}")
             elif arguments.command == "cdl":
                 build(path, [ROOT / "build" / "views"], layout=False)
             else:

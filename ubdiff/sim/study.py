@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import cli, logic, spec
+from .. import logic, spec
 from ..templates import lvdcsl
 from . import cellbench, dualrail, measure, ngspice, schematic, vmin
 
@@ -40,7 +40,7 @@ def load_cell(name, sizing=None):
     cell = spec.load(ROOT / "cells" / f"{name}.yaml")
     if sizing is not None:
         cell = replace(cell, sizes=dict(sizing.sizes))
-    circuit = lvdcsl.circuit(cell, cli.check(cell))
+    circuit = lvdcsl.circuit(cell)
     return cell, circuit
 
 

@@ -3,6 +3,9 @@
 import math
 from dataclasses import dataclass, field
 
+from .. import logic, netlist
+from . import PASSED
+
 # mirror map of the output stage; the first of each pair is on the side of node A (sa)
 MIRROR_PAIRS = [("P1", "P2"), ("H4", "H3"), ("P4", "P3"), ("T4", "T3"), ("T1", "T2"), ("T7", "T8"), ("T5", "T6")]
 SIZE_KEYS = ["P1", "P2", "H3", "H4", "P3", "P4", "T3", "T4", "T1", "T2", "T7", "T8", "T5", "T6", "tree"]
@@ -95,8 +98,29 @@ def output_stage(output, prefix, sizes):
     return devices, mirror, nets, [finger for left, _ in MIRROR_PAIRS for finger in names[left]]
 
 
-def circuit(spec, trees):
+def stage_trees(spec):
+    """The evaluation tree of each stage, after the function and structure checks."""
+    trees = []
+    for stage in spec.stages:
+        prefix = "" if len(spec.stages) == 1 else f"{stage.output.lower()}_"
+        tree = logic.build_tree(stage.true, stage.false, prefix)
+        logic.check_function(tree, stage.function, spec.inputs, spec.legal, spec.name)
+        problems = logic.structure_check(tree.devices)
+        if problems:
+            raise logic.LogicError(f"{spec.name}: structure check: " + "; ".join(problems[:4]))
+        trees.append(tree)
+    return trees
+
+
+def check(spec):
+    stage_trees(spec)
+    return PASSED
+
+
+def circuit(spec, trees=None):
     """Devices of a dual-rail cell from its spec and the trees built for each stage."""
+    if trees is None:
+        trees = stage_trees(spec)
     ports = []
     for name in spec.inputs:
         ports += [name, f"{name}_N"]
@@ -118,3 +142,13 @@ def circuit(spec, trees):
             result.devices.append(Device(f"{prefix}M{index}", "n", device.gate, device.drain, device.source,
                                          spec.sizes["tree"], "nhi", stage.output, "tree"))
     return result
+
+
+def cdl(spec):
+    return netlist.cdl(circuit(spec), f"cells/{spec.path.name}")
+
+
+def layout(kit, spec):
+    # draw pulls in OR-Tools and imports this module back, so it is loaded on use
+    from .. import draw
+    return draw.build(kit, circuit(spec))

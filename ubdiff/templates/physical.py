@@ -82,8 +82,20 @@ def build(kit, spec):
     return drawn
 
 
+def check(spec):
+    return "physical cell, no logic to check"
+
+
+def circuit(spec):
+    return None
+
+
 def cdl(spec):
     return netlist.cdl(Circuit(spec.name, list(PORTS)), f"cells/{spec.path.name}")
+
+
+def layout(kit, spec):
+    return build(kit, spec)
 
 
 # tie geometry

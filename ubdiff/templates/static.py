@@ -4,7 +4,8 @@ import itertools
 import math
 from dataclasses import dataclass
 
-from .. import logic
+from .. import logic, netlist
+from . import PASSED
 from .lvdcsl import Circuit, Device
 
 MAX_FINGER = 1.0
@@ -214,3 +215,16 @@ def check(spec):
         shown = "; ".join(problems[:4])
         more = f"; and {len(problems) - 4} more" if len(problems) > 4 else ""
         raise logic.LogicError(f"{spec.name}: {shown}{more}")
+    return PASSED
+
+
+def cdl(spec):
+    check(spec)
+    return netlist.cdl(circuit(spec), f"cells/{spec.path.name}")
+
+
+def layout(kit, spec):
+    # draw pulls in OR-Tools, so it is loaded on use
+    from .. import draw
+    check(spec)
+    return draw.build(kit, circuit(spec))
