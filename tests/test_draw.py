@@ -23,7 +23,8 @@ def xor2():
 def test_sb_wires_are_images_of_sa(xor2):
     wires = xor2.routed.wires
     assert wires["sa"]
-    assert sorted(route.mirror_element(element, xor2.columns - 1) for element in wires["sa"]) == wires["sb"]
+    axis = route.TRACK * xor2.columns
+    assert sorted(xor2.grid.mirror_element(element, axis) for element in wires["sa"]) == wires["sb"]
 
 
 def test_header_nodes_are_shared_diffusion(xor2):

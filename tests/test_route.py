@@ -13,11 +13,12 @@ def grid():
 
 def problem(grid, terminals, fixed=(), ports=(), columns=8, mirror=None):
     rules, sizes = grid
-    return route.Problem("case", columns, terminals, list(fixed), list(ports), sizes, rules, mirror)
+    return route.Problem("case", route.TRACK * columns, terminals, list(fixed), list(ports), sizes, rules, mirror)
 
 
 def terminal(net, *entries):
-    return devices.Terminal(net, list(entries))
+    """A terminal given on the track columns."""
+    return devices.Terminal(net, [(frame.column_nm(column), row) for column, row in entries])
 
 
 # negotiation and the drawn answer
@@ -94,7 +95,9 @@ def test_mirror_pair_is_routed_as_images(grid, pdk_root):
     terminals = [terminal("L", (1, 1)), terminal("L", (3, 4)), terminal("R", (7, 1)), terminal("R", (5, 4))]
     routed = problem(grid, terminals, columns=columns, mirror={"L": "R", "R": "L"}).solve()
     assert routed.wires["L"]
-    assert sorted(route.mirror_element(element, columns - 1) for element in routed.wires["L"]) == routed.wires["R"]
+    case = problem(grid, [], columns=columns)
+    axis = route.TRACK * columns
+    assert sorted(case.mirror_element(element, axis) for element in routed.wires["L"]) == routed.wires["R"]
 
 
 def test_mirror_pair_that_is_not_an_image_fails(grid, pdk_root):
@@ -103,17 +106,46 @@ def test_mirror_pair_that_is_not_an_image_fails(grid, pdk_root):
         problem(grid, terminals, columns=9, mirror={"L": "R", "R": "L"}).solve()
 
 
-def test_mirror_element():
-    # the axis is the column sum of a column and its image: 20 in a cell of 21 columns
-    assert route.mirror_element(("h1", 2, 4), 20) == ("h1", 17, 4)
-    assert route.mirror_element(("via1", 2, 4), 20) == ("via1", 18, 4)
-    assert route.mirror_element(("v2", 10, 0), 20) == ("v2", 10, 0)
-    assert route.mirror_element(("via1", 12, 4), 30) == ("via1", 18, 4)
+def test_mirror_element(grid, pdk_root):
+    # 21 track columns; an axis is twice its x in nm, so the cell's centre is its width
+    case = problem(grid, [], columns=21)
+    assert case.mirror_element(("h1", 2, 4), 21 * route.TRACK) == ("h1", 17, 4)
+    assert case.mirror_element(("via1", 2, 4), 21 * route.TRACK) == ("via1", 18, 4)
+    assert case.mirror_element(("v2", 10, 0), 21 * route.TRACK) == ("v2", 10, 0)
+    assert case.mirror_element(("via1", 12, 4), 31 * route.TRACK) == ("via1", 18, 4)
 
 
-def test_via_pads_follow_rules(grid):
+def test_columns_hold_terminals_tracks_and_their_images(grid, pdk_root):
+    # a terminal off the tracks gets its own column, and its image about the cell's centre another
     rules, sizes = grid
-    shapes = {layer: rect for layer, *rect in route.element_shapes(("via1", 0, 0), sizes)}
+    case = route.Problem("case", 4 * route.TRACK, [devices.Terminal("N", [(500, 2)]), devices.Terminal("N", [(1200, 2)])],
+                         [], [], sizes, rules)
+    assert case.xs == [240, 500, 720, 1200, 1420, 1680]
+    assert case.tracks == {0, 2, 3, 5}
+    assert case.mirror_element(("via1", 1, 2), 4 * route.TRACK) == ("via1", 4, 2)
+    assert case.mirror_element(("h1", 0, 2), 4 * route.TRACK) == ("h1", 4, 2)
+
+
+def test_image_off_the_grid_is_none(grid, pdk_root):
+    case = problem(grid, [], columns=6)
+    # an axis a quarter track off the centre maps no column onto another
+    assert case.mirror_element(("via1", 1, 0), 6 * route.TRACK + 120) is None
+    assert case.mirror_element(("h2", 4, 0), 6 * route.TRACK + 120) is None
+
+
+def test_horizontal_cost_follows_length(grid, pdk_root):
+    rules, sizes = grid
+    case = route.Problem("case", 4 * route.TRACK, [devices.Terminal("N", [(500, 2)])], [], [], sizes, rules)
+    # 240 to 500 nm is 260 nm, 10 * 260 / 480 rounded; a track pitch costs 10
+    assert case.costs[("h1", 0, 2)] == 5
+    assert case.costs[("h1", 2, 2)] == 10
+    assert case.costs[("v1", 0, 2)] == case.costs[("v1", 0, 6)] == 10
+    assert case.costs[("via1", 0, 2)] == 20
+
+
+def test_via_pads_follow_rules(grid, pdk_root):
+    rules, sizes = grid
+    shapes = {layer: rect for layer, *rect in problem(grid, []).element_shapes(("via1", 0, 0))}
     left, bottom, right, top = shapes["Via1"]
     assert round(right - left, 3) == rules.via
     left, bottom, right, top = shapes["Metal1"]
@@ -142,7 +174,7 @@ def test_selection_proves_the_least_cost(grid, pdk_root):
     case, candidates, hint = selection_case(grid)
     chosen, stats = case.select(candidates, hint, limit=10)
     assert stats["status"] == "OPTIMAL" and stats["conflicts"] <= 10
-    assert stats["objective"] < sum(candidates[net][0].cost for net in case.nets)
+    assert stats["objective"] < sum(case.cost(candidates[net][0]) for net in case.nets)
     used = [element for candidate in chosen.values() for element in candidate.elements]
     assert len(used) == len(set(used))
 

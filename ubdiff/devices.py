@@ -3,14 +3,14 @@
 from dataclasses import dataclass, field
 
 from . import frame
-from .frame import column_x, snap
+from .frame import column_nm, column_x, snap
 from .layout import Drawn, box, centred
 
 
 @dataclass
 class Terminal:
     net: str
-    entries: list                        # (column, row index) on Metal1
+    entries: list                        # (x in nm, row index) on Metal1
     where: str = ""
 
 
@@ -69,7 +69,7 @@ def draw(circuit, placed, columns, rules, sizes, directions=None):
         drawn.add("", "Cont", centred(gate_x, gate_y, rules.contact, rules.contact))
         drawn.add(device.gate, "Metal1", centred(gate_x, gate_y, *sizes.gate_pad1))
         gate_row = frame.ROWS.index(gate_y)
-        result.terminals.append(Terminal(device.gate, [(item.slot, gate_row)], f"{device.name} gate"))
+        result.terminals.append(Terminal(device.gate, [(column_nm(item.slot), gate_row)], f"{device.name} gate"))
 
         for column, net in ((item.slot - 1, item.left), (item.slot + 1, item.right)):
             if (device.strip, column) in taken:
@@ -112,6 +112,6 @@ def draw(circuit, placed, columns, rules, sizes, directions=None):
             low = min(low, high - least)
         low, high = snap(low), snap(high)
         drawn.add(net, "Metal1", box(x - sizes.stub / 2, low, x + sizes.stub / 2, high))
-        result.terminals.append(Terminal(net, [(column, row) for row in row_indices(low, high)],
+        result.terminals.append(Terminal(net, [(column_nm(column), row) for row in row_indices(low, high)],
                                          f"{owner} {strip_name} column {column}"))
     return result

@@ -82,18 +82,22 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
     layout = devices.draw(circuit, placed, columns, rules, sizes, directions(circuit))
     drawn = layout.drawn
     mirror = symmetry.mirrored_nets(circuit)
-    problem = route.Problem(circuit.name, columns, layout.terminals, fixed_shapes(drawn), circuit.ports,
-                            sizes, rules, mirror, symmetry.net_axes(circuit, set(mirror)))
+    # mirror axes as twice their x in nm
+    pitch = round(frame.SITE_WIDTH * frame.NM)
+    axes = {net: pitch * (axis + 1) for net, axis in symmetry.net_axes(circuit, set(mirror)).items()}
+    problem = route.Problem(circuit.name, pitch * columns, layout.terminals, fixed_shapes(drawn), circuit.ports,
+                            sizes, rules, mirror, axes)
     routed = problem.solve(route_limit)
     for net, elements in routed.wires.items():
         for element in elements:
-            for layer, left, bottom, right, top in route.element_shapes(element, sizes):
+            for layer, left, bottom, right, top in problem.shapes[element]:
                 drawn.add(net, layer, box(left, bottom, right, top))
     fill_notches(drawn, rules)
     fill_areas(drawn, rules)
     drawn.placed = placed
     drawn.placement_seconds = placement_seconds
     drawn.routed = routed
+    drawn.grid = problem
     # static cells have no output stage, so there is nothing to mirror
     problems = symmetry.layout(circuit, drawn, rules, sizes) if circuit.mirror else []
     if problems:

@@ -9,6 +9,7 @@ VDD_Y = 3.78
 BIAS_Y = 2.10
 BIAS_WIDTH = 0.20
 GRID = 0.005
+NM = 1000
 
 # strip edges on the rail side
 NLO_EDGE = 0.38
@@ -42,6 +43,10 @@ def snap(value):
 
 def column_x(column):
     return snap(SITE_WIDTH / 2 + SITE_WIDTH * column)
+
+
+def column_nm(column):
+    return round(column_x(column) * NM)
 
 
 @dataclass
