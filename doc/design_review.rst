@@ -364,7 +364,7 @@ A fresh clone built every committed view byte for byte, but a reading of the doc
 Found in the dense columns work
 -------------------------------
 
-The dense columns (plan, Template, "Device columns") were built on the branch ``dense-columns`` and did not route. Placement at the rule gaps works: the gap table from the kit's rules is 0.51 um across a contact, 0.395 um across a bare node, 1.02 um across a diffusion break and 0.585 um from the cell side to the first gate, and every model ends OPTIMAL. Routing on the columns that placement gives never clears. The router package and the template interface landed on ``main`` without the new placement, and every drawn cell is unchanged.
+The dense columns (plan, Template, "Device columns") were built on the branch ``dense-columns``, kept as ``probes/dense_columns.patch``, and did not route. Placement at the rule gaps works: the gap table from the kit's rules is 0.51 um across a contact, 0.395 um across a bare node, 1.02 um across a diffusion break and 0.585 um from the cell side to the first gate, and every model ends OPTIMAL. Routing on the columns that placement gives never clears. The router package and the template interface landed on ``main`` without the new placement, and every drawn cell is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -379,4 +379,4 @@ The dense columns (plan, Template, "Device columns") were built on the branch ``
      - Negotiation on the dense ``ubdiff_xor2_1`` ends its 200 rounds in conflict at every width tried: 204 elements at 14 sites (its least width), 154 at 15, 308 at 17, 146 at 20 and 158 at 24 sites, against 7 rounds to clear on the landed placement at 25 sites with the same router. Neither the width, nor a local dead end, nor the wire cost explains it. No pair of terminals has every exit of one too close to every exit of the other, even at 14 sites, and flat wire costs fail the same way (223 and 260 elements at 14 and 17 sites). After 40 rounds at 24 sites the clashes left are spread over both halves of the cell, and BIAS leaves its gates in the lower strip for a Metal1 row of the upper half, which points at the entries of BIAS and of the pins on a grid whose columns can lie 15 nm apart. The placement also found three drawing rules that the plan leaves out: a wider device beside a narrower one across a shared contact must stop 0.07 um (Gat.d) short of the narrower gate, the lower NMOS strip's contacts must stop M1.b short of a 0.28 um gate pad, and the side gap needs pSD.c and pSD.d (0.18 um) against a neighbour without pSD or with its own.
      - high
      - Blocked. The cause is not found, so the dense columns stay off ``main`` until a reviewed change of the grid or the frame routes the XOR2. The carry gate's pending rows and the wiring figures stay as they were.
-     - ``probes/dense_route.py`` on the branch ``dense-columns`` (commit 849bbbe), which prints the widths, the model times and the negotiation at each width; its ``dead_pairs``, ``clashes`` and ``flat_costs`` give the other figures.
+     - ``probes/dense_route.py`` in ``probes/dense_columns.patch`` (the branch ``dense-columns`` at commit 849bbbe, to be applied on commit 54dad3d), which prints the widths, the model times and the negotiation at each width; its ``dead_pairs``, ``clashes`` and ``flat_costs`` give the other figures.
