@@ -62,6 +62,25 @@ def fill_areas(drawn, rules):
         drawn.shapes[(net, layer)] = result.merged()
 
 
+def mirror_regions(circuit, placed, columns):
+    """Each output stage's span, from its outer diffusion contacts, about its own axis."""
+    result = []
+    for stage in sorted(circuit.axes):
+        slots = [item.slot for item in placed.values() if item.device.stage == stage and item.device.role == "stage"]
+        axis = route.TRACK * (circuit.axes[stage] + 1)
+        half = max(axis // 2 - frame.column_nm(min(slots) - 1), frame.column_nm(max(slots) + 1) - axis // 2)
+        half = min(half, axis // 2 - route.TRACK // 2, route.TRACK * columns - route.TRACK // 2 - axis // 2)
+        result.append(route.Region(axis, axis // 2 - half, axis // 2 + half))
+    return result
+
+
+def region_nets(circuit):
+    """{net: its image} for every net a stage's region holds; clocks, BIAS and the rails are their own."""
+    result = dict(circuit.net_mirror)
+    result.update({net: net for net in ("CLK", "CLK_N", "BIAS", "VDD", "VSS")})
+    return result
+
+
 def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONFLICT_LIMIT):
     rules = frame.Rules.read(kit)
     sizes = frame.Sizes.make(rules)
@@ -81,12 +100,16 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
 
     layout = devices.draw(circuit, placed, columns, rules, sizes, directions(circuit))
     drawn = layout.drawn
-    mirror = symmetry.mirrored_nets(circuit)
-    # mirror axes as twice their x in nm
-    pitch = round(frame.SITE_WIDTH * frame.NM)
-    axes = {net: pitch * (axis + 1) for net, axis in symmetry.net_axes(circuit, set(mirror)).items()}
-    problem = route.Problem(circuit.name, pitch * columns, layout.terminals, fixed_shapes(drawn), circuit.ports,
-                            sizes, rules, mirror, axes)
+    # A cell of several slices still routes only its one-sided nets as images, because negotiation with a
+    # mirror region in every slice does not clear on the carry gate (design review, finding D6).
+    if len(circuit.axes) == 1:
+        regions, mirror, axes = mirror_regions(circuit, placed, columns), None, None
+    else:
+        regions, mirror = [], symmetry.mirrored_nets(circuit)
+        axes = {net: route.TRACK * (axis + 1) for net, axis in symmetry.net_axes(circuit, set(mirror)).items()}
+    problem = route.Problem(circuit.name, route.TRACK * columns, layout.terminals, fixed_shapes(drawn),
+                            circuit.ports, sizes, rules, mirror, axes, mirror_regions=regions,
+                            region_nets=region_nets(circuit) if regions else None)
     routed = problem.solve(route_limit)
     for net, elements in routed.wires.items():
         for element in elements:

@@ -3,11 +3,11 @@
 import time
 
 from . import negotiate, select
-from .grid import BIAS_ROW, PIN_ROWS, TRACK, Candidate, Grid, Routed, RoutingError, element_ends, pin_run
+from .grid import BIAS_ROW, PIN_ROWS, TRACK, Candidate, Grid, Region, Routed, RoutingError, element_ends, pin_run
 from .negotiate import ROUNDS
 from .select import CONFLICT_LIMIT
 
-__all__ = ["BIAS_ROW", "CONFLICT_LIMIT", "PIN_ROWS", "ROUNDS", "TRACK", "Candidate", "Grid", "Problem", "Routed",
+__all__ = ["BIAS_ROW", "CONFLICT_LIMIT", "PIN_ROWS", "ROUNDS", "TRACK", "Candidate", "Grid", "Problem", "Region", "Routed",
            "RoutingError", "element_ends", "negotiate", "pin_run", "select"]
 
 

@@ -31,6 +31,21 @@ class Routed:
 
 
 @dataclass(frozen=True)
+class Region:
+    """The output stage's span from the lower VSS rail to the VDD rail, in which every wire has its image."""
+    axis: int                    # twice the x of the axis, nm
+    left: int                    # nm
+    right: int
+
+
+@dataclass
+class RegionPlan:
+    left: list                   # per region: net -> terminals left of the axis or on it
+    leaves: set                  # nets that go on outside their regions
+    shared: set                  # nets in more than one region, which may leave across a side
+
+
+@dataclass(frozen=True)
 class Candidate:
     elements: frozenset
     pin: tuple = None            # (column, first row) of a port's Metal2 run
@@ -80,7 +95,8 @@ def grid_columns(width, terminals, regions):
 class Grid:
     """Terminals, the shapes already drawn and the grid of Metal1 and Metal2 elements between them."""
 
-    def __init__(self, name, width, terminals, fixed, ports, sizes, rules, mirror=None, axes=None, regions=()):
+    def __init__(self, name, width, terminals, fixed, ports, sizes, rules, mirror=None, axes=None, regions=(),
+                 mirror_regions=(), region_nets=None):
         self.name = name
         self.width = width              # nm
         self.axes = dict(axes or {})    # net -> twice the x of its mirror axis in nm; the cell's centre by default
@@ -92,6 +108,8 @@ class Grid:
         self.mirror = dict(mirror or {})
 
         self.xs = grid_columns(width, terminals, list(regions) or [(0, width)])
+        self.regions = list(mirror_regions)
+        self.region_nets = dict(region_nets or {})     # net -> its image net, itself where self-symmetric
         self.index = {x: column for column, x in enumerate(self.xs)}
         self.columns = len(self.xs)
         self.tracks = {self.index[x] for x in self.xs if x % TRACK == TRACK // 2}
@@ -110,6 +128,8 @@ class Grid:
         self.shapes = {element: self.element_shapes(element) for element in self.elements}
         self.costs = {element: self.element_cost(element) for element in self.elements}
         self.usable = self.clear_of_fixed()
+        if self.regions:
+            self.axis_columns = [self.axis_column(region) for region in self.regions]
         self.conflicts = self.neighbours()
         self.covered = {net: self.fixed_metal(net) | {(1, column, row) for terminal in self.terminals[net]
                                                       for column, row in terminal.entries}
@@ -258,10 +278,13 @@ class Grid:
 
     # what each net must reach
 
-    def targets(self, net, usable):
-        """The parts a net joins: each a list of (node, elements added on arrival, name)."""
+    def targets(self, net, usable, outside=False):
+        """The parts a net joins: each a list of (node, elements added on arrival, name); outside of the mirror
+        regions only, where asked."""
         result = []
         for terminal in self.terminals[net]:
+            if outside and self.terminal_region(terminal) is not None:
+                continue
             nodes = [(1, column, row) for column, row in terminal.entries]
             result.append([(node, (), ("terminal", tuple(nodes))) for node in nodes])
         if net == "BIAS":
@@ -286,3 +309,147 @@ class Grid:
                             entries.append(((2, column, row), run, ("pin", (column, first))))
             result.append(entries)
         return result
+
+    # mirror regions
+
+    def axis_column(self, region):
+        column = self.index.get(region.axis // 2) if region.axis % 2 == 0 else None
+        if column is None or column not in self.tracks:
+            raise RoutingError(f"{self.name}: the mirror axis at x = {region.axis / 2 / NM:g} um is not on a Metal2 "
+                               "track")
+        return column
+
+    def node_inside(self, node, index, margin=0):
+        region = self.regions[index]
+        _, column, row = node
+        return row < frame.HALF and region.left - margin <= self.xs[column] <= region.right + margin
+
+    def region_of(self, element, margin=0):
+        """The region that holds every node of an element, or None."""
+        nodes = [node for node in element_ends(element) if node is not None]
+        for index in range(len(self.regions)):
+            if all(self.node_inside(node, index, margin) for node in nodes):
+                return index
+        return None
+
+    def exit_region(self, element, margin=0):
+        """The region that a wire leaves, upward over the VDD rail on Metal2 or across a side, or None."""
+        kind, column, row = element
+        if kind == "v2" and row == frame.HALF - 1:
+            inside = [(2, column, row)]
+        elif kind in ("h1", "h2") and row < frame.HALF:
+            inside = [node for node in element_ends(element)]
+        else:
+            return None
+        for index in range(len(self.regions)):
+            within = [self.node_inside(node, index, margin) for node in inside]
+            if kind[0] == "v" and within[0] or kind[0] == "h" and within[0] != within[1]:
+                return index
+        return None
+
+    def exit_node(self, element):
+        """The node outside the region of a wire that leaves it."""
+        index = self.exit_region(element)
+        return next(node for node in element_ends(element) if node is not None and not self.node_inside(node, index))
+
+    def terminal_region(self, terminal):
+        for index in range(len(self.regions)):
+            if all(self.node_inside((1, column, row), index) for column, row in terminal.entries):
+                return index
+        return None
+
+    def side(self, index, column):
+        """-1 left of the axis, 0 on it, +1 right of it."""
+        twice = 2 * self.xs[column]
+        axis = self.regions[index].axis
+        return (twice > axis) - (twice < axis)
+
+    def region_plan(self):
+        """Each net's terminals left of every axis, and the nets that go on outside; images checked."""
+        left = [defaultdict(list) for _ in self.regions]
+        right = [defaultdict(list) for _ in self.regions]
+        touched = defaultdict(set)
+        outside = set()
+        for net in self.nets:
+            for terminal in self.terminals[net]:
+                index = self.terminal_region(terminal)
+                if index is None:
+                    outside.add(net)
+                    continue
+                if net not in self.region_nets:
+                    raise RoutingError(f"{self.name}: net {net} has a terminal in the mirror region at "
+                                       f"{terminal.where} but no image")
+                touched[net].add(index)
+                sides = {self.side(index, column) for column, _ in terminal.entries}
+                if sides == {0} and self.region_nets[net] != net:
+                    raise RoutingError(f"{self.name}: net {net} has a terminal on the mirror axis but is not "
+                                       "self-symmetric")
+                (right if max(sides) > 0 else left)[index][net].append(terminal)
+
+        # the right terminals must be the images of the image net's left ones
+        for index, region in enumerate(self.regions):
+            for net in sorted(set(right[index]) | {self.region_nets[net] for net in left[index]}):
+                image = self.region_nets[net]
+                own = sorted((column, row) for terminal in right[index].get(net, [])
+                             for column, row in terminal.entries)
+                mirrored = sorted((self.image_column(column, region.axis), row)
+                                  for terminal in left[index].get(image, [])
+                                  for column, row in terminal.entries if self.side(index, column) < 0)
+                if own != mirrored:
+                    raise RoutingError(f"{self.name}: nets {net} and {image} are not mirror images in the mirror "
+                                       "region, so they cannot be routed as images")
+
+        leaves = set()
+        for net in touched:
+            both = any(right[index].get(net) and left[index].get(net) for index in touched[net])
+            # BIAS joins on Metal3 in every half
+            if net == "BIAS" and net not in outside:
+                continue
+            if (net in self.ports or net in outside or len(touched[net]) > 1
+                    or (both and self.region_nets[net] != net)):
+                leaves.add(net)
+        return RegionPlan([dict(sides) for sides in left], leaves, {net for net in touched if len(touched[net]) > 1})
+
+    def left_usable(self, index, net):
+        """Elements for a net's left part in a region: inside it on the left of the axis, or leaving it,
+        with an image the image net can use, and clear of that image for a pair."""
+        image_net = self.region_nets[net]
+        axis = self.regions[index].axis
+        result = set()
+        for element in self.usable[net]:
+            inside = self.region_of(element) == index or self.exit_region(element) == index
+            if not inside:
+                continue
+            nodes = [node for node in element_ends(element) if node is not None]
+            if any(self.side(index, node[1]) > 0 for node in nodes):
+                continue
+            image = self.mirror_element(element, axis)
+            if image is None or image not in self.usable[image_net]:
+                continue
+            if image_net != net and image in self.conflicts[element]:
+                continue
+            result.add(element)
+        return result
+
+    def exit_entries(self, index, usable, sideways=False):
+        """Entries of the wires that leave a region: upward, and across a side too where asked."""
+        result = []
+        for element in sorted(usable):
+            if self.exit_region(element) == index and (sideways or element[0] == "v2"):
+                node = next(node for node in element_ends(element) if self.node_inside(node, index))
+                result.append((node, (element,), ("exit", element[1])))
+        return result
+
+    def axis_entries(self, index, usable):
+        column = self.axis_columns[index]
+        nodes = sorted({node for element in usable for node in element_ends(element)
+                        if node is not None and node[1] == column and node[2] < frame.HALF})
+        return [(node, (), ("axis", node[2])) for node in nodes]
+
+    def outside_usable(self, net):
+        """Elements outside every region; a net with no part in a region also keeps a track clear of each."""
+        margin = 0 if net in self.region_nets else TRACK
+        return {element for element in self.usable[net]
+                if self.region_of(element) is None and self.exit_region(element) is None
+                and not any(self.node_inside(node, index, margin) for node in element_ends(element)
+                            if node is not None for index in range(len(self.regions)))}

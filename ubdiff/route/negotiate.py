@@ -14,10 +14,10 @@ PRESENT_GROWTH = 1.6
 HISTORY_STEP = 4
 
 
-
-def tree(grid, net, usable, cost):
+def tree(grid, net, usable, cost, targets=None):
     """A Steiner tree by the shortest-path heuristic: join the nearest part to the tree until all are in."""
-    targets = grid.targets(net, usable)
+    if targets is None:
+        targets = grid.targets(net, usable)
     if any(not entries for entries in targets):
         raise RoutingError(f"{grid.name}: net {net} has a part with no usable grid point")
     if len(targets) < 2:
@@ -128,19 +128,39 @@ def mirror_usable(grid, net, other):
     return result
 
 
+def whole_steps(grid):
+    """Steps of a grid without mirror regions: each net whole, a mirror pair as one net and its image."""
+    steps = []
+    for group in groups(grid):
+        if len(group) == 2:
+            usable = mirror_usable(grid, *group)
+            images = {group[0]: (group[1], grid.axis(group[0]))}
+        else:
+            usable = grid.usable[group[0]]
+            images = {}
+        steps.append(Step(group[0], group[0], usable, images=images))
+    return steps
+
+
+class Step:
+    """One search of a round: a net or a part of it, and its image for the mirror net where it has one."""
+
+    def __init__(self, key, net, usable, targets=None, images=None, region=None):
+        self.key = key
+        self.net = net
+        self.usable = usable
+        self.targets = targets        # None: the grid's own targets of the net, or a function of the parts so far
+        self.images = images or {}    # net -> (image net, axis)
+        self.region = region
+
+
 def negotiate(grid, rounds=ROUNDS):
     """PathFinder rounds; returns every net's candidates, the clear round's choice and the rounds used."""
-    order = groups(grid)
+    steps = region_steps(grid) if grid.regions else whole_steps(grid)
     history = Counter()
     pressure = defaultdict(Counter)      # element -> nets using it or a neighbour
-    trees = {}
+    parts = {}                           # (step key, net) -> Candidate
     candidates = {net: [] for net in grid.nets}
-    usable = {}
-    for group in order:
-        if len(group) == 2:
-            usable[group] = mirror_usable(grid, *group)
-        else:
-            usable[group] = grid.usable[group[0]]
 
     def occupy(net, elements, sign):
         for element in elements:
@@ -149,34 +169,51 @@ def negotiate(grid, rounds=ROUNDS):
                 if pressure[near][net] == 0:
                     del pressure[near][net]
 
+    def whole(net):
+        elements = set()
+        pin = None
+        for (_, owner), part in sorted(parts.items()):
+            if owner == net:
+                elements |= part.elements
+                pin = part.pin if part.pin is not None else pin
+        return Candidate(frozenset(elements), pin)
+
     present = PRESENT_FIRST
     for number in range(1, rounds + 1):
-        for group in order:
-            for net in group:
-                if net in trees:
-                    occupy(net, trees[net].elements, -1)
+        for step in steps:
+            written = sorted({step.net} | {image for image, _ in step.images.values()})
+            for net in written:
+                if (step.key, net) in parts:
+                    occupy(net, parts.pop((step.key, net)).elements, -1)
 
-            def cost(element, group=group):
-                items = (element, grid.mirror_element(element, grid.axis(group[0])))[:len(group)]
+            def cost(element, step=step):
+                items = [(element, step.net)]
+                for image, axis in step.images.values():
+                    items.append((grid.mirror_element(element, axis), image))
                 total = 0.0
-                for item in items:
-                    others = sum(1 for owner in pressure[item] if owner not in group)
+                for item, owner_net in items:
+                    others = sum(1 for owner in pressure[item] if owner != owner_net)
                     total += (grid.costs[item] + history[item]) * (1 + present * others)
                 return total
 
-            found = tree(grid, group[0], usable[group], cost)
-            trees[group[0]] = found
-            if len(group) == 2:
-                axis = grid.axis(group[0])
-                image = frozenset(grid.mirror_element(element, axis) for element in found.elements)
+            targets = step.targets(parts) if callable(step.targets) else step.targets
+            found = tree(grid, step.net, step.usable, cost, targets)
+            parts[(step.key, step.net)] = found
+            for image, axis in step.images.values():
                 pin = None
                 if found.pin is not None:
                     pin = (grid.image_column(found.pin[0], axis), found.pin[1])
-                trees[group[1]] = Candidate(image, pin)
-            for net in group:
-                occupy(net, trees[net].elements, +1)
+                mirrored = frozenset(grid.mirror_element(element, axis) for element in found.elements)
+                if image == step.net:
+                    # a self-symmetric net is its part and the part's image together
+                    parts[(step.key, image)] = Candidate(found.elements | mirrored, found.pin)
+                else:
+                    parts[(step.key, image)] = Candidate(mirrored, pin)
+            for net in written:
+                occupy(net, parts[(step.key, net)].elements, +1)
 
         # record the round, then charge history where nets still meet
+        trees = {net: whole(net) for net in grid.nets}
         for net in grid.nets:
             if trees[net] not in candidates[net]:
                 candidates[net].append(trees[net])
@@ -195,5 +232,56 @@ def negotiate(grid, rounds=ROUNDS):
     shown = ", ".join(f"{kind} at column {column} row {row}" for kind, column, row in sorted(places)[:6])
     raise RoutingError(f"{grid.name}: negotiation ended its {rounds} rounds with nets still in conflict: "
                        f"{', '.join(sorted(clashing))} ({len(places)} elements, such as {shown})")
+
+
+# mirror regions
+
+def region_steps(grid):
+    """Steps of a grid with mirror regions.
+
+    In each region the left part of every net that has terminals left of the axis is routed, and its image
+    becomes the right part of the mirror net (of the net itself where it is self-symmetric, whose part also
+    reaches the axis to join its image). A part leaves the region, upward over the VDD rail or across a
+    side, where its net goes on outside. Outside, each net joins its exits,
+    its other terminals and its pin, and a net without a region keeps out of every region and its band."""
+    plan = grid.region_plan()
+    steps = []
+    for index, region in enumerate(grid.regions):
+        for net in sorted(plan.left[index]):
+            image = grid.region_nets[net]
+            usable = grid.left_usable(index, net)
+            targets = [[((1, column, row), (), ("terminal", tuple((1, c, r) for c, r in terminal.entries)))
+                        for column, row in terminal.entries] for terminal in plan.left[index][net]]
+            if net == "BIAS":
+                targets.append(grid.targets("BIAS", usable)[-1])
+            elif image == net:
+                targets.append(grid.axis_entries(index, usable))
+            if net in plan.leaves:
+                targets.append(grid.exit_entries(index, usable, sideways=net in plan.shared))
+            steps.append(Step(("left", index, net), net, usable, targets, {image: (image, region.axis)}, index))
+
+    order = sorted(plan.leaves | (set(grid.nets) - set(grid.region_nets)),
+                   key=lambda net: (net in grid.region_nets, net))
+    for net in order:
+        usable = grid.outside_usable(net)
+
+        def targets(parts, net=net, usable=usable):
+            # A self-symmetric part is joined across its axis, so either of its two exits will do.
+            found = []
+            for (key, owner), part in sorted(parts.items()):
+                if owner != net or key[0] != "left":
+                    continue
+                exits = [grid.exit_node(element) for element in sorted(part.elements)
+                         if grid.exit_region(element) is not None]
+                entries = [(node, (), ("terminal", (node,))) for node in exits]
+                if grid.region_nets[net] == net:
+                    found += [entries] if entries else []
+                else:
+                    found += [[entry] for entry in entries]
+            own = grid.targets(net, usable, outside=True)
+            return found + own
+
+        steps.append(Step(("out", net), net, usable, targets))
+    return steps
 
 # selection

@@ -42,6 +42,20 @@ def select(grid, candidates, hint, limit=CONFLICT_LIMIT):
                 if others:
                     model.Add(sum(uses[element][net]) + sum(others) <= 1)
 
+    # every element in a mirror region has its image on the image net
+    for element in sorted(uses):
+        index = grid.region_of(element)
+        if index is None:
+            index = grid.exit_region(element)
+        if index is None:
+            continue
+        image = grid.mirror_element(element, grid.regions[index].axis)
+        for net in sorted(uses[element]):
+            if net not in grid.region_nets:
+                continue
+            mirrored = uses[image][grid.region_nets[net]] if image in uses else []
+            model.Add(sum(uses[element][net]) == sum(mirrored))
+
     model.Minimize(sum(cost(grid, candidate) * choose[net][index] for net in grid.nets
                        for index, candidate in enumerate(candidates[net])))
     for net in grid.nets:
