@@ -59,17 +59,38 @@ The widths of the cells are in the benchmark below. The side rule costs width, b
 Routing
 -------
 
-``ubdiff/route.py`` routes on a grid of Metal1 and Metal2 points: the routing columns by the twelve routing rows. Metal1 never crosses the VDD rail. Every wire segment and via is an element, with the via pads drawn as part of the via. An element that comes closer than the kit's spacing to a fixed shape of another net (a rail, a contact column, a gate contact) is taken out of that net's grid, and only BIAS may use a Via2, which takes it up to its Metal3 track on row y = 2.10 um over a Metal2 wire (a bare stack of Via1 and Via2 would leave Metal2 under its least area). Each port gets a pin, a Metal2 run over three grid points on one column.
+The router is the package ``ubdiff/route/``: the grid (``grid.py``), negotiation (``negotiate.py``) and selection (``select.py``). It routes on a grid of Metal1 and Metal2 points: the columns by the twelve routing rows. A column lies at every x where a terminal has an entry and on every Metal2 track, with the image of each column in a mirror region, and columns are kept by their x in nm. Today every gate and contact column lies on a track, so the columns are the tracks. A horizontal wire costs in proportion to its length, so that a grid with closer columns is costed as the drawn metal is. Metal1 never crosses the VDD rail. Every wire segment and via is an element, with the via pads drawn as part of the via. An element that comes closer than the kit's spacing to a fixed shape of another net (a rail, a contact column, a gate contact) is taken out of that net's grid, and only BIAS may use a Via2, which takes it up to its Metal3 track on row y = 2.10 um over a Metal2 wire (a bare stack of Via1 and Via2 would leave Metal2 under its least area). Each port gets a pin, a Metal2 run over three grid points on one column.
 
 Routing runs in two steps.
 
-Negotiation finds a complete routing quickly. Each net gets a Steiner tree by the shortest-path heuristic: starting from its first terminal, the cheapest path to the nearest part not yet joined (a terminal, the pin or the BIAS track) is added until every part is in. The nets are routed in a fixed order, longest first, and every round rips up and reroutes all of them. An element costs more while another net uses it or an element closer than the spacing to it (the present cost, which grows by 1.6 times each round), and it keeps a history cost from every round in which it was contested, as in PathFinder (McMurchie and Ebeling, FPGA 1995). A and B (``sa`` and ``sb``) and the header nodes are routed in one search as exact mirror images. Every tree of every round is kept as a candidate of its net. Negotiation stops at its first round with no contested element, and fails with the nets still in conflict, and a few of the contested places, when 200 rounds pass without one. The carry gate needs most of them (see the benchmark), because ``CLK_N`` crosses the lowest rows of the GG stage on its way to the other slice.
+Negotiation finds a complete routing quickly. Each net gets a Steiner tree by the shortest-path heuristic: starting from its first terminal, the cheapest path to the nearest part not yet joined (a terminal, the pin or the BIAS track) is added until every part is in. The nets are routed in a fixed order, longest first, and every round rips up and reroutes all of them. An element costs more while another net uses it or an element closer than the spacing to it (the present cost, which grows by 1.6 times each round), and it keeps a history cost from every round in which it was contested, as in PathFinder (McMurchie and Ebeling, FPGA 1995). In a cell without mirror regions, A and B (``sa`` and ``sb``) and the header nodes are routed in one search as exact mirror images. Every tree of every round is kept as a candidate of its net. Negotiation stops at its first round with no contested element, and fails with the nets still in conflict, and a few of the contested places, when 200 rounds pass without one. The carry gate needs most of them (see the benchmark), because ``CLK_N`` crosses the lowest rows of the GG stage on its way to the other slice.
 
-Selection is an ILP on CP-SAT. It has one boolean for each candidate, exactly one candidate for each net, the mirror equalities, and for every pair of elements closer than the spacing (an element with itself included) a constraint that no two nets hold them. The cost is the length of the chosen trees with vias weighted double. The clear round is the hint. The solver runs on one thread with seed 1 and a limit of 200,000 conflicts, and must end OPTIMAL: an answer that is only FEASIBLE when the count runs out is a timeout and stops the build with the cell, the status and the nets. After selection every net is walked again from its first terminal, so a part left out or a via with bare metal on one side is reported even if the solver said otherwise.
+Selection is an ILP on CP-SAT. It has one boolean for each candidate, exactly one candidate for each net, the mirror equalities (below), and for every pair of elements closer than the spacing (an element with itself included) a constraint that no two nets hold them. The cost is the length of the chosen trees with vias weighted double. The clear round is the hint. The solver runs on one thread with seed 1 and a limit of 200,000 conflicts, and must end OPTIMAL: an answer that is only FEASIBLE when the count runs out is a timeout and stops the build with the cell, the status and the nets. After selection every net is walked again from its first terminal, so a part left out or a via with bare metal on one side is reported even if the solver said otherwise.
 
 Candidates are whole trees, so the model stays small (a few dozen candidates for ``ubdiff_xor2_1``) and the proof is cheap. Both steps depend only on counts and on sorted orders, never on Python's string hashing, so a rebuild gives the same layout on any machine with the pinned OR-Tools and KLayout.
 
-The outputs and clocks are not routed as mirror images, because they cross from one side to the other, and two nets that are mirror images of each other and both cross the centre line would meet on it.
+Mirror region
+-------------
+
+In a cell with one output stage, the stage's span from the lower VSS rail to the VDD rail is a mirror region, which runs from the outer diffusion contacts of the stage and lies symmetric about the stage's axis. The axis lies on a Metal2 track. Every wire in the region has its image:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - In the region
+   * - ``sa`` and ``sb``, ``hy`` and ``hn``, ``Y`` and ``Y_N``, ``xt`` and ``xf``
+     - pairs, each wire the image of a wire of the other net
+   * - ``CLK``, ``CLK_N``, BIAS, VDD, VSS
+     - self-symmetric, each wire the image of a wire of the same net
+   * - every other net
+     - kept out of the region and one track clear of its sides
+
+Negotiation routes only the left half. For every net with terminals left of the axis it routes a left part, and the part's image becomes the right part of the image net (of the net itself when it is self-symmetric, whose left part also reaches the axis to join its image). A part leaves the region on Metal2 upward over the VDD rail where its net goes on outside, to its pin, to the tree or to its other half. The outputs cross, so ``Y`` is drawn in the region as two parts, its own left part and the image of the left part of ``Y_N``, and the two are joined above the VDD rail, where ``Y`` and ``Y_N`` cross on different rows. BIAS needs no way out, because each half reaches the Metal3 track. Outside the regions every net is routed as before, and a net with no part in a region keeps a track clear of it. Selection gets an equality for every element in a region: the chosen candidates of a net hold the element exactly when those of its image net hold the element's image.
+
+After drawing, ``symmetry.regions`` compares every Metal1, Via1, Metal2, Via2 and Metal3 shape inside each region with the image of its image net's shapes there, and names any other net with a shape in a region. A failure stops the build.
+
+A cell with several slices (the carry gate) does not yet route with mirror regions, because negotiation with a region in every slice does not clear on it (design review, finding D6). It routes A and B and the header nodes of each stage as exact images, as before, and its outputs and clocks are not mirrored.
 
 Benchmark
 ---------

@@ -185,3 +185,69 @@ def test_selection_stopped_at_its_count_fails(grid, pdk_root, limit):
     with pytest.raises(route.RoutingError, match=f"case: selection ended FEASIBLE, not OPTIMAL, at its count of "
                                                  f"{limit} conflicts, which is a timeout"):
         case.select(candidates, hint, limit=limit)
+
+
+# mirror regions
+
+def region_case(grid, terminals, fixed=(), ports=(), columns=9, nets=None):
+    """A region over the lower half of a cell of nine tracks, about its centre track."""
+    rules, sizes = grid
+    width = route.TRACK * columns
+    region = route.Region(width, frame.column_nm(1), frame.column_nm(columns - 2))
+    return route.Problem("case", width, terminals, list(fixed), list(ports), sizes, rules,
+                         mirror_regions=[region], region_nets=nets or {"L": "R", "R": "L", "CLK": "CLK"})
+
+
+def test_pair_in_a_region_is_routed_as_images(grid, pdk_root):
+    terminals = [terminal("L", (1, 1)), terminal("L", (3, 4)), terminal("R", (7, 1)), terminal("R", (5, 4))]
+    case = region_case(grid, terminals)
+    routed = case.solve()
+    assert routed.wires["L"]
+    assert sorted(case.mirror_element(element, case.regions[0].axis) for element in routed.wires["L"]) \
+        == routed.wires["R"]
+
+
+def test_self_symmetric_port_leaves_its_region(grid, pdk_root):
+    terminals = [terminal("CLK", (2, 1)), terminal("CLK", (6, 1))]
+    case = region_case(grid, terminals, ports=["CLK"])
+    routed = case.solve()
+    inside = [element for element in routed.wires["CLK"] if case.region_of(element) == 0
+              or case.exit_region(element) == 0]
+    assert inside and sorted(inside) == sorted(case.mirror_element(element, case.regions[0].axis)
+                                               for element in inside)
+    column, first = routed.pins["CLK"]
+    assert all(case.region_of(element) is None for element in route.pin_run(column, first))
+
+
+def test_region_without_room_for_a_clock_names_it(grid, pdk_root):
+    # VSS plates over both metals above the clock's terminals leave it no way out of the region
+    plates = [("VSS", layer, (0.0, 1.4, 4.32, 3.6)) for layer in ("Metal1", "Metal2")]
+    terminals = [terminal("CLK", (2, 1)), terminal("CLK", (6, 1))]
+    with pytest.raises(route.RoutingError, match="net CLK"):
+        region_case(grid, terminals, fixed=plates, ports=["CLK"]).solve()
+
+
+def test_net_without_an_image_in_a_region_fails(grid, pdk_root):
+    terminals = [terminal("A", (2, 1)), terminal("A", (2, 8))]
+    with pytest.raises(route.RoutingError, match="net A has a terminal in the mirror region"):
+        region_case(grid, terminals).solve()
+
+
+def test_pair_that_is_not_an_image_in_a_region_fails(grid, pdk_root):
+    terminals = [terminal("L", (1, 1)), terminal("R", (6, 1))]
+    with pytest.raises(route.RoutingError, match="nets R and L are not mirror images in the mirror region"):
+        region_case(grid, terminals).solve()
+
+
+def test_other_nets_keep_a_track_clear_of_a_region(grid, pdk_root):
+    # the region covers tracks 3 to 7 of eleven; N runs from track 0 to track 10 in the lower half
+    rules, sizes = grid
+    width = route.TRACK * 11
+    region = route.Region(width, frame.column_nm(3), frame.column_nm(7))
+    case = route.Problem("case", width, [terminal("N", (0, 1)), terminal("N", (10, 1))], [], [], sizes, rules,
+                         mirror_regions=[region], region_nets={"CLK": "CLK"})
+    routed = case.solve()
+    for element in routed.wires["N"]:
+        for node in route.element_ends(element):
+            if node is not None and node[2] < frame.HALF:
+                assert not 2 <= node[1] <= 8, element

@@ -107,3 +107,33 @@ def test_net_missing_from_the_drawing_fails(circuit, xor2, grid):
     stripped = copy.copy(xor2)
     stripped.shapes = {key: region for key, region in xor2.shapes.items() if key[0] not in ("sa", "sb")}
     assert symmetry.layout(circuit, stripped, *grid) == ["ubdiff_xor2_1: neither sa nor sb has shapes to compare"]
+
+
+# mirror region of the drawn xor2
+
+def test_every_wire_in_the_region_has_its_image(circuit, xor2):
+    assert len(xor2.regions) == 1
+    assert symmetry.regions(circuit, xor2, xor2.regions) == []
+    # the outputs, the clocks and BIAS all have shapes in the region
+    window = db.Region(db.Box(xor2.regions[0].left, 0, xor2.regions[0].right, round(frame.VDD_Y * 1000)))
+    for net in ("Y", "Y_N", "CLK", "CLK_N", "BIAS", "sa", "sb", "xt", "xf"):
+        assert any(not (shapes & window).is_empty() for (owner, layer), shapes in xor2.shapes.items()
+                   if owner == net and layer in symmetry.REGION_LAYERS), net
+
+
+def test_wire_without_its_image_in_the_region_fails(circuit, xor2):
+    moved = copy.copy(xor2)
+    moved.shapes = dict(xor2.shapes)
+    moved.shapes[("CLK_N", "Metal2")] = xor2.shapes[("CLK_N", "Metal2")] + boxes((2000, 1000, 2200, 1400))
+    problems = symmetry.regions(circuit, moved, xor2.regions)
+    assert problems and all("CLK_N Metal2 shape" in problem for problem in problems)
+
+
+def test_other_net_in_the_region_fails(circuit, xor2):
+    moved = copy.copy(xor2)
+    moved.shapes = dict(xor2.shapes)
+    moved.shapes[("A", "Metal2")] = xor2.shapes[("A", "Metal2")] + boxes((2000, 1000, 2200, 1400))
+    problems = symmetry.regions(circuit, moved, xor2.regions)
+    assert problems == ["ubdiff_xor2_1: net A has Metal2 in the mirror region from x = "
+                        f"{xor2.regions[0].left / 1000:g} to {xor2.regions[0].right / 1000:g} um "
+                        "at (2, 1)-(2.2, 1.4)"]

@@ -74,13 +74,6 @@ def mirror_regions(circuit, placed, columns):
     return result
 
 
-def region_nets(circuit):
-    """{net: its image} for every net a stage's region holds; clocks, BIAS and the rails are their own."""
-    result = dict(circuit.net_mirror)
-    result.update({net: net for net in ("CLK", "CLK_N", "BIAS", "VDD", "VSS")})
-    return result
-
-
 def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONFLICT_LIMIT):
     rules = frame.Rules.read(kit)
     sizes = frame.Sizes.make(rules)
@@ -109,7 +102,7 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
         axes = {net: route.TRACK * (axis + 1) for net, axis in symmetry.net_axes(circuit, set(mirror)).items()}
     problem = route.Problem(circuit.name, route.TRACK * columns, layout.terminals, fixed_shapes(drawn),
                             circuit.ports, sizes, rules, mirror, axes, mirror_regions=regions,
-                            region_nets=region_nets(circuit) if regions else None)
+                            region_nets=symmetry.region_nets(circuit) if regions else None)
     routed = problem.solve(route_limit)
     for net, elements in routed.wires.items():
         for element in elements:
@@ -121,8 +114,10 @@ def build(kit, circuit, place_limit=place.CONFLICT_LIMIT, route_limit=route.CONF
     drawn.placement_seconds = placement_seconds
     drawn.routed = routed
     drawn.grid = problem
+    drawn.regions = regions
     # static cells have no output stage, so there is nothing to mirror
     problems = symmetry.layout(circuit, drawn, rules, sizes) if circuit.mirror else []
+    problems += symmetry.regions(circuit, drawn, regions)
     if problems:
         raise LayoutError("\n".join(problems))
     return drawn

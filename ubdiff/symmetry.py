@@ -210,3 +210,47 @@ def layout(circuit, drawn, rules, sizes):
     else:
         problems.append(f"{name}: the drawing holds no placement to find the device windows in")
     return problems + mirror_problems(name, width, pairs, round(frame.GRID / DBU))
+
+
+# mirror regions
+
+REGION_LAYERS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+
+
+def region_nets(circuit):
+    """{net: its image} for every net a stage's region holds; clocks, BIAS and the rails are their own."""
+    result = dict(circuit.net_mirror)
+    result.update({net: net for net in ("CLK", "CLK_N", "BIAS", "VDD", "VSS")})
+    return result
+
+
+def regions(circuit, drawn, mirror_regions):
+    """Problems in the mirror regions, one line each: a shape of a net with no image there, or a shape whose
+    image is missing. Each region is the stage's span from y = 0 to the VDD rail's centre."""
+    images = region_nets(circuit)
+    pairs = []
+    problems = []
+    for region in mirror_regions:
+        window = db.Region(box(region.left * DBU, 0, region.right * DBU, frame.VDD_Y))
+        where = f"the mirror region from x = {region.left * DBU:g} to {region.right * DBU:g} um"
+        clipped = {}
+        for (net, layer), shapes in sorted(drawn.shapes.items()):
+            if layer not in REGION_LAYERS or not net:
+                continue
+            inside = shapes & window
+            if inside.is_empty():
+                continue
+            if net not in images:
+                problems.append(f"{circuit.name}: net {net} has {layer} in {where} "
+                                f"at {corners(inside.bbox())}")
+                continue
+            clipped[(net, layer)] = inside
+        for net, layer in sorted(clipped):
+            image = images[net]
+            if net > image:
+                continue
+            pairs.append((layer, net, image, clipped[(net, layer)], clipped.get((image, layer)), region.axis))
+        for net, layer in sorted(clipped):
+            if images[net] < net and (images[net], layer) not in clipped:
+                pairs.append((layer, images[net], net, None, clipped[(net, layer)], region.axis))
+    return problems + mirror_problems(circuit.name, round(drawn.width / DBU), pairs, round(frame.GRID / DBU))

@@ -260,8 +260,12 @@ def region_steps(grid):
                 targets.append(grid.exit_entries(index, usable, sideways=net in plan.shared))
             steps.append(Step(("left", index, net), net, usable, targets, {image: (image, region.axis)}, index))
 
-    order = sorted(plan.leaves | (set(grid.nets) - set(grid.region_nets)),
-                   key=lambda net: (net in grid.region_nets, net))
+    def weight(net):
+        places = [place for terminal in grid.terminals[net] for place in terminal.entries]
+        columns = [column for column, _ in places] or [0]
+        return (-(len(grid.terminals[net]) + (net in grid.ports)) * (max(columns) - min(columns) + 1), net)
+
+    order = sorted(plan.leaves | (set(grid.nets) - set(grid.region_nets)), key=weight)
     for net in order:
         usable = grid.outside_usable(net)
 

@@ -15,15 +15,15 @@ module ubdiff_xor2_1 (A, A_N, B, B_N, CLK, CLK_N, BIAS, Y, Y_N);
     end
 
   specify
-    (CLK => Y) = (0.140381, 0.306693);
-    (CLK => Y_N) = (0.140684, 0.288642);
+    (CLK => Y) = (0.151159, 0.314999);
+    (CLK => Y_N) = (0.158545, 0.323046);
     $setup(negedge A, posedge CLK, -0.0773438);
-    $hold(posedge CLK, posedge A, 0.186328);
-    $setup(negedge A_N, posedge CLK, -0.071875);
-    $hold(posedge CLK, posedge A_N, 0.180469);
+    $hold(posedge CLK, posedge A, 0.192187);
+    $setup(negedge A_N, posedge CLK, -0.0828125);
+    $hold(posedge CLK, posedge A_N, 0.192187);
     $setup(negedge B, posedge CLK, -0.0773438);
-    $hold(posedge CLK, posedge B, 0.203906);
-    $setup(negedge B_N, posedge CLK, -0.071875);
-    $hold(posedge CLK, posedge B_N, 0.215625);
+    $hold(posedge CLK, posedge B, 0.227344);
+    $setup(negedge B_N, posedge CLK, -0.0773438);
+    $hold(posedge CLK, posedge B_N, 0.2625);
   endspecify
 endmodule
