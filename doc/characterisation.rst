@@ -106,7 +106,7 @@ How ``signoff`` checks it
 Results
 -------
 
-The figures below are from ``make characterise`` at commit d689b2c on this machine (8 cores, ``UBDIFF_JOBS`` unset) and are in ``views/lib``. The delays, constraints, capacitances and leakage are the same as at commit b8ffc5b, which had no energies and 496 runs a corner.
+The figures below are from ``make characterise`` at commit d689b2c on this machine (8 cores, ``UBDIFF_JOBS`` unset). The XOR2 was rebuilt with its mirror region at commit a9cebd0, which changed its wiring, and ``views/lib`` now holds the Liberty of that rebuild, whose figures are not tabled here. The delays, constraints, capacitances and leakage are the same as at commit b8ffc5b, which had no energies and 496 runs a corner.
 
 .. list-table::
    :header-rows: 1

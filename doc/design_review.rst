@@ -242,10 +242,10 @@ Found in the symmetry work
      - Fix or reason for none
      - Covered by
    * - A1
-     - The wires of A and B of ``ubdiff_xor2_1`` are exact mirror images, and so are their devices, but the nets around them are not. ``CLK_N`` couples 583 aF to B and 172 aF to A, and the outputs 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B). B is 4.4 % heavier than A at tt and 4.2 % at ss, over the row's 2 %.
+     - The wires of A and B of ``ubdiff_xor2_1`` were exact mirror images, and so were their devices, but the nets around them were not. ``CLK_N`` coupled 583 aF to B and 172 aF to A, and the outputs 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B). B was 4.4 % heavier than A at tt and 4.2 % at ss, over the row's 2 %.
      - medium
-     - None yet, and the row stays pending with its figures. Mirroring ``CLK_N`` alone would not do: with ``CLK_N`` equal on both sides, the rest of the difference (0.21 fF, 0.13 fF of it from the outputs) would leave A about 4.5 % heavier than B. The outputs cross from one side to the other, which is why the router mirrors only one-sided nets (a net and its image would meet on the centre line). The fix belongs to the router, either a keep-out of one track around the wires of A and B for every net that is not routed as a mirror image, or routing ``CLK``, ``CLK_N`` and the output pair as mirror images up to the centre region. Either changes the routing of every cell, so it is reviewed before it is built, and the drawn cells are checked again on DRC, LVS and the benches.
-     - The ``symmetry`` bench at both corners in every CI run, and the layout mirror check of every build (``tests/test_symmetry.py``).
+     - The output stage's span is a mirror region (layout document, "Mirror region"). On the XOR2 built with it, A is 4.673 fF and B 4.671 fF at typ, 0.04 % apart, and 0.04 % at slow too (``signoff sim signoff/ubdiff.toml symmetry`` at commit a9cebd0). The carry gate is not routed with mirror regions yet (D6) and stays at 6.52 % on its GG stage, so the row stays pending.
+     - The ``symmetry`` bench at both corners in every CI run, and the layout mirror checks of every build (``tests/test_symmetry.py``).
 
 Review of the placement and routing redesign
 --------------------------------------------
@@ -353,7 +353,7 @@ A fresh clone built every committed view byte for byte, but a reading of the doc
      - T7 gated by ``Y`` instead of ``Y_N`` in the output-stage template is accepted by the build with its function check, and ``signoff extract`` matches the layout to the rebuilt schematic. After the inputs return high while ``CLK`` is high, both outputs of the XOR2 end near 0.89 V at tt, where one must be high and the other low (``signoff run --only logic`` on a patched copy of commit d8546ae).
      - medium
      - Planted as the ``stage_swap`` fault, aimed at ``signoff``'s logic check, whose vectors return the inputs high before ``CLK`` falls.
-     - The ``stage_swap`` fault in the faults check of every ``signoff run``.
+     - The ``stage_swap`` fault in the faults check of every ``signoff run``. Since the mirror region (commit a9cebd0) the build refuses the swap before ``signoff``'s logic check sees it, because ``Y`` and ``Y_N`` are no longer images in the region.
    * - Q5
      - The documents held figures that were wrong (the kit's XOR2 area, the router's rounds and candidates, a coupling sum), claims that went beyond what was run, and figures from probes whose scripts were not kept.
      - low
@@ -380,3 +380,13 @@ The dense columns (plan, Template, "Device columns") were built on the branch ``
      - high
      - Blocked. The cause is not found, so the dense columns stay off ``main`` until a reviewed change of the grid or the frame routes the XOR2. The carry gate's pending rows and the wiring figures stay as they were.
      - ``probes/dense_route.py`` in ``probes/dense_columns.patch`` (the branch ``dense-columns`` at commit 849bbbe, to be applied on commit 54dad3d), which prints the widths, the model times and the negotiation at each width; its ``dead_pairs``, ``clashes`` and ``flat_costs`` give the other figures.
+   * - D2
+     - The mirror region's first rules contradicted each other: a crossing of ``Y`` centred on the axis is its own image, so the pair rule made it a wire of ``Y_N`` too.
+     - high
+     - Each output is drawn in the region as two parts, its own left part and the image of the other output's left part, joined above the VDD rail (layout document, "Mirror region").
+     - ``tests/test_symmetry.py::test_every_wire_in_the_region_has_its_image`` on the drawn XOR2, the region check in every build, and the ``symmetry`` bench.
+   * - D6
+     - Negotiation with a mirror region in each slice of ``ubdiff_pg8_1`` does not clear. With the router of commit a9cebd0 it ends its 200 rounds with 118 elements in conflict at the cell's 53 sites, and with 99 and 92 when the slices' trees are widened to make the cell 57 and 65 sites. The clashes left lie in the upper half around the GG tree (``P2`` against ``gg_xt``, ``gg_n2`` against ``gg_xf``, ``GG`` against ``GG_N``), where the four output parts, the tree tops, the clocks and the input pins of each slice all have to be joined. Two changes made on the way helped without clearing it: joining each self-symmetric clock across its axis inside the region, and routing the outside parts longest first. The landed router already needed 167 of its 200 rounds on this cell.
+     - high
+     - Open. A cell of several slices routes without mirror regions, as before, and ``ab_cap_match`` stays pending on the carry gate. A fix needs more room above the stages (the pins of the outputs and clocks inside the region, on the axis or as image pairs, or a second free row in the upper half), which changes the frame and is reviewed before it is built.
+     - ``probes/region_pg8.py SPARE``, which builds the carry gate with a region in each slice and SPARE more sites in each tree, and prints the negotiation's end.

@@ -95,7 +95,7 @@ A cell with several slices (the carry gate) does not yet route with mirror regio
 Benchmark
 ---------
 
-``make bench`` places and routes every drawn logic cell and prints the width in sites, the rounds to a clear negotiation, the number of candidates, the selection status, the conflicts the selection used and the wall times. It is a benchmark, not a test. The table is its output on one core at commit e1e8894:
+``make bench`` places and routes every drawn logic cell and prints the width in sites, the rounds to a clear negotiation, the number of candidates, the selection status, the conflicts the selection used and the wall times. It is a benchmark, not a test. The table is its output on one core at commit a9cebd0, with the mirror region:
 
 .. code-block:: none
 
@@ -115,13 +115,13 @@ Benchmark
      - Whole build (s)
    * - ``ubdiff_xor2_1``
      - 25
-     - 5
-     - 43
+     - 7
+     - 48
      - OPTIMAL
      - 0
-     - 2.2
+     - 2.0
      - 0.2
-     - 2.5
+     - 2.3
    * - ``ubdiff_pg8_1``
      - 53
      - 167
@@ -129,17 +129,17 @@ Benchmark
      - OPTIMAL
      - 0
      - 3.0
-     - 37.5
-     - 40.8
+     - 36.0
+     - 39.2
    * - ``ubdiff_phase_1``
      - 39
      - 3
      - 30
      - OPTIMAL
      - 0
-     - 1.1
+     - 1.2
      - 0.2
-     - 1.5
+     - 1.6
    * - ``ubdiff_inv_1``
      - 7
      - 2

@@ -507,14 +507,16 @@ These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten 
      - 0 0 0 0
      - PP_N does not fall
 
-At 15 fF every vector of the carry gate, and four of the XOR2's, is still above 0.1 VDD at the sample at ss. For the XOR2 this is a matter of delay. Its slow Liberty gives 0.85 ns from ``CLK`` to VDD/2 at 15 fF (``views/lib/ubdiff_slow.lib``), which leaves 0.3 ns to the sample for the fall from VDD/2 to 0.1 VDD, and the falling rail's tail is slow (see Open points). No row covers the heaviest load, so these misses are listed in the pending row of ``load_mismatch`` beside the carry gate's.
+At 15 fF every vector of the carry gate, and four of the XOR2's, is still above 0.1 VDD at the sample at ss. For the XOR2 this is a matter of delay. Its slow Liberty of commit d689b2c gives 0.85 ns from ``CLK`` to VDD/2 at 15 fF, which leaves 0.3 ns to the sample for the fall from VDD/2 to 0.1 VDD, and the falling rail's tail is slow (see Open points). No row covers the heaviest load, so these misses are listed in the pending row of ``load_mismatch`` beside the carry gate's.
 
 A and B capacitance
 -------------------
 
 A and B charge from the outputs through T1 and T2 when ``CLK`` rises, so a difference in their capacitance biases every evaluation towards one side. Their mirror devices are placed symmetric about the centre line and their wires are routed as mirror images, and the ``symmetry`` bench measures what extraction gives. It exposes A and B of every output stage of the extracted netlist as ports and holds every port low but VDD and BIAS (the benches' fixture), so that T1, T2, T5, T6, T7 and T8 are off and A and B see only their own wires, junctions and gates. A 1 V AC source at 1 MHz drives one node while the other is held at 0 V, and the capacitance is the imaginary part of the source current over 2 pi f. The figure is the difference over the smaller of the two, worst over every stage of every dual-rail cell.
 
-.. list-table:: ``ubdiff_xor2_1``, extracted
+The first drawn XOR2 missed the row: B was 4.36 % heavier than A at typ, because ``CLK_N`` coupled 583 aF to B and 172 aF to A and the outputs 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B) (review finding A1, commit e1e8894). Since then the stage's span is a mirror region in which every wire has its image (layout document, "Mirror region"), and the two nodes agree:
+
+.. list-table:: ``ubdiff_xor2_1``, extracted, commit a9cebd0
    :header-rows: 1
 
    * - Corner
@@ -522,15 +524,15 @@ A and B charge from the outputs through T1 and T2 when ``CLK`` rises, so a diffe
      - B (fF)
      - Mismatch (%)
    * - typ
-     - 4.606
-     - 4.807
-     - 4.36
+     - 4.673
+     - 4.671
+     - 0.04
    * - slow
-     - 4.717
-     - 4.918
-     - 4.25
+     - 4.783
+     - 4.781
+     - 0.04
 
-The row asks for at most 2 %, so ``ab_cap_match`` stays pending with these figures. The wires of A and B are exact mirror images, but the nets around them are not. In the extracted netlist ``CLK_N`` couples 583 aF to B and 172 aF to A, which makes B 0.41 fF heavier, and the output next to each node couples 657 aF (``Y_N`` to A) against 531 aF (``Y`` to B), which makes A 0.13 fF heavier. Together these couplings make B 0.285 fF heavier, more than the whole difference of 0.20 fF, so the rest of the two nodes leans 0.085 fF towards A (review finding A1). The couplings are the sums of the extracted capacitors between each node and each other net, from ``build/extracted/ubdiff_xor2_1.spice`` as ``signoff extract`` wrote it at commit e1e8894:
+The couplings of each node to every other net now agree within 2 aF (``CLK_N`` 622 aF to each, the output beside each node 378 and 376 aF). They are the sums of the extracted capacitors between each node and each other net, from ``build/extracted/ubdiff_xor2_1.spice`` as ``signoff extract`` wrote it:
 
 .. code-block:: none
 
@@ -539,7 +541,9 @@ The row asks for at most 2 %, so ``ab_cap_match`` stays pending with these figur
           sum[node " " other] += $4 } END { for (k in sum) print k, sum[k] * 1e18 " aF" }' \
        build/extracted/ubdiff_xor2_1.spice
 
-The capacitance of A was compared once with a calculation from its areas at tt (commit a54b785). Its Metal1 (1.281 um², 13.40 um of edge) and Metal2 (0.364 um², 4.04 um) at the kit's extraction values to substrate (35.0 and 18.2 aF/um², 39.6 and 34.8 aF/um of edge) give 0.72 fF. The gates of P4 (1.0 by 0.13 um, inverted) and T4 (0.5 by 0.13 um) at the models' oxide thickness (1.97 and 2.24 nm, 17.5 and 15.4 fF/um²) give at most 2.28 and 1.00 fF. The diffusions of T1, T7 and T5 on A (0.70 um², 5.0 um of edge, from the extracted AD and PD) at the NMOS model's zero-bias junction values (0.98 fF/um², 0.025 fF/um) give 0.81 fF. The sum, 4.81 fF, is 4 % above the 4.61 fF that the bench measured. It leaves out the coupling to neighbouring wires and takes T4's whole gate, so it is not expected to agree more closely. The areas were read from the drawn cell by a script that was not kept, so this comparison cannot be rerun as it stands. The bench's measurement itself is checked against hand values in ``tests/test_abcap.py``, which runs it on a hand-written netlist with known capacitors on A and B and must get them within 0.1 %.
+The carry gate is not routed with mirror regions yet (review finding D6). Its GG stage is at 6.52 % at typ and its PP stage at 2.06 %, so ``ab_cap_match`` stays pending.
+
+The capacitance of A was compared once with a calculation from its areas at tt (commit a54b785). Its Metal1 (1.281 um², 13.40 um of edge) and Metal2 (0.364 um², 4.04 um) at the kit's extraction values to substrate (35.0 and 18.2 aF/um², 39.6 and 34.8 aF/um of edge) give 0.72 fF. The gates of P4 (1.0 by 0.13 um, inverted) and T4 (0.5 by 0.13 um) at the models' oxide thickness (1.97 and 2.24 nm, 17.5 and 15.4 fF/um²) give at most 2.28 and 1.00 fF. The diffusions of T1, T7 and T5 on A (0.70 um², 5.0 um of edge, from the extracted AD and PD) at the NMOS model's zero-bias junction values (0.98 fF/um², 0.025 fF/um) give 0.81 fF. The sum, 4.81 fF, is 4 % above the 4.61 fF that the bench measured on that layout (commit a54b785). It leaves out the coupling to neighbouring wires and takes T4's whole gate, so it is not expected to agree more closely. The areas were read from the drawn cell by a script that was not kept, so this comparison cannot be rerun as it stands. The bench's measurement itself is checked against hand values in ``tests/test_abcap.py``, which runs it on a hand-written netlist with known capacitors on A and B and must get them within 0.1 %.
 
 Cross-checks
 ------------
@@ -557,7 +561,7 @@ Open points
 -----------
 
 - The ``vdd_min`` row is a stretch goal, so ``signoff`` prints its miss and gates nothing. The extracted XOR2 missed it at ss in the run at 91496b0 (Results), and today the carry gate fails at the corner's own supply. The bench keeps the testbench's timing at every supply, so a gate that is only slower counts as failing. A probe that was not kept suggested that this is what limits the XOR2 at ss: near the reported supply the falling rail crosses VDD/2 in time and is still falling at the sample.
-- The falling rail has a slow tail. In the committed slow Liberty, ``Y`` of the XOR2 at 60 ps and 2.5 fF falls 538 ps after ``CLK`` with a fall transition (80 to 20 %) of 565 ps, so it reaches 0.1 VDD far later than VDD/2. The mismatch search at ss ends where the heavy rail has not reached 0.1 VDD at the sample, and the lowest supply ends the same way. Characterisation should state the delay to a level that the next gate's tree needs, not only to VDD/2.
+- The falling rail has a slow tail. In the slow Liberty of commit d689b2c, ``Y`` of the XOR2 at 60 ps and 2.5 fF falls 538 ps after ``CLK`` with a fall transition (80 to 20 %) of 565 ps, so it reaches 0.1 VDD far later than VDD/2. The mismatch search at ss ends where the heavy rail has not reached 0.1 VDD at the sample, and the lowest supply ends the same way. Characterisation should state the delay to a level that the next gate's tree needs, not only to VDD/2.
 - Once a gate has evaluated, P3 or P4 stays weakly on and its header feeds the low rail against T3 or T4 while ``CLK`` is high (review finding L3). The held current above is that current, averaged from 0.9 to 1.15 ns after ``CLK`` rises. It is a decaying tail and not a static current: a DC operating point of the evaluated XOR2 at tt draws 7 to 14 nW (``signoff``'s leakage states). The standby rows are not affected, because the headers are off in standby.
 - The bias cell has to reach the fixture's BIAS, with a narrower diode at the same current density if the fixture's current is too high, and state its running current.
 - The benches' run count and cost are in review finding L6.

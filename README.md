@@ -105,6 +105,7 @@ In a flipped row BIAS lands at y = 5.46 um, which is the same track for every ce
 | `signoff/` | `ubdiff.toml`, the locked `ubdiff.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` (our own inputs) and `faults/` (planted test bugs as patches); files taken from elsewhere will go in `fixtures/` |
 | `doc/` | design documents, results and datasheets |
+| `probes/` | probes that the design review cites, and the dense columns kept as a patch |
 | `.ci/run` | the CI entry point |
 
 GDS, extraction output, waveforms and routed results are built in `build/` and never committed.
