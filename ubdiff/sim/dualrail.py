@@ -23,7 +23,7 @@ HELD_FROM = 1.5
 CLK_FALL = 1.8
 CLK_N_RISE = 1.85
 STOP = 2.4
-MAX_STEP = 2e-12
+MAX_STEP = 5e-12
 
 # the lightest load of the characterisation tables
 LIGHTEST = 1 * FF
