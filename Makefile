@@ -30,7 +30,7 @@ cells: $(SETUP)
 	$(PYTHON) -m ubdiff.cli build $(LAYOUT_CELLS)
 
 # cells that are drawn and characterised
-CHAR_CELLS := ubdiff_xor2_1 ubdiff_phase_1 ubdiff_inv_1 ubdiff_buf_1
+CHAR_CELLS := ubdiff_xor2_1 ubdiff_pg8_1 ubdiff_phase_1 ubdiff_inv_1 ubdiff_buf_1
 
 # extraction checks the layout against the committed schematic
 lib: cells

@@ -152,6 +152,8 @@ Each run reports:
 
 The benches on top of these runs are ``spike`` (the lowest spike over every legal vector and every ratio from 1:5 to 5:1), ``mismatch`` (the largest ratio up to 10 in both orders at which every vector is still correct, by six halvings of its logarithm from the range 1 to 10) and ``vmin`` (the lowest supply at which every vector is correct at equal lightest loads, by bisection from 0.3 V to the corner's supply, over twice the larger of the NMOS and PMOS constant-current thresholds at 100 nA times W/L, |VDS| 50 mV, W/L 1 um / 0.13 um). ``signoff`` runs them on the extracted cells as its ``spike``, ``mismatch`` and ``vmin`` benches. ``python -m ubdiff.sim.study --report`` runs the same code on the schematic netlists.
 
+The mismatch and lowest-supply searches run the hardest cases first at every step after the first. The mismatch search ranks the vectors by their delay at equal loads, slowest first, and then by their lowest high rail, because the heavy rail that is not low by the sample is what ends it. The lowest supply ranks them by their delay at the corner's own supply. A step runs its cases in batches of the pool's size and stops after the first batch with a wrong case, so a step that passes, and with it the reported limit, has run every case. The report says where a step stopped.
+
 ngspice integrates each run with a largest step of 5 ps. On the extracted cells of commit fb255c1 the ``spike`` bench gave 0.5152 and 0.5652 VDD at typ and slow with this step and 0.5156 and 0.5655 VDD at 2 ps, with the same 203 wrong cases of the carry gate at slow, and took 3.0 against 4.4 minutes on six workers (``signoff sim signoff/ubdiff.toml spike``). The cross-checks below run at finer steps still.
 
 Study netlists carry the junctions that the template draws: 0.415 um times the width on each side of a contacted shared node, 0.175 um on each side of a bare series node (a node that joins exactly two tree devices and nothing else), and 0.565 um at a chain end. One ngspice process with one thread runs each case, and a pool keeps the cores busy.

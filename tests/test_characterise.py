@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
@@ -297,9 +298,9 @@ def test_constraint_judge_reads_every_falling_output(monkeypatch, pg8, late):
     def run(push, evaluated=True):
         return dict(reference, evaluated=evaluated, **{outputs[late]: push * reference[outputs[late]]})
 
-    assert judge(run(1.09))
-    assert not judge(run(1.11))
-    assert not judge(run(1.0, evaluated=False))
+    assert judge(run(1.09)) >= 0
+    assert judge(run(1.11)) < 0
+    assert judge(run(1.0, evaluated=False)) is None
 
 
 # input charge
@@ -419,3 +420,173 @@ def test_energy_leaves_out_leakage():
     leaking = cell.arc_energy(table, energy_setup(), "fall", 1e-15, 1000.0)
     # 1000 nW over the window is window fJ
     assert (12.0 - leaking * 1e3) == pytest.approx(window, abs=1e-3)
+
+
+# constraint search from a guess
+
+@pytest.mark.parametrize("key, ends, threshold", SEARCHES)
+@pytest.mark.parametrize("guess_share", [0.0, 0.3, 0.7, 1.0])
+def test_guess_ends_on_the_same_grid_point(key, ends, threshold, guess_share):
+    failing, working = ends
+    from_ends = cell.bisect_all(EchoRunner(), [search(key, ends, threshold)])[key]
+    guessed = search(key, ends, threshold)
+    guessed.guess = failing + guess_share * (working - failing)
+    assert cell.search_all(EchoRunner(), [guessed])[key] == pytest.approx(from_ends, abs=1e-12)
+
+
+def test_guess_near_the_answer_takes_few_runs():
+    found = cell.bisect_all(EchoRunner(), [search("setup", cell.SETUP_RANGE, 0.137)])["setup"]
+    guessed = search("setup", cell.SETUP_RANGE, 0.137)
+    guessed.guess = found
+    cell.search_all(EchoRunner(), [guessed])
+    assert guessed.runs == 2
+
+
+@pytest.mark.parametrize("threshold, value", [(0.1, None), (0.2, "own")])
+def test_screen(threshold, value):
+    # a screen at 0.15 ns stops when it works there and searches on when it fails
+    screened = search("setup", cell.SETUP_RANGE, threshold)
+    screened.guess, screened.screen = 0.15, True
+    found = cell.search_all(EchoRunner(), [screened])["setup"]
+    if value is None:
+        assert found is None and screened.runs == 1
+    else:
+        assert threshold <= found <= threshold + 1.4 / 2 ** cell.SEARCH_STEPS
+
+
+def test_judge_that_changes_twice():
+    broken = search("setup", cell.SETUP_RANGE, 0.0)
+    broken.judge = lambda position: position >= 0.0 or position < -0.2
+    with pytest.raises(cell.CharacteriseError, match="works at|still works"):
+        cell.bisect_all(EchoRunner(), [broken])
+
+
+# screened constraints on made-up thresholds
+
+CANDIDATE_BITS = [(0, 1), (1, 0), (0, 0)]
+
+
+def fake_constraints(monkeypatch, thresholds, candidates_of=None, runner=None):
+    """constraints() with each run judged against a made-up threshold of (rail, kind, bits, point)."""
+    target = SimpleNamespace(inputs=["A"], cell="made_up")
+    monkeypatch.setattr(cell, "rails", lambda target: ["A", "A_N"])
+    monkeypatch.setattr(cell, "references", lambda runner, pairs: {pair: {} for pair in pairs})
+
+    def made_up_search(runner, rail, kind, bits, clk_slew, data_slew, reference, guess=None, screen=False):
+        key = (rail, kind, bits, clk_slew, data_slew)
+        threshold = thresholds(*key)
+        failing, working = cell.SETUP_RANGE if kind == "setup" else cell.HOLD_RANGE
+        return cell.Search(key, failing, working, lambda position: position,
+                           lambda position: position >= threshold, guess, screen)
+
+    monkeypatch.setattr(cell, "constraint_search", made_up_search)
+    monkeypatch.setattr(cell, "vector_text", lambda target, bits: str(bits))
+    runner = runner or EchoRunner()
+    runner.target = target
+    candidates = candidates_of or {rail: [SimpleNamespace(bits=bits) for bits in CANDIDATE_BITS]
+                                   for rail in ("A", "A_N")}
+    return runner, cell.constraints(runner, candidates)
+
+
+@pytest.mark.parametrize("worst", range(3))
+def test_worst_vector_picked_wherever_it_is_screened(monkeypatch, worst):
+    def thresholds(rail, kind, bits, clk, data):
+        base = 0.05 + (0.2 if kind == "hold" else 0.0) + 0.1 * clk + 0.05 * data
+        return base + (0.08 if bits == CANDIDATE_BITS[worst] else 0.01 * CANDIDATE_BITS.index(bits))
+
+    _, found = fake_constraints(monkeypatch, thresholds)
+    for record in found:
+        assert record["state"] == str(CANDIDATE_BITS[worst])
+        for row, clk in enumerate(cell.CONSTRAINT_SLEWS):
+            for column, data in enumerate(cell.CONSTRAINT_SLEWS):
+                expected = thresholds(record["pin"], record["kind"], CANDIDATE_BITS[worst], clk, data)
+                assert expected <= record["values_ns"][row][column] <= expected + 0.006
+
+
+def test_rail_without_candidates(monkeypatch):
+    with pytest.raises(cell.CharacteriseError, match="A_N: no vector"):
+        fake_constraints(monkeypatch, lambda *key: 0.1,
+                         {"A": [SimpleNamespace(bits=(0, 1))], "A_N": []})
+
+
+class GarbledRunner(EchoRunner):
+    """The third batch of runs is missing, or its runs hold no crossing of the output."""
+
+    def __init__(self, fault):
+        super().__init__()
+        self.fault = fault
+
+    def execute(self, batch):
+        if len(self.batches) == 2:
+            if self.fault == "missing":
+                raise ngspice.SimError(f"1 of {len(batch)} runs failed; first: no simulation data at run7/data.txt")
+            batch = [None] * len(batch)
+        return super().execute(batch)
+
+
+@pytest.mark.parametrize("fault, error, message", [("missing", ngspice.SimError, "no simulation data"),
+                                                   ("garbled", MeasureError, "does not fall")])
+def test_missing_or_garbled_run_fails(monkeypatch, fault, error, message):
+    def thresholds(*key):
+        return 0.1
+
+    def judge_of(judge):
+        def checked(position):
+            if position is None:
+                raise MeasureError("Y_N does not fall through 0.600 V after 29.5 ns")
+            return judge(position)
+        return checked
+
+    original = cell.Search
+    monkeypatch.setattr(cell, "Search", lambda key, failing, working, make, judge, *rest:
+                        original(key, failing, working, make, judge_of(judge), *rest))
+    with pytest.raises(error, match=message):
+        fake_constraints(monkeypatch, thresholds, runner=GarbledRunner(fault))
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_setup_that_works_at_the_failing_end(kind):
+    # a late fall can stop mattering once the stage has latched; a hold cannot work at its failing end
+    failing, working = cell.SETUP_RANGE if kind == "setup" else cell.HOLD_RANGE
+    search_of_end = cell.Search(kind, failing, working, lambda position: position, lambda position: True,
+                                guess=0.1, open_end=kind == "setup")
+    if kind == "setup":
+        assert cell.search_all(EchoRunner(), [search_of_end])[kind] == failing
+    else:
+        with pytest.raises(cell.CharacteriseError, match="still works at the failing end"):
+            cell.search_all(EchoRunner(), [search_of_end])
+
+
+# margin-aimed steps
+
+def steep_margin(threshold, sign=1):
+    """Margin that is flat far on the working side and drops fast near the threshold, as push-out does."""
+    def margin(position):
+        distance = sign * (position - threshold)
+        if distance < -0.05:
+            return None
+        return 0.03 * (1 - math.exp(-distance / 0.02))
+    return margin
+
+
+@pytest.mark.parametrize("key, ends, threshold", SEARCHES)
+@pytest.mark.parametrize("guess_share", [None, 0.0, 0.45, 1.0])
+def test_margin_aimed_search_ends_where_bisection_does(key, ends, threshold, guess_share):
+    failing, working = ends
+    sign = 1 if working > failing else -1
+    from_ends = cell.bisect_all(EchoRunner(), [search(key, ends, threshold)])[key]
+    aimed = cell.Search(key, failing, working, lambda position: position, steep_margin(threshold, sign))
+    if guess_share is not None:
+        aimed.guess = failing + guess_share * (working - failing)
+    assert cell.search_all(EchoRunner(), [aimed])[key] == pytest.approx(from_ends, abs=1e-12)
+    if guess_share is None:
+        assert aimed.runs <= 2 + cell.SEARCH_STEPS
+
+
+def test_margin_that_misleads():
+    # margins that grow towards the failing end still end on the same point, only later
+    def margin(position):
+        return 0.2 - 0.1 * (position - 0.137) if position >= 0.137 else -0.01 - 0.1 * (position + 0.4)
+    from_ends = cell.bisect_all(EchoRunner(), [search("setup", cell.SETUP_RANGE, 0.137)])["setup"]
+    aimed = cell.Search("setup", *cell.SETUP_RANGE, lambda position: position, margin, guess=0.5)
+    assert cell.search_all(EchoRunner(), [aimed])["setup"] == pytest.approx(from_ends, abs=1e-12)

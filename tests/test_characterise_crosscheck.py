@@ -1,3 +1,5 @@
+import json
+
 from ubdiff.characterise import cell as characterisation, runs
 from ubdiff.sim import dualrail, measure, ngspice, schematic, study
 
@@ -72,3 +74,26 @@ def test_setup_of_a_against_a_second_simulation(tmp_path, pdk_root):
     late, late_high = plain_delay(setup, tmp_path / "late", found - 0.03)
     assert early is not None and early <= bound and early_high > 0.5
     assert late is None or late > bound or late_high <= 0.5
+
+
+# The screened constraint method against the full search over every vector, whose result on the same
+# schematic XOR2 at tt is kept in tests/cases with its generator. Both must give every setup and hold
+# within 5 % or 2 ps, the bound that signoff holds a Liberty table to.
+def test_screened_constraints_against_the_full_search(tmp_path, pdk_root, cases):
+    from ubdiff import spec
+    from ubdiff.characterise import __main__ as characterise
+
+    full = json.loads((cases / "xor2_full_search_typ.json").read_text())["constraints"]
+    target, setup = xor2_setup(tmp_path)
+    runner = characterisation.Runner(target, setup, tmp_path / "runs")
+    description = spec.load(characterise.ROOT / "cells" / "ubdiff_xor2_1.yaml")
+    screened = characterisation.constraints(runner, characterise.candidates(description, target))
+
+    expected = {(entry["pin"], entry["kind"]): entry for entry in full}
+    assert len(screened) == len(expected) == 8
+    for entry in screened:
+        reference = expected[(entry["pin"], entry["kind"])]
+        for row, reference_row in zip(entry["values_ns"], reference["values_ns"]):
+            for value, wanted in zip(row, reference_row):
+                assert abs(value - wanted) <= max(0.002, 0.05 * abs(wanted)), (entry["pin"], entry["kind"])
+    assert runner.count < json.loads((cases / "xor2_full_search_typ.json").read_text())["runs"] / 2

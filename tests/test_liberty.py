@@ -63,7 +63,7 @@ def stray_arc(record):
     record["arcs"][1]["output"] = "Z"
 
 
-def two_stages(record):
+def stage_without_ports(record):
     record["stages"].append({"output": "Z", "function": "A & B"})
 
 
@@ -79,7 +79,7 @@ def rail_without_energy(record):
     del record["input_energy_pj"]["B_N"]
 
 
-@pytest.mark.parametrize("garble", [missing_key, short_table, not_a_number, stray_arc, two_stages, wrong_corner,
+@pytest.mark.parametrize("garble", [missing_key, short_table, not_a_number, stray_arc, stage_without_ports, wrong_corner,
                                     short_energy_table, rail_without_energy])
 def test_garbled(record, garble):
     garble(record)
@@ -147,3 +147,52 @@ def test_input_energy_of_each_edge(cases, case, swapped):
         pin_text = pin_group(text, pin)
         for edge in ("rise", "fall"):
             assert scalar_power(pin_text, edge) == pytest.approx(energy[edge], rel=1e-5, abs=1e-9), f"{pin} {edge}"
+
+
+# a cell with two stages, as the carry gate
+
+def two_stage(record):
+    """The XOR2's record with a second stage Z = A & B, its arcs copied from Y's."""
+    record = copy.deepcopy(record)
+    record["cell"] = "ubdiff_two_1"
+    record["ports"][record["ports"].index("Y_N") + 1:record["ports"].index("Y_N") + 1] = ["Z", "Z_N"]
+    record["stages"].append({"output": "Z", "function": "A & B"})
+    for arc in list(record["arcs"]):
+        copied = copy.deepcopy(arc)
+        copied["output"] = arc["output"].replace("Y", "Z")
+        record["arcs"].append(copied)
+    return record
+
+
+def test_two_stages(record):
+    text = liberty.library([two_stage(record)], "typ")
+    for line in ["    ff (IQ_Y, IQN_Y) {", "    ff (IQ_Z, IQN_Z) {", '      next_state : "A & B";',
+                 '      function : "IQN_Z";', '      function : "IQ_Y";']:
+        assert line + "\n" in text
+    assert text.count("timing_type : rising_edge;") == 4
+
+
+def test_two_stages_need_every_arc(record):
+    broken = two_stage(record)
+    broken["arcs"] = [arc for arc in broken["arcs"] if (arc["output"], arc["edge"]) != ("Z_N", "rise")]
+    with pytest.raises(ValueError, match="no arc for Z_N rise"):
+        liberty.library([broken], "typ")
+
+
+def test_two_stages_on_one_output(record):
+    broken = two_stage(record)
+    broken["stages"][1]["output"] = "Y"
+    with pytest.raises(ValueError, match="same output"):
+        liberty.library([broken], "typ")
+
+
+def test_opensta_reads_two_stages(record, tmp_path):
+    (tmp_path / "ubdiff_typ.lib").write_text(liberty.library([two_stage(record)], "typ"))
+    (tmp_path / "read.tcl").write_text("read_liberty ubdiff_typ.lib\nreport_lib_cell ubdiff_typ/ubdiff_two_1\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert output.count("Reg Set/Clr") == 4, output
+    assert output.count("Reg Clk to Q") == 4, output

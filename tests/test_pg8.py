@@ -1,10 +1,12 @@
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 
 from ubdiff import cli, draw, kit, lef, netlist, place, spec
+from ubdiff.sim import dualrail
 from ubdiff.templates import lvdcsl, physical
 
 CELLS = cli.ROOT / "cells"
@@ -171,3 +173,13 @@ def test_pg_swap_is_caught_by_the_function_check(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     with pytest.raises(Exception, match="tree gives 0 but function gives 1 at P0=0 P1=0 P2=1 P3=1"):
         lvdcsl.check(spec.load(tmp_path / "cells" / "ubdiff_pg8_1.yaml"))
+
+
+def test_signoff_vectors_follow_the_clock_order():
+    config = tomllib.loads((cli.ROOT / "signoff" / "ubdiff.toml").read_text())
+    given = {entry["name"]: entry["vectors"] for entry in config["cell"] if "vectors" in entry}
+    assert "ubdiff_xor2_1" in given
+    for name, steps in given.items():
+        cell = spec.load(CELLS / f"{name}.yaml")
+        assert steps == dualrail.clock_order(dualrail.target(cell, [])), name
+        assert tomllib.loads(cli.vectors_entry(cell))["vectors"] == steps

@@ -610,12 +610,12 @@ def test_main_without_dual_rail_cell(tmp_path, capsys):
 # bench figures over several cells, with the simulator replaced
 
 def fake_simulate(high_mins, bounds):
-    def simulate(context, target, cases, tag, bias=None, vdd=None):
+    def simulate(context, target, cases, tag, bias=None, vdd=None, order=None):
         outcomes = []
         for case in cases:
             ratio = max(value for _, value in case.loads) / min(value for _, value in case.loads)
             outcomes.append(dualrail.Outcome(case, correct=ratio <= bounds[target.cell],
-                                             high_min=high_mins[target.cell]))
+                                             high_min=high_mins[target.cell], delay=300e-12))
         return outcomes
     return simulate
 

@@ -66,3 +66,36 @@ def test_other_corner(record):
     record["corner"] = "slow"
     with pytest.raises(ValueError, match="typ"):
         verilog.model(record, (0, 0))
+
+
+TWO_STAGE_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg A, B, CLK = 0;
+  wire Y, Y_N, Z, Z_N;
+  integer value;
+  ubdiff_two_1 gate (A, ~A, B, ~B, CLK, ~CLK, 1'b1, Y, Y_N, Z, Z_N);
+  initial begin
+    for (value = 0; value < 4; value = value + 1) begin
+      {A, B} = value;
+      #1 CLK = 1;
+      #1 $display("eval %b%b%b%b", Y, Y_N, Z, Z_N);
+      CLK = 0;
+      #1 $display("precharge %b%b%b%b", Y, Y_N, Z, Z_N);
+    end
+  end
+endmodule
+"""
+
+
+def test_two_stages_simulate(record, tmp_path):
+    from test_liberty import two_stage
+
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog is not on PATH: the Verilog model test cannot run without it")
+    (tmp_path / "cell.v").write_text(verilog.model(two_stage(record), (0, 0)))
+    (tmp_path / "bench.v").write_text(TWO_STAGE_BENCH)
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "cell.v", "bench.v"], cwd=tmp_path,
+                   check=True)
+    result = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    assert result.stdout.split() == ["eval", "0101", "precharge", "1111", "eval", "1001", "precharge", "1111",
+                                     "eval", "1001", "precharge", "1111", "eval", "0110", "precharge", "1111"]

@@ -49,6 +49,20 @@ def build(path, views, layout=True):
     return cell
 
 
+def vectors_entry(cell):
+    """TOML lines of a cell's vectors, four steps to a line after the opening one."""
+    from .sim import dualrail
+
+    steps = dualrail.clock_order(dualrail.target(cell, []))
+    lines = [f"# written by python -m ubdiff.cli vectors {cell.name}", "vectors = ["]
+    for start in range(0, len(steps), 7):
+        group = steps[start:start + 7]
+        lines.append("    " + ", ".join(f'"{step}"' for step in group[:4]) + ",")
+        closing = "" if start + 7 >= len(steps) else ","
+        lines.append("    " + ", ".join(f'"{step}"' for step in group[4:]) + closing)
+    return "\n".join(lines + ["]"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ubdiff")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -59,13 +73,17 @@ def main(argv=None):
     command = commands.add_parser("cdl")
     command.add_argument("cells", nargs="*")
     command.add_argument("--all", action="store_true")
+    command = commands.add_parser("vectors", help="the vectors entry of a dual-rail cell for signoff's config")
+    command.add_argument("cells", nargs="+")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command in ("build", "cdl"):
             versions.check()
         for path in cell_paths(arguments.cells):
-            if arguments.command == "check":
+            if arguments.command == "vectors":
+                print(vectors_entry(spec.load(path)))
+            elif arguments.command == "check":
                 cell = spec.load(path)
                 print(f"{path.stem}: {templates.get(cell).check(cell)}")
             elif arguments.command == "cdl":

@@ -75,16 +75,29 @@ def energies(record, pins, what):
 
 
 def rails(record):
-    """The true and complement output rails of a one-stage cell."""
+    """(true rail, complement rail, function) of every stage, in the record's order."""
     stages = record["stages"]
     if not isinstance(stages, list) or not stages:
         raise ValueError(f"{record['cell']}: stages must be a non-empty list")
-    if len(stages) > 1:
-        raise ValueError(f"{record['cell']}: {len(stages)} stages, but only one-stage cells can be written "
-                         "with an ff group")
-    missing(stages[0], ("output", "function"), f"{record['cell']}: stage")
-    true = stages[0]["output"]
-    return true, f"{true}_N"
+    result = []
+    for stage in stages:
+        missing(stage, ("output", "function"), f"{record['cell']}: stage")
+        result.append((stage["output"], f"{stage['output']}_N", stage["function"]))
+    if len({true for true, _, _ in result}) != len(result):
+        raise ValueError(f"{record['cell']}: two stages drive the same output")
+    return result
+
+
+def variables(record):
+    """Names of the state of each stage: IQ and IQN alone, with the output's name when there are several."""
+    found = rails(record)
+    if len(found) == 1:
+        return [("IQ", "IQN")]
+    return [(f"IQ_{true}", f"IQN_{true}") for true, _, _ in found]
+
+
+def output_rails(record):
+    return [rail for true, complement, _ in rails(record) for rail in (true, complement)]
 
 
 def check(record):
@@ -105,23 +118,24 @@ def check(record):
         if port not in ports:
             raise ValueError(f"{cell}: port {port} is missing")
 
-    # function and rails
-    true, complement = rails(record)
-    for rail in (true, complement):
+    # functions and rails
+    outputs = output_rails(record)
+    for rail in outputs:
         if rail not in ports:
             raise ValueError(f"{cell}: output rail {rail} is not a port")
     data = record["inputs"]
     if not isinstance(data, list) or not data or not all(isinstance(pin, str) and pin in ports for pin in data):
         raise ValueError(f"{cell}: inputs must be a non-empty list of ports")
-    if set(data) & {CLOCK, true, complement, *SUPPLIES}:
+    if set(data) & {CLOCK, *outputs, *SUPPLIES}:
         raise ValueError(f"{cell}: inputs may hold data rails only")
-    try:
-        names = logic.literals(logic.parse(record["stages"][0]["function"]))
-    except logic.LogicError as error:
-        raise ValueError(f"{cell}: function: {error}") from None
-    if not names <= set(data):
-        raise ValueError(f"{cell}: function uses {', '.join(sorted(names - set(data)))}, "
-                         "which are not data inputs")
+    for true, _, function in rails(record):
+        try:
+            names = logic.literals(logic.parse(function))
+        except logic.LogicError as error:
+            raise ValueError(f"{cell}: function of {true}: {error}") from None
+        if not names <= set(data):
+            raise ValueError(f"{cell}: function of {true} uses {', '.join(sorted(names - set(data)))}, "
+                             "which are not data inputs")
 
     # scalars
     for key in ("vdd", "temp", "area_um2", "cell_leakage_nw"):
@@ -160,7 +174,7 @@ def check(record):
         what = f"{cell}: arc {arc['output']} {arc['edge']}"
         if arc["output"] not in ports:
             raise ValueError(f"{what}: {arc['output']} is not a port")
-        if arc["output"] not in (true, complement):
+        if arc["output"] not in outputs:
             raise ValueError(f"{what}: {arc['output']} is not an output rail")
         if arc["edge"] not in ("rise", "fall"):
             raise ValueError(f"{what}: edge must be rise or fall")
@@ -172,7 +186,7 @@ def check(record):
         table(arc["delay_ns"], len(slews), len(loads), f"{what}: delay_ns")
         table(arc["transition_ns"], len(slews), len(loads), f"{what}: transition_ns")
         table(arc["energy_pj"], len(slews), len(loads), f"{what}: energy_pj")
-    absent = {(rail, edge) for rail in (true, complement) for edge in ("rise", "fall")} - seen
+    absent = {(rail, edge) for rail in outputs for edge in ("rise", "fall")} - seen
     if absent:
         raise ValueError(f"{cell}: no arc for " + ", ".join(f"{rail} {edge}" for rail, edge in sorted(absent)))
 
@@ -392,8 +406,8 @@ def static_cell_group(record):
 
 def inputs(record):
     """Every input port in port order: data rails, clocks and bias."""
-    true, complement = rails(record)
-    return [port for port in record["ports"] if port not in (true, complement, *SUPPLIES)]
+    outputs = output_rails(record)
+    return [port for port in record["ports"] if port not in (*outputs, *SUPPLIES)]
 
 
 def arc(record, output, edge):
@@ -536,7 +550,6 @@ def output_pin(record, pin, variable, delay_template):
 
 
 def cell_group(record):
-    true, complement = rails(record)
     delay_template = f"delay_{len(record['slews_ns'])}x{len(record['loads_pf'])}"
     constraint_template = f"constraint_{len(record['constraint_slews_ns'])}x{len(record['constraint_slews_ns'])}"
     lines = [f"  cell ({record['cell']}) {{",
@@ -551,19 +564,22 @@ def cell_group(record):
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
 
     # the precharge drives both rails high, so CLK low acts as both clear and preset
-    lines += ["    ff (IQ, IQN) {",
-              f'      clocked_on : "{CLOCK}";',
-              f'      next_state : "{record["stages"][0]["function"]}";',
-              f'      clear : "!{CLOCK}";',
-              f'      preset : "!{CLOCK}";',
-              "      clear_preset_var1 : H;",
-              "      clear_preset_var2 : H;",
-              "    }"]
+    stages = list(zip(rails(record), variables(record)))
+    for (_, _, function), (state, complement_state) in stages:
+        lines += [f"    ff ({state}, {complement_state}) {{",
+                  f'      clocked_on : "{CLOCK}";',
+                  f'      next_state : "{function}";',
+                  f'      clear : "!{CLOCK}";',
+                  f'      preset : "!{CLOCK}";',
+                  "      clear_preset_var1 : H;",
+                  "      clear_preset_var2 : H;",
+                  "    }"]
 
     for pin in inputs(record):
         lines += input_pin(record, pin, constraint_template)
-    lines += output_pin(record, true, "IQ", delay_template)
-    lines += output_pin(record, complement, "IQN", delay_template)
+    for (true, complement, _), (state, complement_state) in stages:
+        lines += output_pin(record, true, state, delay_template)
+        lines += output_pin(record, complement, complement_state, delay_template)
     return lines + ["  }"]
 
 

@@ -48,26 +48,23 @@ def model(record, point):
     """Verilog text of one cell, timed at one point of the delay tables."""
     liberty.check(record)
     slew, load, lines = opening(record, point)
-    true, complement = liberty.rails(record)
+    stages = [(true, complement, expression(logic.parse(function)))
+              for true, complement, function in liberty.rails(record)]
     inputs = liberty.inputs(record)
-    function = expression(logic.parse(record["stages"][0]["function"]))
 
     lines += [f"  input {', '.join(inputs)};",
-              f"  output reg {true}, {complement};",
+              f"  output reg {', '.join(liberty.output_rails(record))};",
               "",
               f"  always @(posedge {liberty.CLOCK} or negedge {liberty.CLOCK})",
-              f"    if (!{liberty.CLOCK}) begin",
-              f"      {true} <= 1'b1;",
-              f"      {complement} <= 1'b1;",
-              "    end else begin",
-              f"      {true} <= {function};",
-              f"      {complement} <= ~({function});",
-              "    end",
-              "",
-              "  specify"]
+              f"    if (!{liberty.CLOCK}) begin"]
+    lines += [f"      {rail} <= 1'b1;" for rail in liberty.output_rails(record)]
+    lines.append("    end else begin")
+    for true, complement, function in stages:
+        lines += [f"      {true} <= {function};", f"      {complement} <= ~({function});"]
+    lines += ["    end", "", "  specify"]
 
     # rise is the precharge, fall the evaluation
-    for rail in (true, complement):
+    for rail in liberty.output_rails(record):
         rise = liberty.arc(record, rail, "rise")["delay_ns"][slew][load]
         fall = liberty.arc(record, rail, "fall")["delay_ns"][slew][load]
         lines.append(f"    ({liberty.CLOCK} => {rail}) = ({liberty.number(rise)}, {liberty.number(fall)});")

@@ -6,9 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-from .. import liberty, spec, verilog
+from .. import liberty, logic, spec, verilog
+from ..templates import lvdcsl
 from ..sim import cellbench, dualrail, measure, ngspice
-from . import cell as characterisation, runs, static
+from . import cell as characterisation, runs, screen, static
 
 ROOT = Path.cwd()
 
@@ -45,10 +46,19 @@ def record(name, corner, netlist, folder):
     outputs = tuple(rail for output in target.outputs for rail in (output, f"{output}_N"))
     setup = runs.Setup(name, tuple(ports[0]), driven, outputs, Path(netlist).resolve(), ngspice.header(corner),
                        corner.vdd, characterisation.BIAS[corner.name])
-    result = characterisation.characterise(target, setup, folder, area(lef))
+    result = characterisation.characterise(target, setup, folder, area(lef), candidates(description, target))
     result.update(corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
                   stages=[{"output": stage.output, "function": stage.function} for stage in description.stages])
     return result
+
+
+def candidates(description, target):
+    """The ranked vectors of every rail, from the cell's evaluation trees."""
+    trees = lvdcsl.stage_trees(description)
+    stages = [(tree, logic.as_expr(stage.function)) for tree, stage in zip(trees, description.stages)]
+    vectors = dualrail.vectors(target)
+    return {rail: screen.candidates(description.inputs, stages, vectors, rail)
+            for rail in characterisation.rails(target)}
 
 
 def views(cells, records, folder):
@@ -94,12 +104,17 @@ def main(argv=None):
         try:
             result = record(name, corner, ROOT / args.netlists.format(cell=name), folder)
         except (characterisation.CharacteriseError, ngspice.SimError, measure.MeasureError, spec.SpecError,
-                ValueError) as error:
+                screen.ScreenError, logic.LogicError, ValueError) as error:
             print(f"ubdiff.characterise: {name} at {corner.name}: {error}", file=sys.stderr)
             return 1
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(result, indent=1) + "\n")
         print(f"{name} at {corner.name}: {result['runs']} runs in {result['seconds']:g} s, wrote {out}")
+        for constraint in result.get("constraints", []):
+            if constraint.get("range_end"):
+                print(f"  setup of {constraint['pin']} still works at the failing end of the search "
+                      f"({characterisation.SETUP_RANGE[0]:g} ns) at table points {constraint['range_end']}, "
+                      "which Liberty takes as the bound")
     return 0
 
 

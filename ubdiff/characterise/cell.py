@@ -2,7 +2,7 @@
 
 import math
 import time as clock
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..sim import dualrail, measure, ngspice
@@ -37,6 +37,7 @@ SETTLE = 0.5                        # an edge's crossings are looked for from th
 SETUP_RANGE = (-0.4, 1.0)           # failing end, working end
 HOLD_RANGE = (-0.3, 1.2)
 SEARCH_STEPS = 8
+SCREENED = 3                        # candidate vectors of a rail and kind that are run
 PUSH_OUT = 1.1                      # a constraint holds while the output is at most this much later
 
 
@@ -164,19 +165,28 @@ def slowest(pairs):
 
 
 class Runner:
-    """A cell's runs, numbered in the order they are made."""
+    """A cell's runs, numbered in the order they are made and counted by the first word of their label."""
 
     def __init__(self, target, setup, folder):
         self.target, self.setup, self.folder = target, setup, Path(folder)
         self.count = 0
+        self.tally = {}
 
     def make(self, stimulus, load, label, measured=None):
-        """load in pF on the measured output and the lightest table load on the others; on every output
-        when none is measured."""
-        loads = {port: (load if measured in (None, port) else LOADS[0]) * 1e-12 for port in self.setup.outputs}
+        """load in pF on the measured outputs and the lightest table load on the others; on every output
+        when none is measured. measured is one output or a list of them."""
+        if isinstance(measured, str):
+            measured = [measured]
+        loads = {port: (load if measured is None or port in measured else LOADS[0]) * 1e-12
+                 for port in self.setup.outputs}
         run = runs.run(self.setup, stimulus, loads, self.folder / f"run{self.count}", label)
-        self.count += 1
+        self.counted(label)
         return run
+
+    def counted(self, label):
+        self.count += 1
+        kind = label.split()[0] if label.split() else "other"
+        self.tally[kind] = self.tally.get(kind, 0) + 1
 
     def execute(self, batch):
         return ngspice.run_all(batch)
@@ -188,17 +198,17 @@ def delay_arcs(runner, leakage_nw):
     slew, load = SLEWS[PROBE[0]], LOADS[PROBE[1]]
     arcs_of = {"fall": (evaluation, lambda bits, slew: stimulus(target, bits, rise_slew=slew)),
                "rise": (precharge, lambda bits, slew: stimulus(target, bits, fall_slew=slew))}
-    pairs = [(bits, output, edge) for bits in dualrail.vectors(target) for output in falling_outputs(target, bits)
-             for edge in arcs_of]
-    probes = runner.execute([runner.make(arcs_of[edge][1](bits, slew), load,
-                                         f"probe {vector_text(target, bits)} {output} {edge}", output)
-                             for bits, output, edge in pairs])
+    # one probe a vector gives both edges of every output that falls in it
+    vectors = dualrail.vectors(target)
+    probes = runner.execute([runner.make(stimulus(target, bits, rise_slew=slew, fall_slew=slew), load,
+                                         f"probe {vector_text(target, bits)}", falling_outputs(target, bits))
+                             for bits in vectors])
 
     chosen = {}
     for output in [rail for name in target.outputs for rail in (name, f"{name}_N")]:
         for edge, (measure_arc, _) in arcs_of.items():
-            candidates = [(bits, measure_arc(table, output, vdd)[0]) for (bits, measured, kind), table
-                          in zip(pairs, probes) if measured == output and kind == edge]
+            candidates = [(bits, measure_arc(table, output, vdd)[0]) for bits, table in zip(vectors, probes)
+                          if output in falling_outputs(target, bits)]
             if not candidates:
                 raise CharacteriseError(f"{output} never falls")
             chosen[(output, edge)] = slowest(candidates)
@@ -234,32 +244,160 @@ def delay_arcs(runner, leakage_nw):
 
 @dataclass
 class Search:
+    """A constraint search on the grid that SEARCH_STEPS halvings of the range give.
+
+    Index 0 is the failing end and the last index the working end. Without a guess both ends run
+    first. With one the search starts there and steps towards the end it has not met yet. A judge
+    may give a margin (ns of output delay to spare, negative when late, None when the cell evaluates
+    the wrong way) instead of a plain verdict, and the search then aims each step where the last two
+    margins cross zero. Bracketing and halving fall back on bisection, so the search always ends on
+    the working grid point next to the failing one, as a bisection from both ends would, as long as
+    the verdict changes once over the range. A search from both ends only halves.
+
+    A screen stops as soon as its guess works, because then the vector cannot be the worse one.
+    A late data fall can stop mattering once the stage has latched, so a setup search that still
+    works at the failing end may take that end (open_end) as a safe bound.
+    """
     key: tuple
     failing: float
     working: float
     make: object            # position -> run
-    judge: object           # table -> bool
+    judge: object           # table -> bool, or a margin in ns or None
+    guess: float = None
+    screen: bool = False
+    open_end: bool = False
+    steps: int = SEARCH_STEPS
+    worst_failing: int = None
+    least_working: int = None
+    jump: int = 1
+    runs: int = 0
+    margins: dict = field(default_factory=dict)
+    halve: bool = False
+    confirm: bool = False
+    last: int = None
+
+    @property
+    def size(self):
+        return 2 ** self.steps
+
+    def position(self, index):
+        if index == self.size:
+            return self.working
+        return self.failing + (self.working - self.failing) * index / self.size
+
+    def done(self):
+        if self.least_working is None:
+            return False
+        if self.open_end and self.least_working == 0:
+            return True
+        if self.screen and self.worst_failing is None:
+            return True
+        return self.worst_failing is not None and self.least_working - self.worst_failing <= 1
+
+    def crossing(self, first, second):
+        """Index where the margins at two indices cross zero, or None where one is not measured."""
+        low, high = self.margins.get(first), self.margins.get(second)
+        if low is None or high is None or low == high:
+            return None
+        return first + (second - first) * (0.0 - low) / (high - low)
+
+    def next_indices(self):
+        known = (self.worst_failing is not None, self.least_working is not None)
+        if known == (False, False):
+            if self.guess is None:
+                return [self.size, 0]
+            share = (self.guess - self.failing) / (self.working - self.failing)
+            return [min(self.size, max(0, round(share * self.size)))]
+
+        if known == (True, True):
+            low, high = self.worst_failing, self.least_working
+            # a search from both ends halves, as margins far from the threshold aim poorly
+            aim = self.crossing(low, high) if self.guess is not None else None
+            if aim is None or self.halve:
+                self.halve, self.confirm = False, False
+                return [(low + high) // 2]
+            # after an aimed step its neighbour closes the bracket if the aim was right, else halve
+            if self.confirm:
+                self.confirm, self.halve = False, True
+                return [self.last - 1 if self.last == high else self.last + 1]
+            self.confirm = True
+            return [min(high - 1, max(low + 1, round(aim)))]
+
+        # one end met: widen the step each time, or aim just past the extrapolated crossing when that is nearer
+        measured = [index for index, margin in self.margins.items() if margin is not None]
+        aim = self.crossing(*measured[-2:]) if len(measured) >= 2 else None
+        if known == (False, True):
+            if self.least_working == 0:
+                raise CharacteriseError(f"{self.key}: still works at the failing end {self.failing:g} ns")
+            step = self.jump
+            if aim is not None and aim < self.least_working:
+                step = min(step, max(1, self.least_working - round(aim) + 1))
+            index = max(0, self.least_working - step)
+        else:
+            if self.worst_failing == self.size:
+                raise CharacteriseError(f"{self.key}: fails at the working end {self.working:g} ns")
+            step = self.jump
+            if aim is not None and aim > self.worst_failing:
+                step = min(step, max(1, round(aim) - self.worst_failing + 1))
+            index = min(self.size, self.worst_failing + step)
+        self.jump *= 2
+        return [index]
+
+    def record(self, index, verdict):
+        """verdict is the judge's answer: a bool, or a margin in ns, or None for a wrong evaluation."""
+        self.runs += 1
+        self.last = index
+        if isinstance(verdict, bool):
+            works = verdict
+        else:
+            works = verdict is not None and verdict >= 0
+            self.margins.pop(index, None)
+            self.margins[index] = verdict
+        if works:
+            if self.least_working is None or index < self.least_working:
+                self.least_working = index
+        elif self.worst_failing is None or index > self.worst_failing:
+            self.worst_failing = index
+        if self.least_working is not None and self.worst_failing is not None \
+                and self.least_working <= self.worst_failing:
+            raise CharacteriseError(f"{self.key}: works at {self.position(self.least_working):g} ns but fails "
+                                    f"at {self.position(self.worst_failing):g} ns, nearer the working end")
+
+    @property
+    def value(self):
+        """The working grid point next to the failing one; None for a screen that worked at its guess."""
+        if self.screen and self.worst_failing is None and not (self.open_end and self.least_working == 0):
+            return None
+        return self.position(self.least_working)
+
+    @property
+    def at_end(self):
+        return self.least_working == 0
+
+
+def search_all(runner, searches):
+    """Every search in lockstep, one pool batch a round; returns the value of each by key."""
+    active = list(searches)
+    while active:
+        asked = [(search, index) for search in active for index in search.next_indices()]
+        tables = runner.execute([search.make(search.position(index)) for search, index in asked])
+        for (search, index), table in zip(asked, tables):
+            if not search.done():
+                search.record(index, search.judge(table))
+        active = [search for search in active if not search.done()]
+    return {search.key: search.value for search in searches}
 
 
 def bisect_all(runner, searches, steps=SEARCH_STEPS):
-    """Bisects every search in lockstep, one pool batch a step; returns the working end of each."""
-    ends = runner.execute([search.make(search.working) for search in searches] +
-                          [search.make(search.failing) for search in searches])
-    count = len(searches)
-    for search, works, fails in zip(searches, ends[:count], ends[count:]):
-        if not search.judge(works):
-            raise CharacteriseError(f"{search.key}: fails at the working end {search.working:g} ns")
-        if search.judge(fails):
-            raise CharacteriseError(f"{search.key}: still works at the failing end {search.failing:g} ns")
-    for _ in range(steps):
-        middles = [(search.failing + search.working) / 2 for search in searches]
-        tables = runner.execute([search.make(middle) for search, middle in zip(searches, middles)])
-        for search, middle, table in zip(searches, middles, tables):
-            if search.judge(table):
-                search.working = middle
-            else:
-                search.failing = middle
-    return {search.key: search.working for search in searches}
+    """Searches from both ends; returns the working end of each."""
+    for search in searches:
+        search.steps = steps
+    return search_all(runner, searches)
+
+
+def margin(delay, reference, outputs):
+    """Delay to spare on the latest output against PUSH_OUT times its reference, in ns."""
+    return min(PUSH_OUT * reference[output] - delay(output) for output in outputs)
 
 
 def in_time(delay, reference, outputs):
@@ -267,7 +405,7 @@ def in_time(delay, reference, outputs):
     return all(delay(output) <= PUSH_OUT * reference[output] for output in outputs)
 
 
-def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference):
+def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference, guess=None, screen=False):
     """Setup of a rail's fall or hold of its return against CLK rising, between 50 % points."""
     target, vdd = runner.target, runner.setup.vdd
     outputs = falling_outputs(target, bits)
@@ -282,11 +420,12 @@ def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference):
 
     def judge(table):
         if not evaluated(table, target, bits, vdd):
-            return False
-        return in_time(lambda output: evaluation(table, output, vdd)[0], reference, outputs)
+            return None
+        return margin(lambda output: evaluation(table, output, vdd)[0], reference, outputs)
 
     failing, working = SETUP_RANGE if kind == "setup" else HOLD_RANGE
-    return Search((rail, kind, bits, clk_slew, data_slew), failing, working, make, judge)
+    return Search((rail, kind, bits, clk_slew, data_slew), failing, working, make, judge, guess, screen,
+                  open_end=kind == "setup")
 
 
 def references(runner, pairs):
@@ -303,8 +442,82 @@ def references(runner, pairs):
     return result
 
 
-def constraints(runner):
-    """Setup of every rail's fall and hold of its return, for the slowest vector in which it falls."""
+def constraints(runner, candidates):
+    """Setup and hold of every rail from its few highest-ranked vectors.
+
+    candidates maps a rail to its ranked screen.Candidate list. At the first table point the first
+    rail of each kind is searched from both ends, and every other rail from that value. The next
+    candidates of each rail are screened with one run at the value found, and only a candidate that
+    fails there is searched on. The other table points take the chosen vector. The two next to the
+    first start from the rail's first value shifted as the first rail's moved, and the far corner
+    from the sum of both shifts.
+    """
+    target = runner.target
+    rail_list = rails(target)
+    kinds = ("setup", "hold")
+    points = [(clk_slew, data_slew) for clk_slew in CONSTRAINT_SLEWS for data_slew in CONSTRAINT_SLEWS]
+    first = points[0]
+    tried = {}
+    for rail in rail_list:
+        if not candidates.get(rail):
+            raise CharacteriseError(f"{rail}: no vector can set its setup or hold")
+        for kind in kinds:
+            tried[(rail, kind)] = [candidate.bits for candidate in candidates[rail][:SCREENED]]
+    reference = {}
+
+    def ensure(pairs):
+        wanted = [pair for pair in dict.fromkeys(pairs) if pair not in reference]
+        if wanted:
+            reference.update(references(runner, wanted))
+
+    def search(rail, kind, bits, point, guess=None, screen=False):
+        return constraint_search(runner, rail, kind, bits, *point, reference[(bits, *point)], guess, screen)
+
+    # first point, the top candidate of every rail
+    ensure([(bits[0], *first) for bits in tried.values()])
+    leads = {kind: rail_list[0] for kind in kinds}
+    found = search_all(runner, [search(leads[kind], kind, tried[(leads[kind], kind)][0], first) for kind in kinds])
+    lead_value = {kind: found[(leads[kind], kind, tried[(leads[kind], kind)][0], *first)] for kind in kinds}
+    found.update(search_all(runner, [search(rail, kind, tried[(rail, kind)][0], first, lead_value[kind])
+                                     for rail in rail_list for kind in kinds if rail != leads[kind]]))
+
+    # the next candidates screened at the top one's value
+    ensure([(bits, *first) for vectors in tried.values() for bits in vectors[1:]])
+    screens = [search(rail, kind, bits, first, found[(rail, kind, vectors[0], *first)], screen=True)
+               for (rail, kind), vectors in tried.items() for bits in vectors[1:]]
+    found.update(search_all(runner, screens))
+    chosen = {}
+    for (rail, kind), vectors in tried.items():
+        values = [(bits, found[(rail, kind, bits, *first)]) for bits in vectors]
+        chosen[(rail, kind)] = slowest([(bits, value) for bits, value in values if value is not None])
+
+    # the two points next to the first from the lead rail's shift, the far corner as if the two slews
+    # added their effects
+    def value(rail, kind, point):
+        return found[(rail, kind, chosen[(rail, kind)], *point)]
+
+    near, far = points[1:3], points[3]
+    ensure([(bits, *point) for bits in chosen.values() for point in points[1:]])
+    found.update(search_all(runner, [search(leads[kind], kind, chosen[(leads[kind], kind)], point,
+                                            value(leads[kind], kind, first))
+                                     for kind in kinds for point in near]))
+    shift = {(kind, point): value(leads[kind], kind, point) - value(leads[kind], kind, first)
+             for kind in kinds for point in near}
+    found.update(search_all(runner, [search(rail, kind, bits, point, value(rail, kind, first) + shift[(kind, point)])
+                                     for (rail, kind), bits in chosen.items() if rail != leads[kind]
+                                     for point in near]))
+    found.update(search_all(runner, [search(rail, kind, bits, far, value(rail, kind, near[0])
+                                            + value(rail, kind, near[1]) - value(rail, kind, first))
+                                     for (rail, kind), bits in chosen.items()]))
+    return constraint_records(target, chosen, found)
+
+
+def full_search(runner):
+    """Setup of every rail's fall and hold of its return, for the slowest vector in which it falls.
+
+    Every vector is searched from both ends at the first table point. This is the reference that
+    the screened method is compared with, and it is too slow for the carry gate.
+    """
     target = runner.target
     vectors = dualrail.vectors(target)
     points = [(clk_slew, data_slew) for clk_slew in CONSTRAINT_SLEWS for data_slew in CONSTRAINT_SLEWS]
@@ -326,11 +539,21 @@ def constraints(runner):
                 for (rail, kind), bits in chosen.items() for clk, data in points[1:]]
     found.update(bisect_all(runner, searches))
 
+    return constraint_records(target, chosen, found)
+
+
+def constraint_records(target, chosen, found):
+    """One record a rail and kind; a setup that still worked at the failing end lists those points."""
     result = []
     for (rail, kind), bits in chosen.items():
         values = [[found[(rail, kind, bits, clk, data)] for data in CONSTRAINT_SLEWS] for clk in CONSTRAINT_SLEWS]
-        result.append({"pin": rail, "kind": kind, "edge": "fall" if kind == "setup" else "rise",
-                       "related": "CLK", "state": vector_text(target, bits), "values_ns": values})
+        record = {"pin": rail, "kind": kind, "edge": "fall" if kind == "setup" else "rise",
+                  "related": "CLK", "state": vector_text(target, bits), "values_ns": values}
+        ends = [[row, column] for row, line in enumerate(values) for column, value in enumerate(line)
+                if kind == "setup" and value == SETUP_RANGE[0]]
+        if ends:
+            record["range_end"] = ends
+        result.append(record)
     return result
 
 
@@ -418,7 +641,7 @@ def leakage(runner):
     columns = ["i(vvdd)", "i(vbias)"] + [f"i(v{port.lower()})" for port in sources]
     lines += [".dc vstep 0 0.001 0.001", *ngspice.control(columns)]
     run = ngspice.Run(runner.folder / "leakage", "\n".join(lines) + "\n", columns)
-    runner.count += 1
+    runner.counted("leakage")
     table = run.execute()
     levels = {"i(vvdd)": setup.vdd, "i(vbias)": setup.bias}
     levels.update({f"i(v{port.lower()})": level for port, level in sources.items()})
@@ -427,13 +650,13 @@ def leakage(runner):
     return [{"when": when, "value": power * 1e9}]
 
 
-def characterise(target, setup, folder, area):
-    """The cell's record for the Liberty and Verilog writers."""
+def characterise(target, setup, folder, area, candidates):
+    """The cell's record for the Liberty and Verilog writers; candidates as constraints() takes them."""
     started = clock.monotonic()
     runner = Runner(target, setup, folder)
     states = leakage(runner)
     arcs = delay_arcs(runner, states[0]["value"])
-    constraint_list = constraints(runner)
+    constraint_list = constraints(runner, candidates)
     capacitance = capacitances(runner)
     capacitance["BIAS"] = bias_capacitance(runner)
     energies = input_energies(runner, states[0]["value"])
@@ -446,7 +669,7 @@ def characterise(target, setup, folder, area):
         "slews_ns": list(SLEWS), "loads_pf": list(LOADS), "constraint_slews_ns": list(CONSTRAINT_SLEWS),
         "capacitance_pf": capacitance, "leakage_nw": states, "cell_leakage_nw": states[0]["value"],
         "arcs": arcs, "constraints": constraint_list, "input_energy_pj": energies,
-        "runs": runner.count, "seconds": round(clock.monotonic() - started, 1),
+        "runs": runner.count, "runs_by_kind": runner.tally, "seconds": round(clock.monotonic() - started, 1),
     }
 
 
@@ -463,7 +686,7 @@ def bias_capacitance(runner):
         lines.append(f"cload_{port.lower()} {port} 0 {DEFAULT_LOAD * 1e-12:g}")
     lines += [f".tran 1p 2.5n 0 {runs.MAX_STEP_NS:g}n", *ngspice.control(["v(BIAS)", "i(vbias)"])]
     run = ngspice.Run(runner.folder / "bias", "\n".join(lines) + "\n", ["v(BIAS)", "i(vbias)"])
-    runner.count += 1
+    runner.counted("capacitance")
     table = run.execute()
     taken = -measure.integral(table["time"], table["i(vbias)"], 0.5 * NS, 2.5 * NS)
     if taken <= 0:

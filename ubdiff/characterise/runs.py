@@ -7,7 +7,7 @@ from ..sim import ngspice
 
 # slews are 20-80 % times of a straight ramp
 SLEW_SHARE = 0.6
-MAX_STEP_NS = 0.05
+MAX_STEP_NS = 0.2
 
 
 @dataclass(frozen=True)

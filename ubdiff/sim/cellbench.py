@@ -1,5 +1,6 @@
 """Specification benches of the dual-rail cells, run by signoff on its extracted netlists."""
 
+import math
 import os
 import re
 import sys
@@ -99,14 +100,40 @@ def heavy_cases(target, vectors=None):
     return [dualrail.Case(bits, load, label) for bits in (dualrail.vectors(target) if vectors is None else vectors)]
 
 
-def simulate(context, target, cases, tag, bias=None, vdd=None):
+def judged(runs, judge, keys=None):
+    """(index, outcome) of each run, from one pool.
+
+    With keys (a sort key per run), the runs go in batches of the pool's size, lowest key first,
+    and stop after the first batch with a wrong outcome.
+    """
+    if keys is None:
+        batches = [list(range(len(runs)))]
+    else:
+        ranked = sorted(range(len(runs)), key=lambda index: keys[index])
+        size = ngspice.workers()
+        batches = [ranked[start:start + size] for start in range(0, len(ranked), size)]
+    found = []
+    for batch in batches:
+        tables = ngspice.run_all([runs[index] for index in batch])
+        if len(tables) != len(batch):
+            raise BenchError(f"{len(tables)} results for a batch of {len(batch)} runs")
+        outcomes = [(index, judge(index, table)) for index, table in zip(batch, tables)]
+        found += outcomes
+        if keys is not None and not all(outcome.correct for _, outcome in outcomes):
+            break
+    return found
+
+
+def simulate(context, target, cases, tag, bias=None, vdd=None, order=None):
+    """Outcomes of the cases in the order they ran; with an order (a key of the case), as judged() runs them."""
     bias = bias or dualrail.BENCH_BIAS
     folder = context.folder / tag / target.cell
     runs = [dualrail.run(target, case, bias, context.header, context.netlist, folder / f"run{index}", vdd)
             for index, case in enumerate(cases)]
-    tables = ngspice.run_all(runs)
     supply = context.corner.vdd if vdd is None else vdd
-    return [dualrail.judge(target, case, table, supply) for case, table in zip(cases, tables)]
+    keys = None if order is None else [order(case) for case in cases]
+    found = judged(runs, lambda index, table: dualrail.judge(target, cases[index], table, supply), keys)
+    return [outcome for _, outcome in found]
 
 
 def describe(target, outcome):
@@ -139,14 +166,57 @@ def mismatch(context, targets):
     """Largest load ratio in both orders at the lightest load with every vector still correct."""
     lines, least = [], None
     for target in targets:
-        def correct_at(ratio, target=target):
-            outcomes = simulate(context, target, load_cases(target, [ratio]), f"mismatch/{ratio:.4f}")
-            return all(outcome.correct for outcome in outcomes)
-
-        ratio = dualrail.search_ratio(correct_at)
-        lines.append(f"{target.cell}: every vector correct up to {ratio:.2f}:1 in both orders")
+        ratio, details = ratio_limit(context, target)
+        lines += details
         least = ratio if least is None else min(least, ratio)
     return least, lines, {}
+
+
+def ratio_limit(context, target):
+    """Mismatch limit of one cell and its report lines."""
+    # The heavy rail falls later as the ratio grows, and the search ends where it is not low by the
+    # sample. So every ratio after the first runs the vectors slowest at equal loads first, both orders
+    # of a vector side by side, and stops after the first batch with a wrong case.
+    steps, keys = [], {}
+
+    def correct_at(ratio):
+        cases = load_cases(target, [ratio])
+        order = (lambda case: keys[case.bits]) if keys else None
+        outcomes = simulate(context, target, cases, f"mismatch/{ratio:.4f}", order=order)
+        wrong = [outcome for outcome in outcomes if not outcome.correct]
+        if not wrong and len(outcomes) != len(cases):
+            raise BenchError(f"{target.cell} at {ratio:.4f}: {len(outcomes)} outcomes for {len(cases)} cases")
+        if not keys and not wrong:
+            keys.update(hardness(target, outcomes))
+        steps.append((ratio, len(cases), outcomes, wrong))
+        return not wrong
+
+    limit = dualrail.search_ratio(correct_at)
+    runs = sum(len(outcomes) for _, _, outcomes, _ in steps)
+    lines = [f"{target.cell}: every vector correct up to {limit:.2f}:1 in both orders, "
+             f"{len(steps)} ratios and {runs} runs"]
+    for ratio, count, outcomes, wrong in steps:
+        verdict = "correct" if not wrong else f"{len(wrong)} wrong: " + "; ".join(
+            f"{describe(target, outcome)}: {', '.join(outcome.wrong)}" for outcome in wrong)
+        if len(outcomes) < count:
+            verdict += f" (stopped after {len(outcomes)} of {count} runs)"
+        lines.append(f"  {ratio:.4f}: {verdict}")
+    return limit, lines
+
+
+def hardness(target, outcomes):
+    """Sort key of each legal vector from its run at equal loads: the slowest first, then the lowest high rail."""
+    keys = {}
+    for outcome in outcomes:
+        if not (math.isfinite(outcome.delay) and outcome.delay > 0 and math.isfinite(outcome.high_min)):
+            raise BenchError(f"{describe(target, outcome)}: no delay or high rail to rank by "
+                             f"({outcome.delay!r} s, {outcome.high_min!r} VDD)")
+        keys[outcome.case.bits] = (-outcome.delay, outcome.high_min)
+    missing = [bits for bits in dualrail.vectors(target) if bits not in keys]
+    if missing:
+        raise BenchError(f"{target.cell}: {len(missing)} vectors without a run at equal loads, "
+                         f"first {logic.vector_text(target.inputs, missing[0])}")
+    return keys
 
 
 BENCHES = {"spike": ("high_min_frac", spike), "mismatch": ("ratio_max", mismatch)}

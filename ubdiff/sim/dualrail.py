@@ -102,6 +102,23 @@ def vectors(target):
     return result
 
 
+def clock_order(target):
+    """Vectors for signoff's logic check, one evaluation a legal vector in the phase generator's order.
+
+    Each evaluation starts from precharge with every rail high, lowers CLK_N, lowers the false rails,
+    raises CLK, returns the rails high and ends with CLK and then CLK_N as before. The two steps in
+    which CLK falls and the outputs precharge again are not judged.
+    """
+    names = [rail for name in target.inputs for rail in (name, f"{name}_N")]
+    high = " ".join(f"{rail}=1" for rail in names)
+    steps = []
+    for bits in vectors(target):
+        values = logic.rail_values(target.inputs, bits)
+        falling = " ".join(f"{rail}={int(values[rail])}" for rail in names)
+        steps += [f"? CLK=0 CLK_N=1 {high}", "CLK_N=0", falling, "CLK=1", high, "? CLK=0", "CLK_N=1"]
+    return steps
+
+
 def expected(target, bits):
     values = logic.rail_values(target.inputs, bits)
     return {output: logic.evaluate(expr, values) for output, expr in target.functions.items()}

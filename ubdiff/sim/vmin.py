@@ -160,21 +160,9 @@ def evaluate(context, targets, vdd, tag, order=None):
             runs.append(dualrail.run(target, case, dualrail.BENCH_BIAS, context.header, netlist,
                                      folder / f"run{index}", vdd))
             cases.append((target, case))
-    if order is None:
-        batches = [list(range(len(runs)))]
-    else:
-        ranked = sorted(range(len(runs)), key=lambda index: order(cases[index][0].cell, cases[index][1].bits))
-        size = ngspice.workers()
-        batches = [ranked[start:start + size] for start in range(0, len(ranked), size)]
-    outcomes = []
-    for batch in batches:
-        tables = ngspice.run_all([runs[index] for index in batch])
-        found = [(cases[index][0], dualrail.judge(cases[index][0], cases[index][1], table, vdd))
-                 for index, table in zip(batch, tables)]
-        outcomes += found
-        if order is not None and any(not outcome.correct for _, outcome in found):
-            break
-    return Evaluation(vdd, outcomes, len(outcomes) < len(runs))
+    keys = None if order is None else [order(target.cell, case.bits) for target, case in cases]
+    found = cellbench.judged(runs, lambda index, table: dualrail.judge(*cases[index], table, vdd), keys)
+    return Evaluation(vdd, [(cases[index][0], outcome) for index, outcome in found], len(found) < len(runs))
 
 
 def wrong_text(evaluation, shown=3):

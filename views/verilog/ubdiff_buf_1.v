@@ -8,6 +8,6 @@ module ubdiff_buf_1 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (0.122229, 0.123645);
+    (A => Y) = (0.122248, 0.123659);
   endspecify
 endmodule

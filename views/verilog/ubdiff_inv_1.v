@@ -8,6 +8,6 @@ module ubdiff_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0811824, 0.0840593);
+    (A => Y) = (0.0811865, 0.0840783);
   endspecify
 endmodule

@@ -13,10 +13,10 @@ module ubdiff_phase_1 (CK, PRE, CLK, CLK_N);
   assign CLK_N = ~CK | IQ;
 
   specify
-    (CK => CLK) = (0.441971, 0.216724);
-    (PRE => CLK) = 0.30785;
-    (CK => CLK_N) = (0.429427, 0.217901);
-    (PRE => CLK_N) = 0.529697;
+    (CK => CLK) = (0.441964, 0.216724);
+    (PRE => CLK) = 0.307862;
+    (CK => CLK_N) = (0.429427, 0.217889);
+    (PRE => CLK_N) = 0.529709;
     $recrem(negedge PRE, posedge CK, 0.157031, -0.130859);
   endspecify
 endmodule

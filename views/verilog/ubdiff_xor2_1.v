@@ -15,12 +15,12 @@ module ubdiff_xor2_1 (A, A_N, B, B_N, CLK, CLK_N, BIAS, Y, Y_N);
     end
 
   specify
-    (CLK => Y) = (0.151159, 0.314999);
-    (CLK => Y_N) = (0.158545, 0.323046);
+    (CLK => Y) = (0.151185, 0.315013);
+    (CLK => Y_N) = (0.158571, 0.323069);
     $setup(negedge A, posedge CLK, -0.0773438);
-    $hold(posedge CLK, posedge A, 0.192187);
+    $hold(posedge CLK, posedge A, 0.192188);
     $setup(negedge A_N, posedge CLK, -0.0828125);
-    $hold(posedge CLK, posedge A_N, 0.192187);
+    $hold(posedge CLK, posedge A_N, 0.192188);
     $setup(negedge B, posedge CLK, -0.0773438);
     $hold(posedge CLK, posedge B, 0.227344);
     $setup(negedge B_N, posedge CLK, -0.0773438);
