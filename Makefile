@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/ubdiff.toml
 
-.PHONY: venv cells lib characterise views coverage block pytest signoff test bench clean
+.PHONY: venv cells lib characterise sidestates views coverage block pytest signoff test bench clean
 
 # The virtual environment is made and filled only for the default PYTHON.
 # Another interpreter given on the command line is used as it is.
@@ -43,6 +43,13 @@ characterise: $(SETUP)
 	$(PYTHON) -m ubdiff.characterise $(CHAR_CELLS) --corner typ
 	$(PYTHON) -m ubdiff.characterise $(CHAR_CELLS) --corner slow
 	$(PYTHON) -m ubdiff.characterise $(CHAR_CELLS) --views build/views
+	$(MAKE) --no-print-directory sidestates
+
+# signoff's side-state search misses the carry gate's slowest vector on these arcs, so every vector
+# is run at the table points that it checks
+sidestates: $(SETUP)
+	$(PYTHON) -m ubdiff.characterise.sidestates ubdiff_pg8_1 --corner typ --arc GG_N/fall/2/3 --arc PP/fall/1/2
+	$(PYTHON) -m ubdiff.characterise.sidestates ubdiff_pg8_1 --corner slow --arc GG_N/fall/1/0 --arc PP/fall/0/2
 
 # The build writes build/views only, so that signoff can compare the committed
 # views with fresh ones. This copies fresh views over the committed ones.
@@ -94,6 +101,7 @@ test: $(SETUP)
 
 bench: $(SETUP)
 	$(PYTHON) -m ubdiff.bench
+	$(PYTHON) -m ubdiff.bench --sim
 
 clean:
 	rm -rf build/

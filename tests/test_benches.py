@@ -1,5 +1,6 @@
 import math
 import tomllib
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -133,3 +134,36 @@ def test_a_short_step_without_a_wrong_case_fails(monkeypatch):
                         [dualrail.Outcome(case, delay=300e-12, high_min=0.7) for case in cases[1:]])
     with pytest.raises(cellbench.BenchError, match="at 1.0000: 3 outcomes for 4 cases"):
         cellbench.ratio_limit(None, xor2())
+
+
+# make bench rows
+
+def test_bench_environ_gives_the_corner_back(tmp_path, monkeypatch, pdk_root):
+    from ubdiff import bench, cli
+
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    for cell in ("first", "second"):
+        (extracted / f"{cell}.spice").write_text(f".subckt {cell} A\n.ends\n")
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    environ = bench.bench_environ(ngspice.SLOW, ["first", "second"], tmp_path / "bench")
+    assert ngspice.corner_from_env(environ) == ngspice.SLOW
+    assert Path(environ["SIGNOFF_NETLIST"]).read_text().count(".subckt") == 2
+    assert "mos_ss" in Path(environ["SIGNOFF_HEADER"]).read_text()
+
+
+@pytest.mark.parametrize("status, fails", [(None, False), (0, False), (1, True)])
+def test_timed_counts_processes(status, fails):
+    from ubdiff import bench
+
+    def work():
+        ngspice.started["count"] += 3
+        print("figure = 1")
+        return status
+
+    if fails:
+        with pytest.raises(SystemExit, match="status 1"):
+            bench.timed(work)
+    else:
+        processes, seconds = bench.timed(work)
+        assert processes == 3 and seconds >= 0

@@ -442,18 +442,6 @@ def test_guess_near_the_answer_takes_few_runs():
     assert guessed.runs == 2
 
 
-@pytest.mark.parametrize("threshold, value", [(0.1, None), (0.2, "own")])
-def test_screen(threshold, value):
-    # a screen at 0.15 ns stops when it works there and searches on when it fails
-    screened = search("setup", cell.SETUP_RANGE, threshold)
-    screened.guess, screened.screen = 0.15, True
-    found = cell.search_all(EchoRunner(), [screened])["setup"]
-    if value is None:
-        assert found is None and screened.runs == 1
-    else:
-        assert threshold <= found <= threshold + 1.4 / 2 ** cell.SEARCH_STEPS
-
-
 def test_judge_that_changes_twice():
     broken = search("setup", cell.SETUP_RANGE, 0.0)
     broken.judge = lambda position: position >= 0.0 or position < -0.2
@@ -466,18 +454,21 @@ def test_judge_that_changes_twice():
 CANDIDATE_BITS = [(0, 1), (1, 0), (0, 0)]
 
 
-def fake_constraints(monkeypatch, thresholds, candidates_of=None, runner=None):
+def fake_constraints(monkeypatch, thresholds, candidates_of=None, runner=None, margins=False):
     """constraints() with each run judged against a made-up threshold of (rail, kind, bits, point)."""
     target = SimpleNamespace(inputs=["A"], cell="made_up")
     monkeypatch.setattr(cell, "rails", lambda target: ["A", "A_N"])
     monkeypatch.setattr(cell, "references", lambda runner, pairs: {pair: {} for pair in pairs})
 
-    def made_up_search(runner, rail, kind, bits, clk_slew, data_slew, reference, guess=None, screen=False):
+    def made_up_search(runner, rail, kind, bits, clk_slew, data_slew, reference, guess=None):
         key = (rail, kind, bits, clk_slew, data_slew)
         threshold = thresholds(*key)
         failing, working = cell.SETUP_RANGE if kind == "setup" else cell.HOLD_RANGE
+        if margins:
+            return cell.Search(key, failing, working, lambda position: position,
+                               lambda position: position - threshold, guess)
         return cell.Search(key, failing, working, lambda position: position,
-                           lambda position: position >= threshold, guess, screen)
+                           lambda position: position >= threshold, guess)
 
     monkeypatch.setattr(cell, "constraint_search", made_up_search)
     monkeypatch.setattr(cell, "vector_text", lambda target, bits: str(bits))
@@ -501,6 +492,20 @@ def test_worst_vector_picked_wherever_it_is_screened(monkeypatch, worst):
             for column, data in enumerate(cell.CONSTRAINT_SLEWS):
                 expected = thresholds(record["pin"], record["kind"], CANDIDATE_BITS[worst], clk, data)
                 assert expected <= record["values_ns"][row][column] <= expected + 0.006
+
+
+def test_the_least_margin_is_searched_first(monkeypatch):
+    # three candidates fail at the top one's value; the one furthest out sets the value
+    vectors = [(0, 0), (0, 1), (1, 0), (1, 1)]
+    threshold = dict(zip(vectors, (0.1, 0.15, 0.3, 0.2)))
+    runner, found = fake_constraints(
+        monkeypatch, lambda rail, kind, bits, clk, data: threshold[bits] + 0.1 * clk, runner=EchoRunner(),
+        candidates_of={"A": [SimpleNamespace(bits=bits) for bits in vectors], "A_N": [SimpleNamespace(bits=(0, 0))]},
+        margins=True)
+    for record in found:
+        if record["pin"] == "A":
+            assert record["state"] == str((1, 0))
+            assert 0.3 <= record["values_ns"][0][0] <= 0.3 + 0.006
 
 
 def test_rail_without_candidates(monkeypatch):

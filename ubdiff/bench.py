@@ -1,7 +1,11 @@
-"""Routing benchmark of every drawn logic cell."""
+"""Routing benchmark of every drawn logic cell, and with --sim the simulation methods on 2 cores."""
 
+import contextlib
+import io
+import os
 import sys
 import time
+from pathlib import Path
 
 from . import cli, kit as kits, spec, templates, versions
 
@@ -17,8 +21,87 @@ def measure(kit, cell):
             str(stats["conflicts"]), f"{drawn.placement_seconds:.1f}", f"{stats['seconds']:.1f}", f"{total:.1f}"]
 
 
+# benches as signoff runs them, each on the extracted cells that it names in signoff/ubdiff.toml
+BENCHES = {"spike": ("ubdiff.sim.cellbench", ["ubdiff_xor2_1", "ubdiff_pg8_1"]),
+           "mismatch": ("ubdiff.sim.cellbench", ["ubdiff_xor2_1", "ubdiff_pg8_1"]),
+           "symmetry": ("ubdiff.sim.abcap", ["ubdiff_xor2_1", "ubdiff_pg8_1"]),
+           "vmin": ("ubdiff.sim.vmin", ["ubdiff_xor2_1", "ubdiff_pg8_1"]),
+           "phase": ("ubdiff.sim.phase", ["ubdiff_phase_1"])}
+CHARACTERISED = ["ubdiff_xor2_1", "ubdiff_pg8_1", "ubdiff_phase_1", "ubdiff_inv_1", "ubdiff_buf_1"]
+SIM_COLUMNS = ["method", "cell", "corner", "runs", "runs a process", "wall s, 2 cores"]
+
+
+def two_cores():
+    """Pins this process and its ngspice runs to the first two allowed cores."""
+    allowed = sorted(os.sched_getaffinity(0))
+    if len(allowed) < 2:
+        raise SystemExit("ubdiff.bench: --sim needs two cores")
+    os.sched_setaffinity(0, allowed[:2])
+    os.environ["UBDIFF_JOBS"] = "2"
+
+
+def timed(work):
+    """Runs work() quietly; returns its ngspice processes and wall time."""
+    from .sim import ngspice
+
+    before, start = ngspice.started["count"], time.perf_counter()
+    with contextlib.redirect_stdout(io.StringIO()):
+        status = work()
+    if status not in (None, 0):
+        raise SystemExit(f"ubdiff.bench: a run failed with status {status}")
+    return ngspice.started["count"] - before, time.perf_counter() - start
+
+
+def bench_environ(corner, cells, folder):
+    from .sim import ngspice
+
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(ngspice.header(corner))
+    netlist.write_text("".join((cli.ROOT / "build" / "extracted" / f"{cell}.spice").read_text() for cell in cells))
+    return {**os.environ, "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
+            "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_RES": corner.res,
+            "SIGNOFF_CAP": corner.cap, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(folder)}
+
+
+def simulation():
+    """Rows of every cell's characterisation and every bench at both corners."""
+    import importlib
+
+    from .characterise import __main__ as characterise
+    from .sim import ngspice
+
+    two_cores()
+    rows = []
+    for corner in ngspice.CORNERS.values():
+        for cell in CHARACTERISED:
+            folder = cli.ROOT / "build" / "bench" / "char" / corner.name / cell
+            netlist = cli.ROOT / "build" / "extracted" / f"{cell}.spice"
+            found = {}
+            processes, seconds = timed(lambda: found.update(characterise.record(cell, corner, netlist, folder)))
+            rows.append(["characterisation", cell, corner.name, str(found["runs"]),
+                         f"{found['runs'] / processes:.1f}", f"{seconds:.0f}"])
+        for name, (module, cells) in BENCHES.items():
+            environ = bench_environ(corner, cells, cli.ROOT / "build" / "bench" / name / corner.name)
+            entry = importlib.import_module(module)
+            work = (lambda: entry.main(name, environ)) if module.endswith("cellbench") else (lambda: entry.main(environ))
+            processes, seconds = timed(work)
+            rows.append([f"{name} bench", " ".join(cells), corner.name, str(processes), "1.0", f"{seconds:.0f}"])
+    return rows
+
+
+def table(columns, rows):
+    widths = [max(len(row[index]) for row in rows + [columns]) for index in range(len(columns))]
+    for row in [columns] + rows:
+        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+
+
 def main(argv=None):
     names = sys.argv[1:] if argv is None else argv
+    if names and names[0] == "--sim":
+        table(SIM_COLUMNS, simulation())
+        return 0
     versions.check()
     kit = kits.load()
     rows = []
@@ -28,9 +111,7 @@ def main(argv=None):
             continue
         rows.append(measure(kit, cell))
 
-    widths = [max(len(row[index]) for row in rows + [COLUMNS]) for index in range(len(COLUMNS))]
-    for row in [COLUMNS] + rows:
-        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    table(COLUMNS, rows)
     return 0
 
 

@@ -37,7 +37,6 @@ SETTLE = 0.5                        # an edge's crossings are looked for from th
 SETUP_RANGE = (-0.4, 1.0)           # failing end, working end
 HOLD_RANGE = (-0.3, 1.2)
 SEARCH_STEPS = 8
-SCREENED = 3                        # candidate vectors of a rail and kind that are run
 PUSH_OUT = 1.1                      # a constraint holds while the output is at most this much later
 
 
@@ -254,7 +253,6 @@ class Search:
     the working grid point next to the failing one, as a bisection from both ends would, as long as
     the verdict changes once over the range. A search from both ends only halves.
 
-    A screen stops as soon as its guess works, because then the vector cannot be the worse one.
     A late data fall can stop mattering once the stage has latched, so a setup search that still
     works at the failing end may take that end (open_end) as a safe bound.
     """
@@ -264,7 +262,6 @@ class Search:
     make: object            # position -> run
     judge: object           # table -> bool, or a margin in ns or None
     guess: float = None
-    screen: bool = False
     open_end: bool = False
     steps: int = SEARCH_STEPS
     worst_failing: int = None
@@ -290,8 +287,6 @@ class Search:
             return False
         if self.open_end and self.least_working == 0:
             return True
-        if self.screen and self.worst_failing is None:
-            return True
         return self.worst_failing is not None and self.least_working - self.worst_failing <= 1
 
     def crossing(self, first, second):
@@ -301,13 +296,16 @@ class Search:
             return None
         return first + (second - first) * (0.0 - low) / (high - low)
 
+    def index_of(self, position):
+        share = (position - self.failing) / (self.working - self.failing)
+        return min(self.size, max(0, round(share * self.size)))
+
     def next_indices(self):
         known = (self.worst_failing is not None, self.least_working is not None)
         if known == (False, False):
             if self.guess is None:
                 return [self.size, 0]
-            share = (self.guess - self.failing) / (self.working - self.failing)
-            return [min(self.size, max(0, round(share * self.size)))]
+            return [self.index_of(self.guess)]
 
         if known == (True, True):
             low, high = self.worst_failing, self.least_working
@@ -347,13 +345,10 @@ class Search:
         """verdict is the judge's answer: a bool, or a margin in ns, or None for a wrong evaluation."""
         self.runs += 1
         self.last = index
-        if isinstance(verdict, bool):
-            works = verdict
-        else:
-            works = verdict is not None and verdict >= 0
+        if not isinstance(verdict, bool):
             self.margins.pop(index, None)
             self.margins[index] = verdict
-        if works:
+        if works(verdict):
             if self.least_working is None or index < self.least_working:
                 self.least_working = index
         elif self.worst_failing is None or index > self.worst_failing:
@@ -365,14 +360,26 @@ class Search:
 
     @property
     def value(self):
-        """The working grid point next to the failing one; None for a screen that worked at its guess."""
-        if self.screen and self.worst_failing is None and not (self.open_end and self.least_working == 0):
-            return None
+        """The working grid point next to the failing one."""
         return self.position(self.least_working)
 
     @property
     def at_end(self):
         return self.least_working == 0
+
+
+def works(verdict):
+    """A judge's verdict as pass or fail: a bool, or a margin in ns, or None for a wrong evaluation."""
+    if isinstance(verdict, bool):
+        return verdict
+    return verdict is not None and verdict >= 0
+
+
+def shortfall(verdict):
+    """Sort key of a failing verdict, the worst first: a wrong evaluation, then the least margin."""
+    if verdict is None or verdict is False:
+        return -math.inf
+    return verdict
 
 
 def search_all(runner, searches):
@@ -405,7 +412,7 @@ def in_time(delay, reference, outputs):
     return all(delay(output) <= PUSH_OUT * reference[output] for output in outputs)
 
 
-def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference, guess=None, screen=False):
+def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference, guess=None):
     """Setup of a rail's fall or hold of its return against CLK rising, between 50 % points."""
     target, vdd = runner.target, runner.setup.vdd
     outputs = falling_outputs(target, bits)
@@ -424,7 +431,7 @@ def constraint_search(runner, rail, kind, bits, clk_slew, data_slew, reference, 
         return margin(lambda output: evaluation(table, output, vdd)[0], reference, outputs)
 
     failing, working = SETUP_RANGE if kind == "setup" else HOLD_RANGE
-    return Search((rail, kind, bits, clk_slew, data_slew), failing, working, make, judge, guess, screen,
+    return Search((rail, kind, bits, clk_slew, data_slew), failing, working, make, judge, guess,
                   open_end=kind == "setup")
 
 
@@ -443,12 +450,13 @@ def references(runner, pairs):
 
 
 def constraints(runner, candidates):
-    """Setup and hold of every rail from its few highest-ranked vectors.
+    """Setup and hold of every rail over every vector class in which it can matter.
 
-    candidates maps a rail to its ranked screen.Candidate list. At the first table point the first
-    rail of each kind is searched from both ends, and every other rail from that value. The next
-    candidates of each rail are screened with one run at the value found, and only a candidate that
-    fails there is searched on. The other table points take the chosen vector. The two next to the
+    candidates maps a rail to its ranked screen.Candidate list. At the first table point the top
+    candidate of each rail is searched, the first rail of each kind from both ends and every other
+    rail from that value. Every other candidate is screened with one run at the value found, and only
+    a candidate that fails there is searched on. The ranking alone misses the worst vector on the
+    carry gate, so no candidate is left out. The other table points take the chosen vector. The two next to the
     first start from the rail's first value shifted as the first rail's moved, and the far corner
     from the sum of both shifts.
     """
@@ -462,7 +470,7 @@ def constraints(runner, candidates):
         if not candidates.get(rail):
             raise CharacteriseError(f"{rail}: no vector can set its setup or hold")
         for kind in kinds:
-            tried[(rail, kind)] = [candidate.bits for candidate in candidates[rail][:SCREENED]]
+            tried[(rail, kind)] = [candidate.bits for candidate in candidates[rail]]
     reference = {}
 
     def ensure(pairs):
@@ -470,8 +478,8 @@ def constraints(runner, candidates):
         if wanted:
             reference.update(references(runner, wanted))
 
-    def search(rail, kind, bits, point, guess=None, screen=False):
-        return constraint_search(runner, rail, kind, bits, *point, reference[(bits, *point)], guess, screen)
+    def search(rail, kind, bits, point, guess=None):
+        return constraint_search(runner, rail, kind, bits, *point, reference[(bits, *point)], guess)
 
     # first point, the top candidate of every rail
     ensure([(bits[0], *first) for bits in tried.values()])
@@ -481,15 +489,31 @@ def constraints(runner, candidates):
     found.update(search_all(runner, [search(rail, kind, tried[(rail, kind)][0], first, lead_value[kind])
                                      for rail in rail_list for kind in kinds if rail != leads[kind]]))
 
-    # the next candidates screened at the top one's value
+    # every other candidate screened with one run at the top one's value; of those that fail there,
+    # the one with the least margin is searched and the rest are screened again at its value
     ensure([(bits, *first) for vectors in tried.values() for bits in vectors[1:]])
-    screens = [search(rail, kind, bits, first, found[(rail, kind, vectors[0], *first)], screen=True)
-               for (rail, kind), vectors in tried.items() for bits in vectors[1:]]
-    found.update(search_all(runner, screens))
-    chosen = {}
-    for (rail, kind), vectors in tried.items():
-        values = [(bits, found[(rail, kind, bits, *first)]) for bits in vectors]
-        chosen[(rail, kind)] = slowest([(bits, value) for bits, value in values if value is not None])
+    chosen = {key: vectors[0] for key, vectors in tried.items()}
+    bar = {key: found[(*key, vectors[0], *first)] for key, vectors in tried.items()}
+    waiting = {key: vectors[1:] for key, vectors in tried.items()}
+    while any(waiting.values()):
+        asked = [(key, bits) for key, vectors in waiting.items() for bits in vectors]
+        screens = [search(*key, bits, first, bar[key]) for key, bits in asked]
+        tables = runner.execute([screen.make(bar[key]) for screen, (key, _) in zip(screens, asked)])
+        failing = {}
+        for screen, (key, bits), table in zip(screens, asked, tables):
+            verdict = screen.judge(table)
+            if not works(verdict):
+                screen.record(screen.index_of(bar[key]), verdict)
+                failing.setdefault(key, []).append((screen, verdict))
+        searches, waiting = [], {}
+        for key, entries in failing.items():
+            worst = min(entries, key=lambda entry: shortfall(entry[1]))[0]
+            searches.append(worst)
+            waiting[key] = [entry[0].key[2] for entry in entries if entry[0] is not worst]
+        search_all(runner, searches)
+        for worst in searches:
+            bar[worst.key[:2]], chosen[worst.key[:2]] = worst.value, worst.key[2]
+            found[worst.key] = worst.value
 
     # the two points next to the first from the lead rail's shift, the far corner as if the two slews
     # added their effects

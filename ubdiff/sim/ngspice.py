@@ -4,6 +4,7 @@ import math
 import os
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +16,11 @@ DATA = "data.txt"
 
 class SimError(Exception):
     pass
+
+
+# ngspice processes started in this Python process, for the run counts of make bench
+started = {"count": 0}
+_counting = threading.Lock()
 
 
 def pdk_root():
@@ -104,6 +110,8 @@ class Run:
         data = self.folder / DATA
         if data.exists():
             data.unlink()
+        with _counting:
+            started["count"] += 1
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=self.folder, capture_output=True, text=True,
                                 env={**os.environ, "HOME": str(self.folder)})
         (self.folder / "run.log").write_text(result.stdout + result.stderr)
