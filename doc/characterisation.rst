@@ -14,7 +14,7 @@ The first two write one record a cell and corner (``build/char/CORNER/CELL.json`
 How the cell is modelled
 ------------------------
 
-A gate is written in Liberty as an ``ff`` whose ``clear`` and ``preset`` are both ``!CLK``, with ``clear_preset_var1`` and ``clear_preset_var2`` at H. ``Y`` is ``IQ`` and ``Y_N`` is ``IQN``, ``next_state`` is the function and ``clocked_on`` is ``CLK``. Both outputs are therefore high while ``CLK`` is low and take the function when it rises.
+A gate is written in Liberty as an ``ff`` whose ``clear`` and ``preset`` are both ``!CLK``, with ``clear_preset_var1`` and ``clear_preset_var2`` at H. ``Y`` is ``IQ`` and ``Y_N`` is ``IQN``, ``next_state`` is the function and ``clocked_on`` is ``CLK``. Both outputs are therefore high while ``CLK`` is low and take the function when it rises. A cell with several stages, such as the carry gate, has one ``ff`` group a stage, named after its output (``IQ_GG`` and ``IQN_GG``, ``IQ_PP`` and ``IQN_PP``), and its Verilog model one pair of outputs a stage.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,17 @@ Every edge is a straight ramp whose 20 to 80 % time is the slew. The edge that i
    * - setup and hold
      - ``CLK`` slew 20, 150 ps by data slew 20, 150 ps
 
-For each arc we first run every legal vector that makes the output fall at one table point (60 ps, 2.5 fF), take the slowest, and sweep the whole table for that vector only. Constraints are found by bisection in 8 steps over -0.4 to 1.0 ns (setup) and -0.3 to 1.2 ns (hold), between the 50 % points of the data rail and ``CLK``, with the cell at 2.5 fF. A run works when every output takes its value (the falling rail under 0.1 VDD and the other above 0.9 VDD before the inputs return, and never under 0.5 VDD) and the output is no more than 10 % later than with the rail settled early. The slowest vector of each rail and kind is picked at the first table point, and the other three points are searched for it. All searches of one step go to the pool together.
+For each arc we first run every legal vector at one table point (60 ps, 2.5 fF), one run a vector that measures both clock edges of every output falling in it, take the slowest vector of each output and edge, and sweep the whole table for that vector only.
+
+Setups and holds are found on a grid of 256 steps over -0.4 to 1.0 ns (setup) and -0.3 to 1.2 ns (hold), between the 50 % points of the data rail and ``CLK``, with the cell at 2.5 fF. A run works when every output takes its value (the falling rail under 0.1 VDD and the other above 0.9 VDD before the inputs return, and never under 0.5 VDD) and the latest output is no more than 10 % later than with the rail settled early. The margin to that bound steers each search, and every search ends on the working grid point next to a failing one, which is where a bisection from both ends of the range would end.
+
+Not every vector can set a rail's constraint. A late fall or an early return of a rail only matters in a vector where that rail's device, still on, changes which of the tree tops and VSS are joined, and vectors that leave the same devices conducting in the rail's trees act alike. ``ubdiff/characterise/screen.py`` finds these classes from the evaluation trees and ranks them by the conductance that the rail opens on the wrong side over the right side's. The XOR2 has two classes for each rail and the carry gate between 8 and 36. Then, at the first table point (20 ps on both pins):
+
+#. The top class of the first rail is searched from both ends of the range, and the top class of every other rail from that value.
+#. Every other class is screened with one run at the value found for its rail. Where some fail, the one with the least margin is searched, and the rest are screened again at its value. The ranking alone is not enough (design review L11).
+#. The other three table points take the chosen vector. The two next to the first start from the rail's first value shifted as the first rail's moved, and the far corner from the sum of both shifts.
+
+A setup that still works at the failing end of its range takes that end as a safe bound (design review L13). On the XOR2 the method gives every setup and hold that the full search over every vector gives, in about a third of its runs, which ``tests/test_characterise_crosscheck.py`` checks against the full search's result kept in ``tests/cases``.
 
 Pin capacitance is the charge that the driver gives on a fall and on a rise, over the swing, averaged (BIAS: from its running level to VDD in precharge). Leakage is the power from every source at a DC operating point in the parked state (``CLK`` low, ``CLK_N`` high, every rail high).
 
@@ -91,7 +101,7 @@ Energies are taken from VDD and BIAS, less the parked leakage over the same time
 Simulator tolerances
 --------------------
 
-A, B and the open side of the tree float during parts of a cycle and move by charges well under a femtocoulomb. ``signoff``'s own deck for the precharge arc of ``Y`` at 20 ps and 15 fF (a maximum step of 0.5 ns) gives 252 ps with its tolerances (``chgtol=1e-16``, ``trtol=0.15``) and 213 ps with ngspice's defaults, and our deck with a 50 ps maximum step gave 233 ps with the defaults. Every characterisation deck therefore sets those two tolerances, with a maximum step of 50 ps.
+A, B and the open side of the tree float during parts of a cycle and move by charges well under a femtocoulomb. ``signoff``'s own deck for the precharge arc of ``Y`` at 20 ps and 15 fF (a maximum step of 0.5 ns) gives 252 ps with its tolerances (``chgtol=1e-16``, ``trtol=0.15``) and 213 ps with ngspice's defaults, and our deck with a 50 ps maximum step gave 233 ps with the defaults. Every characterisation deck therefore sets those two tolerances, with a maximum step of 0.2 ns. Against a maximum step of 50 ps, the XOR2's record at tt moved by at most 0.16 ps in delay, 0.5 ps in transition and 1.5 % in pin capacitance, and its setups and holds did not move (both records made with the code of commit c387b1f).
 
 The precharge arc and the clock's high time
 -------------------------------------------
@@ -101,7 +111,9 @@ While ``CLK`` is high, the node under the rail that stays high (B when ``Y`` has
 How ``signoff`` checks it
 -------------------------
 
-``signoff``'s logic check drives a dual-rail gate through our own vectors (``vectors`` in ``signoff/ubdiff.toml``): precharge, ``CLK_N`` low, the inputs, ``CLK`` high, the inputs back high, ``CLK`` low (not judged, because the low rail only reaches VDD once ``CLK_N`` has cleared A and B) and ``CLK_N`` high, for every legal vector. A ``legal`` expression that names ``CLK`` and ``CLK_N`` (``CLK ^ CLK_N``, or ``!(CLK & CLK_N)``) left ``signoff`` with a single step and no sequence to judge, and without such a term it drove ``CLK`` and ``CLK_N`` high together, which the gate does not allow. With ``vectors``, ``signoff`` does not simulate setups and holds. Our own cross-check stands in for them (below). It also does not simulate the capacitance of ``CLK_N`` and BIAS, for which no input sequence of its own shows a charge.
+``signoff``'s logic check drives a dual-rail gate through our own vectors (``vectors`` in ``signoff/ubdiff.toml``): precharge, ``CLK_N`` low, the inputs, ``CLK`` high, the inputs back high, ``CLK`` low (not judged, because the low rail only reaches VDD once ``CLK_N`` has cleared A and B) and ``CLK_N`` high, for every legal vector. A ``legal`` expression that names ``CLK`` and ``CLK_N`` (``CLK ^ CLK_N``, or ``!(CLK & CLK_N)``) left ``signoff`` with a single step and no sequence to judge, and without such a term it drove ``CLK`` and ``CLK_N`` high together, which the gate does not allow. With ``vectors``, ``signoff`` does not simulate setups and holds. Our own cross-check stands in for them (below). It also does not simulate the capacitance of ``CLK_N`` and BIAS, for which no input sequence of its own shows a charge. ``python -m ubdiff.cli vectors CELL`` writes a cell's ``vectors`` entry, and a test keeps the configuration equal to it.
+
+On the 16 inputs of the carry gate, the arcs check samples the side states and misses the slowest one for the falling ``PP`` and ``GG_N`` arcs (design review L12). Those items stand as ``tool:`` rows in ``signoff/pending``, and ``make sidestates``, part of ``make characterise``, runs every vector in which the output falls at the table points that ``signoff`` checks. It requires the table's delay and transition to be those of the slowest vector within 5 % or 2 ps.
 
 Results
 -------
@@ -153,4 +165,4 @@ Open points
 -----------
 
 - The Liberty's energies leave out the current that flows while ``CLK`` stays high after the first 2.5 ns, which grows with the clock's high time as the precharge delay does.
-- The carry gate will not fit with this method. Its 81 vectors and two stages give 324 runs to pick the delay arcs' vectors, 128 for the tables and 324 references, and the constraint search of its 16 rails runs over every vector in which a rail falls (648 rail and vector pairs, two kinds, ten runs each), about 14,700 runs a corner. At the XOR2's 0.42 s a run, scaled by 2.5 for a cell of about 2.5 times the devices, that is about 2 hours a corner on 2 cores. Its issue needs a cheaper pick of the slowest vector for the constraints (one run a vector at a fixed offset, then bisection for the worst few) before the cell is characterised in CI.
+- Only the first table point picks the vector of a constraint. Another vector can be worse at the other three points.

@@ -224,10 +224,10 @@ These cases came out of the characterisation of ``ubdiff_xor2_1`` (characterisat
      - The logic check runs on our own vectors in the phase generator's clock order. ``signoff`` then does not simulate setups and holds, so our own cross-check of a setup found by bisection stands in.
      - ``signoff``'s logic check, and ``tests/test_characterise_crosscheck.py``.
    * - L10
-     - The characterisation method does not fit the carry gate. About 14,700 runs a corner, some 2 hours a corner on 2 cores, most of them in the constraint search over every vector in which a rail falls.
+     - The characterisation method did not fit the carry gate. The full constraint search over every vector in which a rail falls needs about 14,700 runs a corner, some 2 hours a corner on 2 cores.
      - high
-     - None yet. The carry gate's issue brings a cheaper pick of the slowest vector for its constraints before the cell is characterised in CI.
-     - The run counts and times in the characterisation document.
+     - The screened method (characterisation document, "Runs"): the vectors in which a rail's late fall or early return can change which side of a stage conducts, found from the trees and merged into classes, the top class searched from a guess, every other class screened with one run at that value, and the other table points searched from predicted values on the same grid. Its run counts, in the characterisation document, are well above the few hundred a corner that the plan aimed at.
+     - ``tests/test_characterise_crosscheck.py::test_screened_constraints_against_the_full_search`` (the XOR2 against the full search, every value equal), the search tests in ``tests/test_characterise.py`` and ``tests/test_screen.py``, and ``signoff``'s logic, liberty and arcs checks of ``ubdiff_pg8_1`` in CI.
 
 Found in the symmetry work
 --------------------------
@@ -390,3 +390,38 @@ The dense columns (plan, Template, "Device columns") were built on the branch ``
      - high
      - Open. A cell of several slices routes without mirror regions, as before, and ``ab_cap_match`` stays pending on the carry gate. A fix needs more room above the stages (the pins of the outputs and clocks inside the region, on the axis or as image pairs, or a second free row in the upper half), which changes the frame and is reviewed before it is built.
      - ``probes/region_pg8.py SPARE``, which builds the carry gate with a region in each slice and SPARE more sites in each tree, and prints the negotiation's end.
+
+
+Found in the verification budget work
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D3
+     - The budget could not be met by the plan's methods, and one of them rests on a wrong premise. ngspice's start-up with the kit's OSDI models takes 0.01 s. The 0.10 to 0.12 s that every deck pays is the reading of the MOS corner library, and ngspice reads it again for every deck sourced in one session, so one process for a batch of decks saves nothing (16 carry-gate decks took 9.4 to 9.8 s one process a run and 9.4 to 10.1 s as one batch on one core).
+     - high
+     - The batch was built, gave bit-identical tables, and was not adopted. It is kept as ``probes/batch_decks.patch``. What cut the time instead: characterisation decks at a largest step of 0.2 ns (characterisation document, "Simulator tolerances"), the screened constraint method (row L10), and the mismatch search running the slowest vectors first and stopping at the first failing batch. The characterisation document gives the measured budget.
+     - ``probes/ngspice_startup.py`` for the start-up figures, ``make bench`` rows for each method, and the CI step times in the closing note of the issue.
+   * - L11
+     - A ranking of the classes by the wrong side's conductance over the right side's misses the worst vector. With only the three highest-ranked classes of each rail and kind run, 32 of the carry gate's other classes were worse at typ, some by far: the setup of ``G3_N`` came out at -400 ps (the end of the range) against -105 ps, and the hold of ``P3`` at 280 against 350 ps, which is not on the safe side.
+     - high
+     - Every class is screened. A class that fails at the value found is not searched at once, because most of the failures share one worst class; the one with the least margin is searched, and the others are screened again at its value.
+     - ``probes/screen_all.py ubdiff_pg8_1 typ`` on a record of commit c387b1f (the ranked method), which printed the 32 classes, and ``tests/test_characterise.py::test_the_least_margin_is_searched_first``.
+   * - L12
+     - ``signoff``'s arcs check holds each delay to the slowest side state that it finds, and on the 16-input carry gate its search misses the slowest one. It held the ``PP`` fall table (397.9 ps at tt, 60 ps and 6 fF, P3..P0 = 1110) to 293 ps, the delay of P3..P0 = 1000, and the ``GG_N`` fall table the same way. Our own deck with the benches' BIAS fixture instead of a source gives 397.8 ps for the same vector.
+     - medium
+     - The four items stand in ``signoff/pending`` as ``tool:`` rows. ``make sidestates`` runs every vector in which the output falls at the points that ``signoff`` checks and requires the table to be the slowest within 5 % or 2 ps.
+     - ``make sidestates`` in every CI run, and ``tests/test_sidestates.py``.
+   * - L13
+     - A late fall of ``G3_N`` can stop mattering once the GG stage has latched, so its setup search in the vector chosen first still worked at the failing end of the range (-0.4 ns) and had no value.
+     - low
+     - A setup search that works at its failing end takes that end as a safe bound, and the characteriser prints it. A hold search that works at its failing end is still an error. The carry gate's final ``G3_N`` setup comes from a worse class at -105 ps, so no table holds the range end today.
+     - ``tests/test_characterise.py::test_setup_that_works_at_the_failing_end``.
+
