@@ -324,15 +324,15 @@ class Grid:
         _, column, row = node
         return row < frame.HALF and region.left - margin <= self.xs[column] <= region.right + margin
 
-    def region_of(self, element, margin=0):
+    def region_of(self, element):
         """The region that holds every node of an element, or None."""
         nodes = [node for node in element_ends(element) if node is not None]
         for index in range(len(self.regions)):
-            if all(self.node_inside(node, index, margin) for node in nodes):
+            if all(self.node_inside(node, index) for node in nodes):
                 return index
         return None
 
-    def exit_region(self, element, margin=0):
+    def exit_region(self, element):
         """The region that a wire leaves, upward over the VDD rail on Metal2 or across a side, or None."""
         kind, column, row = element
         if kind == "v2" and row == frame.HALF - 1:
@@ -342,7 +342,7 @@ class Grid:
         else:
             return None
         for index in range(len(self.regions)):
-            within = [self.node_inside(node, index, margin) for node in inside]
+            within = [self.node_inside(node, index) for node in inside]
             if kind[0] == "v" and within[0] or kind[0] == "h" and within[0] != within[1]:
                 return index
         return None

@@ -99,13 +99,14 @@ def groups(grid):
         done.update(group)
         result.append(group)
 
-    def weight(group):
-        net = group[0]
-        places = [place for terminal in grid.terminals[net] for place in terminal.entries]
-        columns = [column for column, _ in places] or [0]
-        return (-(len(grid.terminals[net]) + (net in grid.ports)) * (max(columns) - min(columns) + 1), group)
+    return sorted(result, key=lambda group: (spread(grid, group[0]), group))
 
-    return sorted(result, key=weight)
+
+def spread(grid, net):
+    """Sort key that puts nets with many terminals over a wide span first."""
+    places = [place for terminal in grid.terminals[net] for place in terminal.entries]
+    columns = [column for column, _ in places] or [0]
+    return -(len(grid.terminals[net]) + (net in grid.ports)) * (max(columns) - min(columns) + 1)
 
 
 def mirror_usable(grid, net, other):
@@ -145,13 +146,12 @@ def whole_steps(grid):
 class Step:
     """One search of a round: a net or a part of it, and its image for the mirror net where it has one."""
 
-    def __init__(self, key, net, usable, targets=None, images=None, region=None):
+    def __init__(self, key, net, usable, targets=None, images=None):
         self.key = key
         self.net = net
         self.usable = usable
         self.targets = targets        # None: the grid's own targets of the net, or a function of the parts so far
         self.images = images or {}    # net -> (image net, axis)
-        self.region = region
 
 
 def negotiate(grid, rounds=ROUNDS):
@@ -242,8 +242,9 @@ def region_steps(grid):
     In each region the left part of every net that has terminals left of the axis is routed, and its image
     becomes the right part of the mirror net (of the net itself where it is self-symmetric, whose part also
     reaches the axis to join its image). A part leaves the region, upward over the VDD rail or across a
-    side, where its net goes on outside. Outside, each net joins its exits,
-    its other terminals and its pin, and a net without a region keeps out of every region and its band."""
+    side, where its net goes on outside. Outside, each net joins its exits, its other terminals and its pin,
+    and a net without a region keeps out of every region and its band.
+    """
     plan = grid.region_plan()
     steps = []
     for index, region in enumerate(grid.regions):
@@ -258,14 +259,9 @@ def region_steps(grid):
                 targets.append(grid.axis_entries(index, usable))
             if net in plan.leaves:
                 targets.append(grid.exit_entries(index, usable, sideways=net in plan.shared))
-            steps.append(Step(("left", index, net), net, usable, targets, {image: (image, region.axis)}, index))
+            steps.append(Step(("left", index, net), net, usable, targets, {image: (image, region.axis)}))
 
-    def weight(net):
-        places = [place for terminal in grid.terminals[net] for place in terminal.entries]
-        columns = [column for column, _ in places] or [0]
-        return (-(len(grid.terminals[net]) + (net in grid.ports)) * (max(columns) - min(columns) + 1), net)
-
-    order = sorted(plan.leaves | (set(grid.nets) - set(grid.region_nets)), key=weight)
+    order = sorted(plan.leaves | (set(grid.nets) - set(grid.region_nets)), key=lambda net: (spread(grid, net), net))
     for net in order:
         usable = grid.outside_usable(net)
 
@@ -287,5 +283,3 @@ def region_steps(grid):
 
         steps.append(Step(("out", net), net, usable, targets))
     return steps
-
-# selection

@@ -29,7 +29,7 @@ make test    # pytest, then make lib, make block and signoff run
 
 Both commands set up Python themselves. On a fresh clone they create a virtual environment in `build/venv` with `python3 -m venv` and install ubdiff there with its packages, and they install again whenever `pyproject.toml` is newer than the last install. `make venv` does only this step. An interpreter given as `make lib PYTHON=...` is used as it is, and no virtual environment is made for it.
 
-`make lib` is the main job. It writes `build/views/` and `build/gds/`, then runs `signoff extract`, which writes `build/extracted/` and checks each layout against its committed CDL, and then characterises the drawn logic cells on those netlists (`make characterise`), which writes their Liberty and Verilog views into `build/views/`. The committed views in `views/` are never written by the build, so that `signoff`'s rebuilt check compares them with fresh ones. After a change that is meant to alter a view, `make views` copies the fresh CDL and LEF into `views/`, extracts, characterises and copies the fresh Liberty and Verilog into `views/` for the commit. `make block` places and routes the coverage block, which holds every row cell, with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) on a platform that it writes from our views under `build/platform/ubdiff`, and copies the final database, GDS and a picture (`coverage.png`) to `build/block` (see the routed block document). `make test` prints the wall time of each step and fails when any step fails. `make bench` runs `ubdiff.bench`, which is not part of `make test`. `make clean` removes `build/`, the virtual environment included. CI runs `.ci/run`, which checks the machine's tools, sets `PDK_ROOT` to `/opt/pdk` when it is unset, runs `make venv` and `make test`, and prints the time of each step and the open items.
+`make lib` is the main job. It writes `build/views/` and `build/gds/`, then runs `signoff extract`, which writes `build/extracted/` and checks each layout against its committed CDL, and then characterises the drawn logic cells on those netlists (`make characterise`), which writes their Liberty and Verilog views into `build/views/` and runs every side state of the carry gate's arcs that `signoff` samples too thinly (`make sidestates`, see the characterisation document). The committed views in `views/` are never written by the build, so that `signoff`'s rebuilt check compares them with fresh ones. After a change that is meant to alter a view, `make views` copies the fresh CDL and LEF into `views/`, extracts, characterises and copies the fresh Liberty and Verilog into `views/` for the commit. `make block` places and routes the coverage block, which holds every row cell, with OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) on a platform that it writes from our views under `build/platform/ubdiff`, and copies the final database, GDS and a picture (`coverage.png`) to `build/block` (see the routed block document). `make test` prints the wall time of each step and fails when any step fails. `make bench` runs `ubdiff.bench`, which is not part of `make test`: the routing of every drawn cell, and then each cell's characterisation and each bench at both corners pinned to 2 cores, with its runs, runs a process and wall time. `make clean` removes `build/`, the virtual environment included. CI runs `.ci/run`, which checks the machine's tools, sets `PDK_ROOT` to `/opt/pdk` when it is unset, runs `make venv` and `make test`, and prints the time of each step and the open items.
 
 On a 2-core machine `make lib` takes about 7 minutes from a fresh clone and the whole `.ci/run` about 42 minutes (a clean-clone CI run at commit f13d391 with `taskset -c 0,1` and an empty HOME, whose `lib` step took 391 s).
 
@@ -105,11 +105,11 @@ In a flipped row BIAS lands at y = 5.46 um, which is the same track for every ce
 | `signoff/` | `ubdiff.toml`, the locked `ubdiff.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/` (our own inputs) and `faults/` (planted test bugs as patches); files taken from elsewhere will go in `fixtures/` |
 | `doc/` | design documents, results and datasheets |
-| `probes/` | probes that the design review cites, and the dense columns kept as a patch |
+| `probes/` | probes that the design review cites, and the dense columns and the batch of decks kept as patches |
 | `.ci/run` | the CI entry point |
 
 GDS, extraction output, waveforms and routed results are built in `build/` and never committed.
 
 ## Status
 
-These cells are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks: the tap and fill cells, `ubdiff_xor2_1`, `ubdiff_pg8_1`, `ubdiff_phase_1`, `ubdiff_inv_1` and `ubdiff_buf_1`. All but the carry gate `ubdiff_pg8_1` are characterised at both corners, and their Liberty and Verilog views pass the logic, liberty and arcs checks. The coverage block, which holds every row cell in R0 and MX rows, is placed and routed in every CI run and passes the routed check. `ubdiff_and2_1` is described and has its CDL, but it is not drawn yet. The design documents in `doc/` give the figures, and `signoff/pending` lists every row, cell, bench, fault and study that is open, with its reason. CI prints that list at the end of every run.
+These cells are drawn by the build and pass `signoff`'s DRC, LVS, extraction, LEF, originality and abutment checks: the tap and fill cells, `ubdiff_xor2_1`, `ubdiff_pg8_1`, `ubdiff_phase_1`, `ubdiff_inv_1` and `ubdiff_buf_1`. All of them but the tap and fill cells are characterised at both corners, and their Liberty and Verilog views pass the logic, liberty and arcs checks, except four arcs of the carry gate where `signoff`'s side-state search misses the slowest vector and our own check stands in. The coverage block, which holds every row cell in R0 and MX rows, is placed and routed in every CI run and passes the routed check. `ubdiff_and2_1` is described and has its CDL, but it is not drawn yet. The design documents in `doc/` give the figures, and `signoff/pending` lists every row, cell, bench, fault and study that is open, with its reason. CI prints that list at the end of every run.
