@@ -96,18 +96,21 @@ def test_yosys_reads(record, tmp_path):
     assert "Imported 1 cell types" in result.stdout
 
 
-def test_opensta_reads(record, tmp_path):
+@pytest.mark.parametrize("stages", [1, 2])
+def test_opensta_reads(record, tmp_path, stages):
+    if stages == 2:
+        record = two_stage(record)
     (tmp_path / "ubdiff_typ.lib").write_text(liberty.library([record], "typ"))
-    (tmp_path / "read.tcl").write_text("read_liberty ubdiff_typ.lib\nreport_lib_cell ubdiff_typ/ubdiff_xor2_1\n")
+    (tmp_path / "read.tcl").write_text(f"read_liberty ubdiff_typ.lib\nreport_lib_cell ubdiff_typ/{record['cell']}\n")
     result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=tmp_path,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
 
-    # both precharge arcs must survive the reader
-    assert output.count("Reg Set/Clr") == 2, output
-    assert output.count("Reg Clk to Q") == 2, output
+    # both precharge arcs of every stage must survive the reader
+    assert output.count("Reg Set/Clr") == 2 * stages, output
+    assert output.count("Reg Clk to Q") == 2 * stages, output
 
 
 # input pin energy
@@ -184,15 +187,3 @@ def test_two_stages_on_one_output(record):
     broken["stages"][1]["output"] = "Y"
     with pytest.raises(ValueError, match="same output"):
         liberty.library([broken], "typ")
-
-
-def test_opensta_reads_two_stages(record, tmp_path):
-    (tmp_path / "ubdiff_typ.lib").write_text(liberty.library([two_stage(record)], "typ"))
-    (tmp_path / "read.tcl").write_text("read_liberty ubdiff_typ.lib\nreport_lib_cell ubdiff_typ/ubdiff_two_1\n")
-    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=tmp_path,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output, output
-    assert output.count("Reg Set/Clr") == 4, output
-    assert output.count("Reg Clk to Q") == 4, output

@@ -21,7 +21,7 @@ def device(name, gate, drain, source):
     return logic.Device(name, gate, drain, source)
 
 
-# conductance by hand: units in series halve, in parallel add
+# conductance of small networks: units in series halve, in parallel add
 @pytest.mark.parametrize("devices, expected", [
     ([device("m0", "a", "top", "n0"), device("m1", "b", "n0", "VSS")], 0.5),
     ([device("m0", "a", "top", "VSS"), device("m1", "b", "top", "VSS")], 2.0),
@@ -33,7 +33,7 @@ def test_conductance(devices, expected):
     assert screen.conductance(devices, values, "top", {"VSS"}) == pytest.approx(expected, abs=1e-9)
 
 
-# AND2 by hand: A's late fall only matters with B high, and A_N's only with B high too, where A_N alone
+# AND2 from its trees: A's late fall only matters with B high, and A_N's only with B high too, where A_N alone
 # would pull the false top down; with B low the false top is down already
 @pytest.mark.parametrize("rail, vectors", [
     ("A", [(0, 1)]), ("A_N", [(1, 1)]), ("B", [(0, 0), (1, 0)]), ("B_N", [(0, 1), (1, 1)]),

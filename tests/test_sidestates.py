@@ -15,7 +15,7 @@ MEASURED = [("P=0001", 0.293, 0.341), ("P=0111", 0.398, 0.4915), ("P=0011", 0.35
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_slowest_in_either_order(order):
-    assert sidestates.slowest(MEASURED[::order])[0] == "P=0111"
+    assert "(P=0111)" in sidestates.compare(record(0.398, 0.4915), "PP", "fall", (1, 1), MEASURED[::order])[1][0]
 
 
 @pytest.mark.parametrize("delay, passed", [(0.398 * 1.049, True), (0.398 * 1.051, False),

@@ -26,17 +26,6 @@ def close(table_ns, simulated_ns):
     return abs(table_ns - simulated_ns) <= max(FLOOR_NS, TOLERANCE * abs(simulated_ns))
 
 
-def slowest(measured):
-    """(vector, delay, transition) with the largest delay; the first of equal ones."""
-    if not measured:
-        raise SideStateError("no vector to compare")
-    best = measured[0]
-    for entry in measured[1:]:
-        if entry[1] > best[1]:
-            best = entry
-    return best
-
-
 def compare(record, output, edge, point, measured):
     """Report lines and whether the table entry matches the slowest measured vector."""
     arcs = [arc for arc in record["arcs"] if arc["output"] == output and arc["edge"] == edge]
@@ -44,7 +33,9 @@ def compare(record, output, edge, point, measured):
         raise SideStateError(f"{record['cell']}: {len(arcs)} arcs for {output} {edge}")
     row, column = point
     delay, transition = arcs[0]["delay_ns"][row][column], arcs[0]["transition_ns"][row][column]
-    bits, worst_delay, worst_transition = slowest(measured)
+    if not measured:
+        raise SideStateError("no vector to compare")
+    bits, worst_delay, worst_transition = cell.slowest([(entry, entry[1]) for entry in measured])
     passed = close(delay, worst_delay) and close(transition, worst_transition)
     lines = [f"{record['cell']} {record['corner']} {output} {edge} at {record['slews_ns'][row]:g} ns, "
              f"{record['loads_pf'][column]:g} pF over {len(measured)} vectors: table {delay * 1e3:.1f} / "
