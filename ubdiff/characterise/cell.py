@@ -248,7 +248,7 @@ class Search:
     Index 0 is the failing end and the last index the working end. Without a guess both ends run
     first. With one the search starts there and steps towards the end it has not met yet. A judge
     may give a margin (ns of output delay to spare, negative when late, None when the cell evaluates
-    the wrong way) instead of a plain verdict, and the search then aims each step where the last two
+    the wrong way) instead of a plain verdict, and a search from a guess then aims its steps where the
     margins cross zero. Bracketing and halving fall back on bisection, so the search always ends on
     the working grid point next to the failing one, as a bisection from both ends would, as long as
     the verdict changes once over the range. A search from both ends only halves.
@@ -363,10 +363,6 @@ class Search:
         """The working grid point next to the failing one."""
         return self.position(self.least_working)
 
-    @property
-    def at_end(self):
-        return self.least_working == 0
-
 
 def works(verdict):
     """A judge's verdict as pass or fail: a bool, or a margin in ns, or None for a wrong evaluation."""
@@ -454,11 +450,11 @@ def constraints(runner, candidates):
 
     candidates maps a rail to its ranked screen.Candidate list. At the first table point the top
     candidate of each rail is searched, the first rail of each kind from both ends and every other
-    rail from that value. Every other candidate is screened with one run at the value found, and only
-    a candidate that fails there is searched on. The ranking alone misses the worst vector on the
-    carry gate, so no candidate is left out. The other table points take the chosen vector. The two next to the
-    first start from the rail's first value shifted as the first rail's moved, and the far corner
-    from the sum of both shifts.
+    rail from that value. Every other candidate is screened with one run at the value found, and of
+    those that fail there the one with the least margin is searched on, until none fails. The ranking
+    alone misses the worst vector on the carry gate, so no candidate is left out. The other table
+    points take the chosen vector. The two next to the first start from the rail's first value
+    shifted as the first rail's moved, and the far corner from the sum of both shifts.
     """
     target = runner.target
     rail_list = rails(target)
