@@ -152,8 +152,8 @@ def test_bench_environ_gives_the_corner_back(tmp_path, monkeypatch, pdk_root):
     assert "mos_ss" in Path(environ["SIGNOFF_HEADER"]).read_text()
 
 
-@pytest.mark.parametrize("status, fails", [(None, False), (0, False), (1, True)])
-def test_timed_counts_processes(status, fails):
+@pytest.mark.parametrize("status, code", [(None, 0), (0, 0), (1, 1)])
+def test_timed_counts_processes(status, code):
     from ubdiff import bench
 
     def work():
@@ -161,9 +161,5 @@ def test_timed_counts_processes(status, fails):
         print("figure = 1")
         return status
 
-    if fails:
-        with pytest.raises(SystemExit, match="status 1"):
-            bench.timed(work)
-    else:
-        processes, seconds = bench.timed(work)
-        assert processes == 3 and seconds >= 0
+    processes, seconds, returned = bench.timed(work)
+    assert processes == 3 and seconds >= 0 and returned == code

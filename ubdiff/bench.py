@@ -28,7 +28,7 @@ BENCHES = {"spike": ("ubdiff.sim.cellbench", ["ubdiff_xor2_1", "ubdiff_pg8_1"]),
            "vmin": ("ubdiff.sim.vmin", ["ubdiff_xor2_1", "ubdiff_pg8_1"]),
            "phase": ("ubdiff.sim.phase", ["ubdiff_phase_1"])}
 CHARACTERISED = ["ubdiff_xor2_1", "ubdiff_pg8_1", "ubdiff_phase_1", "ubdiff_inv_1", "ubdiff_buf_1"]
-SIM_COLUMNS = ["method", "cell", "corner", "runs", "runs a process", "wall s, 2 cores"]
+SIM_COLUMNS = ["method", "cell", "corner", "runs", "runs a process", "wall s, 2 cores", "exit"]
 
 
 def two_cores():
@@ -41,15 +41,16 @@ def two_cores():
 
 
 def timed(work):
-    """Runs work() quietly; returns its ngspice processes and wall time."""
+    """Runs work() quietly; returns its ngspice processes, wall time and exit status.
+
+    A bench that fails (the carry gate's lowest supply at ss, say) still gets its row, with its status.
+    """
     from .sim import ngspice
 
     before, start = ngspice.started["count"], time.perf_counter()
-    with contextlib.redirect_stdout(io.StringIO()):
+    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
         status = work()
-    if status not in (None, 0):
-        raise SystemExit(f"ubdiff.bench: a run failed with status {status}")
-    return ngspice.started["count"] - before, time.perf_counter() - start
+    return ngspice.started["count"] - before, time.perf_counter() - start, status or 0
 
 
 def bench_environ(corner, cells, folder):
@@ -79,15 +80,19 @@ def simulation():
             folder = cli.ROOT / "build" / "bench" / "char" / corner.name / cell
             netlist = cli.ROOT / "build" / "extracted" / f"{cell}.spice"
             found = {}
-            processes, seconds = timed(lambda: found.update(characterise.record(cell, corner, netlist, folder)))
+            processes, seconds, status = timed(lambda: found.update(characterise.record(cell, corner, netlist,
+                                                                                       folder)))
             rows.append(["characterisation", cell, corner.name, str(found["runs"]),
-                         f"{found['runs'] / processes:.1f}", f"{seconds:.0f}"])
+                         f"{found['runs'] / processes:.1f}", f"{seconds:.0f}", str(status)])
+            print("  ".join(rows[-1]), file=sys.stderr, flush=True)
         for name, (module, cells) in BENCHES.items():
             environ = bench_environ(corner, cells, cli.ROOT / "build" / "bench" / name / corner.name)
             entry = importlib.import_module(module)
             work = (lambda: entry.main(name, environ)) if module.endswith("cellbench") else (lambda: entry.main(environ))
-            processes, seconds = timed(work)
-            rows.append([f"{name} bench", " ".join(cells), corner.name, str(processes), "1.0", f"{seconds:.0f}"])
+            processes, seconds, status = timed(work)
+            rows.append([f"{name} bench", " ".join(cells), corner.name, str(processes), "1.0", f"{seconds:.0f}",
+                         str(status)])
+            print("  ".join(rows[-1]), file=sys.stderr, flush=True)
     return rows
 
 
