@@ -40,7 +40,7 @@ Coverage block
 
 ``block/coverage`` holds the generated netlist, constraints, placement and ORFS configuration, each naming its generator in its first line. ``tests/test_block.py`` compares them with a fresh generation. Every logic row cell is placed twice, once in an R0 row and once in an MX row, and the tap and fill cells come in through the flow. Every input comes from a top-level pin and every output goes to one. ``CLK``, ``CLK_N`` and BIAS come from their own pins and reach all four dual-rail gates, across rows and past the cells that have no BIAS.
 
-The phases and BIAS are marked dont-touch, so no clock tree, buffer or repair touches them, and ``make block`` checks after routing that these three nets join the same pins as in the netlist. The coverage instances are marked dont-touch too, after their supply pins are joined, because the floorplan's timing repair removed the two buffers.
+The phases and BIAS are marked dont-touch, so no clock tree, buffer or repair touches them, and ``make block`` checks after routing that these three nets join the same pins as in the netlist. The coverage instances are marked dont-touch too, after their supply pins are joined, because the floorplan's timing repair removed the two buffers. The rails of every dual-rail output are marked dont-touch as well, because a pair's rails must stay matched and because OpenROAD's ``repair_design`` spun for three minutes and then crashed (signal 11) on the carry gate's output nets, whose evaluation slews run past the library's largest transition (design review L14).
 
 What the flow refused
 ---------------------

@@ -118,43 +118,70 @@ On the 16 inputs of the carry gate, the arcs check samples the side states and m
 Results
 -------
 
-The figures below are from ``make characterise`` at commit d689b2c on this machine (8 cores, ``UBDIFF_JOBS`` unset). The XOR2 was rebuilt with its mirror region at commit a9cebd0, which changed its wiring, and ``views/lib`` now holds the Liberty of that rebuild, whose figures are not tabled here. The delays, constraints, capacitances and leakage are the same as at commit b8ffc5b, which had no energies and 496 runs a corner.
+The figures below come from the records of the clean-clone CI run at commit f71c1a0, on 2 cores beside another 2-core job on the same machine. The delays are at 60 ps and 2.5 fF for the slowest vector, the setups and holds at 20 ps on both pins for the worst rail, and the energy is that of a fall and a rise of the first output at 20 ps and 15 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - typ
-     - slow
+     - XOR2 typ
+     - XOR2 slow
+     - carry gate typ
+     - carry gate slow
    * - runs
-     - 500
-     - 500
-   * - wall time, 8 workers
-     - 26 s
-     - 26 s
-   * - ``Y`` fall at 60 ps, 2.5 fF (A=0 B=0)
-     - 307 ps
+     - 245
+     - 253
+     - 1,810
+     - 1,839
+   * - wall time, 2 cores
+     - 42 s
+     - 43 s
+     - 484 s
+     - 470 s
+   * - evaluation (``Y_N``, ``GG``)
+     - 323 ps
+     - 567 ps
      - 538 ps
-   * - ``Y`` rise at 60 ps, 2.5 fF (A=1 B=1)
-     - 140 ps
-     - 172 ps
-   * - setup of A, 20 ps and 20 ps
-     - -77 ps
-     - -121 ps
-   * - hold of A, 20 ps and 20 ps
-     - 186 ps
-     - 339 ps
-   * - capacitance of A, B, ``CLK``
-     - 0.85, 2.22, 4.68 fF
-     - 0.82, 2.16, 4.45 fF
+     - 964 ps
+   * - precharge (``Y_N``, ``GG``)
+     - 159 ps
+     - 196 ps
+     - 183 ps
+     - 210 ps
+   * - worst setup
+     - -77 ps (A)
+     - -127 ps (A)
+     - -61 ps (P0)
+     - -94 ps (P0)
+   * - worst hold
+     - 263 ps (B_N)
+     - 497 ps (B_N)
+     - 409 ps (G3)
+     - 807 ps (P2)
+   * - capacitance of ``CLK``
+     - 5.40 fF
+     - 5.12 fF
+     - 12.6 fF
+     - 12.3 fF
    * - parked leakage
      - 0.22 nW
      - 0.26 nW
-   * - energy of a cycle of ``Y``, 20 ps, 15 fF
-     - 61.1 fJ
-     - 42.1 fJ
+     - 0.54 nW
+     - 0.54 nW
+   * - energy of a cycle (``Y``, ``GG``)
+     - 62.4 fJ
+     - 42.9 fJ
+     - 133.6 fJ
+     - 85.1 fJ
 
-With 2 workers, as on a 2-core CI machine, the slow corner at commit b8ffc5b (496 runs) took 113 s of wall time and 210 s of CPU, about 0.42 s of one core a run, and gave the same record figure for figure as the run with 8 workers. Both corners of the XOR2 therefore take about 4 minutes on 2 cores.
+Of the carry gate's runs at typ, 81 are probes, 128 table runs, 129 references, 1,436 setup and hold runs and 36 capacitance, energy and leakage runs.
+
+Budget
+------
+
+Every run is one ngspice process, and a run costs 0.50 s of one core on the carry gate at either corner (20 setup decks at commit c387b1f, 2 workers on 2 free cores). ngspice's own start-up is 0.01 s of it and the reading of the model library 0.10 to 0.12 s (design review D3). ``make bench`` prints the runs and wall time of each cell's characterisation and of each bench at both corners on 2 cores. Its run at commit c42670a, beside a CI run on two other cores, gave:
+
+BENCH_TABLE
 
 Cross-checks
 ------------

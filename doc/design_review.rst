@@ -424,4 +424,8 @@ Found in the verification budget work
      - low
      - A setup search that works at its failing end takes that end as a safe bound, and the characteriser prints it. A hold search that works at its failing end is still an error. The carry gate's final ``G3_N`` setup comes from a worse class at -105 ps, so no table holds the range end today.
      - ``tests/test_characterise.py::test_setup_that_works_at_the_failing_end``.
-
+   * - L14
+     - The evaluation slews of the dual-rail outputs run past the library's largest transition of 0.4 ns, which is also the top of every table's slew index. In the records of the clean-clone CI run at commit f71c1a0, the XOR2's falling outputs take 284 to 530 ps at tt and 525 to 971 ps at ss (20 to 80 %), and the carry gate's 306 to 754 ps at tt and 724 to 1,490 ps at ss. A cell driven by such an output is timed beyond its tables. With the carry gate in the Liberty, OpenROAD's ``repair_design`` in the coverage block spun for three minutes and then crashed with signal 11. The same run with the carry gate's transition tables divided by three, or with its output nets marked dont-touch, ends at once.
+     - high
+     - The coverage block marks the dual-rail outputs dont-touch (routed block document). The slow edge itself is open. It comes from the output stage's regeneration, and a fix (a stronger T3 and T4, or an output inverter) changes the stage, so it is reviewed and rerun through the sizing study before it is built. No ``signoff`` item fails on it today, so it has no row in ``signoff/pending``.
+     - ``tests/test_block.py::test_dual_rail_outputs_are_left_alone``, ``make block`` in every CI run, and the transition tables in the Liberty.

@@ -137,3 +137,11 @@ def test_the_kits_latch_up_distance(pdk_root, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk_root))
     from ubdiff import kit
     assert block.latch_up_reach(kit.load()) < kit.load().rule("LU_a")
+
+
+def test_dual_rail_outputs_are_left_alone(coverage):
+    # the resizer keeps off the dual-rail rails, while the static outputs stay open to it
+    kept = [line for line in coverage["ubdiff_coverage.sdc"].splitlines() if line.startswith("set_dont_touch")]
+    rails = kept[1].split("{")[1].rstrip("}]").split()
+    assert {"xor20_y", "xor21_y_n", "pg80_gg_n", "pg81_pp"} <= set(rails)
+    assert not any(net.startswith(("inv", "buf", "phase")) for net in rails)
