@@ -179,9 +179,77 @@ Of the carry gate's runs at typ, 81 are probes, 128 table runs, 129 references, 
 Budget
 ------
 
-Every run is one ngspice process, and a run costs 0.50 s of one core on the carry gate at either corner (20 setup decks at commit c387b1f, 2 workers on 2 free cores). ngspice's own start-up is 0.01 s of it and the reading of the model library 0.10 to 0.12 s (design review D3). ``make bench`` prints the runs and wall time of each cell's characterisation and of each bench at both corners on 2 cores. Its run at commit c42670a, beside a CI run on two other cores, gave:
+Every run is one ngspice process, and a run costs 0.50 s of one core on the carry gate at either corner (20 setup decks at commit c387b1f, 2 workers on 2 free cores), of which ngspice's start-up and model reading are a fifth (design review D3). ``make bench`` prints the runs and wall time of each cell's characterisation and of each bench at both corners on 2 cores. Its run at commit 3faf0d9, beside other jobs on the machine's other cores, gave the table below. The lowest-supply bench fails at slow because the carry gate already evaluates some vectors the wrong way at the corner's own supply (``signoff/pending``, ``load_mismatch``), so it stops after its first supply.
 
-BENCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Cells
+     - typ runs
+     - typ wall time
+     - slow runs
+     - slow wall time
+   * - characterisation
+     - ``ubdiff_xor2_1``
+     - 245
+     - 43 s
+     - 253
+     - 36 s
+   * - characterisation
+     - ``ubdiff_pg8_1``
+     - 1,810
+     - 511 s
+     - 1,839
+     - 532 s
+   * - characterisation
+     - ``ubdiff_phase_1``
+     - 123
+     - 43 s
+     - 123
+     - 45 s
+   * - characterisation
+     - ``ubdiff_inv_1``
+     - 19
+     - 1 s
+     - 19
+     - 2 s
+   * - characterisation
+     - ``ubdiff_buf_1``
+     - 19
+     - 2 s
+     - 19
+     - 2 s
+   * - spike bench
+     - ``ubdiff_xor2_1``, ``ubdiff_pg8_1``
+     - 680
+     - 175 s
+     - 680
+     - 184 s
+   * - mismatch bench
+     - ``ubdiff_xor2_1``, ``ubdiff_pg8_1``
+     - 255
+     - 65 s
+     - 111
+     - 26 s
+   * - symmetry bench
+     - ``ubdiff_xor2_1``, ``ubdiff_pg8_1``
+     - 6
+     - 1 s
+     - 6
+     - 1 s
+   * - vmin bench
+     - ``ubdiff_xor2_1``, ``ubdiff_pg8_1``
+     - 441
+     - 114 s
+     - 87
+     - 24 s (fails)
+   * - phase bench
+     - ``ubdiff_phase_1``
+     - 2
+     - 7 s
+     - 2
+     - 7 s
 
 Cross-checks
 ------------
