@@ -42,12 +42,12 @@ def main_probe(name, corner_name):
              for candidate in candidates[rail][RANKED:]]
     reference = cell.references(runner, list(dict.fromkeys((bits, *first) for _, _, bits in pairs)))
     screens = [cell.constraint_search(runner, rail, kind, bits, *first, reference[(bits, *first)],
-                                      chosen[(rail, kind)], screen=True)
+                                      chosen[(rail, kind)])
                for rail, kind, bits in pairs]
-    for search in screens:
-        search.steps = cell.SEARCH_STEPS
-    found = cell.search_all(runner, screens)
-    worse = [(key, value) for key, value in found.items() if value is not None and value > chosen[key[:2]] + 1e-12]
+    tables = runner.execute([search.make(chosen[search.key[:2]]) for search in screens])
+    failing = [search for search, table in zip(screens, tables) if not cell.works(search.judge(table))]
+    found = cell.search_all(runner, failing)
+    worse = [(key, value) for key, value in found.items() if value > chosen[key[:2]] + 1e-12]
     print(f"{name} at {corner_name}: {len(pairs)} classes beyond the first {RANKED} of each rail and kind, "
           f"{runner.count} runs, {len(worse)} worse than the chosen vector")
     for key, value in worse:

@@ -50,7 +50,7 @@ def build(path, views, layout=True):
 
 
 def vectors_entry(cell):
-    """TOML lines of a cell's vectors, four steps to a line after the opening one."""
+    """TOML lines of a cell's vectors, each evaluation on two lines."""
     from .sim import dualrail
 
     steps = dualrail.clock_order(dualrail.target(cell, []))

@@ -16,10 +16,6 @@ class Candidate:
     members: int            # vectors that share the rail's stages in the same state
 
 
-def tops(tree):
-    return tree.xt, tree.xf
-
-
 def sides(tree, values):
     """Which of the tops and VSS are joined through the conducting devices."""
     find = logic.connected(tree.devices, values)
