@@ -595,3 +595,16 @@ def test_margin_that_misleads():
     from_ends = cell.bisect_all(EchoRunner(), [search("setup", cell.SETUP_RANGE, 0.137)])["setup"]
     aimed = cell.Search("setup", *cell.SETUP_RANGE, lambda position: position, margin, guess=0.5)
     assert cell.search_all(EchoRunner(), [aimed])["setup"] == pytest.approx(from_ends, abs=1e-12)
+
+
+# Listed miss: the search trusts that the verdict changes once over the range. The carry gate's hold
+# of P2 at tt in one class (P3..P0 = 0010, G3..G0 = 0001) fails again for returns from 391 to 432 ps
+# after CLK, just before the slow GG_N crossing, and works from 438 ps (probes/screen_all.py on the
+# record of commit c42670a), so the table's 391 ps is 47 ps short.
+@pytest.mark.xfail(strict=True, reason="a verdict that fails again above the working point is not found")
+def test_hold_with_a_second_failing_window():
+    def judge(position):
+        return position >= 0.438 or 0.20 <= position < 0.391
+
+    window = cell.Search("hold", *cell.HOLD_RANGE, lambda position: position, judge, guess=0.30)
+    assert cell.search_all(EchoRunner(), [window])["hold"] >= 0.432
