@@ -430,7 +430,7 @@ Found in the verification budget work
      - The coverage block marks the dual-rail outputs dont-touch (routed block document). The slow edge itself is open. It comes from the output stage's regeneration, and a fix (a stronger T3 and T4, or an output inverter) changes the stage, so it is reviewed and rerun through the sizing study before it is built. No ``signoff`` item fails on it today, so it has no row in ``signoff/pending``.
      - ``tests/test_block.py::test_dual_rail_outputs_are_left_alone``, ``make block`` in every CI run, and the transition tables in the Liberty.
    * - L15
-     - The searches trust that a verdict changes once over the range, and a hold of the carry gate breaks that. In one class of ``P2`` at tt (P3..P0 = 0010, G3..G0 = 0001) a return of the rail from 391 to 432 ps after ``CLK`` rises, just before the slow ``GG_N`` output crosses, pushes that output out by more than 10 %, while a return at 386 ps does not. The hold in the Liberty, 391 ps, is 47 ps short of the 438 ps from which every later return works. The screening probe, run again on the record of the screened method, found this one class worse than the chosen vector.
+     - The searches trust that a verdict changes once over the range, and a hold of the carry gate breaks that. In one class of ``P2`` at tt (P3..P0 = 0010, G3..G0 = 0001) a return of the rail from 391 to 432 ps after ``CLK`` rises, just before the slow ``GG`` stage's output crosses, pushes that output out by more than 10 % (by 0.15 ps past the bound at 391 ps and 6.3 ps at 432 ps), and a return from 438 ps on does not. The hold in the Liberty, 391 ps from another class, is 47 ps short. The screening probe, run again on the record of the screened method, found this one class worse than the chosen vector, which the characteriser's own screening had not.
      - high
      - Open. A hold must be the earliest return after which every later return works, so a search needs either a check of the grid points above its result or a judge that is monotone by construction, for example one that compares the output's whole fall with the reference. No ``signoff`` item simulates the carry gate's constraints, so the miss has no row in ``signoff/pending``, and the Liberty's hold of ``P2`` at tt is not to be trusted until it is fixed.
      - ``tests/test_characterise.py::test_hold_with_a_second_failing_window``, a listed miss (xfail), and ``probes/screen_all.py ubdiff_pg8_1 typ``.

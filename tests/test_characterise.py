@@ -599,7 +599,7 @@ def test_margin_that_misleads():
 
 # Listed miss: the search trusts that the verdict changes once over the range. The carry gate's hold
 # of P2 at tt in one class (P3..P0 = 0010, G3..G0 = 0001) fails again for returns from 391 to 432 ps
-# after CLK, just before the slow GG_N crossing, and works from 438 ps (probes/screen_all.py on the
+# after CLK, just before the slow GG stage output crosses, and works from 438 ps (probes/screen_all.py on the
 # record of commit c42670a), so the table's 391 ps is 47 ps short.
 @pytest.mark.xfail(strict=True, reason="a verdict that fails again above the working point is not found")
 def test_hold_with_a_second_failing_window():
