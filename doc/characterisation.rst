@@ -179,7 +179,7 @@ Of the carry gate's runs at typ, 81 are probes, 128 table runs, 129 references, 
 Budget
 ------
 
-Every run is one ngspice process, and a run costs 0.50 s of one core on the carry gate at either corner (20 setup decks at commit c387b1f, 2 workers on 2 free cores), of which ngspice's start-up and model reading are a fifth (design review D3). ``make bench`` prints the runs and wall time of each cell's characterisation and of each bench at both corners on 2 cores. Its run at commit 3faf0d9, beside other jobs on the machine's other cores, gave the table below. The lowest-supply bench fails at slow because the carry gate already evaluates some vectors the wrong way at the corner's own supply (``signoff/pending``, ``load_mismatch``), so it stops after its first supply.
+Every run is one ngspice process, and a run costs 0.50 s of one core on the carry gate at either corner (20 setup decks at commit c387b1f, 2 workers on 2 free cores), of which ngspice's start-up and model reading are a fifth (design review D3). ``make bench`` prints the runs and wall time of each cell's characterisation and of each bench at both corners on 2 cores. The clean-clone CI run at commit e5066e1 took 56.7 minutes on 2 cores with nothing else on the machine: install 16 s, pytest 82 s, lib 1,227 s (of which the carry gate's characterisation 966 s), block 485 s and ``signoff run`` 1,592 s (arcs 1,533 s, spec 1,320 s and logic 966 s side by side). That leaves about 3 minutes of the hour, so the next cell needs a cheaper method first. Its run at commit 3faf0d9, beside other jobs on the machine's other cores, gave the table below. The lowest-supply bench fails at slow because the carry gate already evaluates some vectors the wrong way at the corner's own supply (``signoff/pending``, ``load_mismatch``), so it stops after its first supply.
 
 .. list-table::
    :header-rows: 1
