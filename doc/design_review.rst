@@ -270,7 +270,7 @@ The redesign of placement and routing was reviewed again against the requirement
      - On the grid the tree's inner nodes are far larger than the sizing sweep assumed. The open side of the kill-then-generates vector holds about 6.4 um2 of junction against under 0.5 um2 in the sweep, which pushes that vector toward the wrong value.
      - high
      - A series node that joins exactly two devices is bare diffusion at one column. The sizing study uses the template's junction areas, and the 81-vector run on the extracted carry gate is the proof.
-     - ``tests/test_pg8.py::test_bare_node_junction_is_under_half_a_shared_one`` (0.14 against 0.33 um2 at 0.4 um in Magic's extraction). The 81-vector run on the extracted carry gate is the spike bench in every CI run. At ss 11 of its vectors evaluate the wrong way at 1:1 (finding R6), so the proof is not met yet.
+     - ``tests/test_pg8.py::test_bare_node_junction_is_under_half_a_shared_one`` (0.14 against 0.33 um2 at 0.4 um in Magic's extraction). The 81-vector run on the extracted carry gate is the spike bench in every CI run. At ss some of its vectors miss the sample (finding R6), so the proof is not met yet.
    * - R3
      - The stage block cannot hold P3 and P4 at 1.2 um (the frame check stops at the gate contact row), and a fixed stage has no room for fingers.
      - medium
@@ -287,10 +287,10 @@ The redesign of placement and routing was reviewed again against the requirement
      - Selection must end OPTIMAL. Whole-net candidates keep the model small, and the clear round is the hint. The counts are 200 negotiation rounds and 200,000 conflicts. ``ubdiff_xor2_1`` uses 5 rounds and 0 conflicts and ``ubdiff_pg8_1`` 167 rounds and 0 conflicts (``make bench`` at commit e1e8894, see the layout document).
      - ``tests/test_route.py::test_selection_stopped_at_its_count_fails`` and ``test_selection_proves_the_least_cost``.
    * - R6
-     - The extracted carry gate misses vectors that its schematic netlist passed. At ss, at 1 fF on both rails, GG is still above 0.1 VDD at the bench's sample (1.15 ns after ``CLK`` rises) in the ten vectors where a kill above bit 0 meets G0 = 1, and ``PP_N`` in the all-propagate vector. The schematic netlist had all 567 cases right. At tt every case is right and the lowest high rail is 0.516 VDD at 5:1. A probe of P3..P0 = 0000, G3..G0 = 0111 at ss with ``CLK`` held high 4 ns longer saw ``GG_N`` fall and GG return to VDD, so the gate most likely resolves to the wrong value and is not only late. The probe's script was not kept.
+     - With 30 ps clock ramps the extracted carry gate misses the sample at ss in 11 of 81 vectors at 1:1. Under ``ubdiff_phase_1`` more miss, and the XOR2 misses 1:5.
      - high
-     - None yet, and the cell stays open. The open side's charge sharing with B is the case that the plan's risk table names, and its answer there is a change to the stage (for example isolating B from the tree's inner nodes) with a new review, or new sizes from a study run on the extracted cell. A later sample in the bench would not help, because the value is wrong.
-     - The spike, mismatch and vmin benches on the extracted cell in every CI run, and the ``load_mismatch`` row in ``signoff/pending``. The ``vdd_min`` row is a stretch row, and at ss it has no value because the cell fails at the corner's own supply.
+     - None yet.
+     - The spike and mismatch benches.
 
 Review of the synchroniser and the first block
 ----------------------------------------------

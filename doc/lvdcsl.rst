@@ -280,7 +280,7 @@ The study's netlists give a series node of exactly two tree devices the bare jun
 Results
 -------
 
-On the schematic netlists and on the extracted XOR2 every cell is correct in every case at both corners. The extracted carry gate is not (see Extracted carry gate). On the schematic netlists the lowest high rail is the carry gate's kill-then-generates vector (bits ``kggg``) at 3:1, and its mismatch limit at ss is the all-propagate vector at 1:5.23, where ``PP_N`` under the heavy load is not below 0.1 VDD at the sample. The figures below are the worst over every legal vector, and over every load case from 1:5 to 5:1 unless the row says otherwise. The AND2 and carry gate columns come from schematic netlists with the template's junctions, because ``ubdiff_and2_1`` is not drawn yet and the drawn carry gate has its own section below.
+These results are with the testbench's 30 ps clock ramps. With them, every cell is correct in every case at both corners on the schematic netlists and on the extracted XOR2. The extracted carry gate is not (see Extracted carry gate). On the schematic netlists the lowest high rail is the carry gate's kill-then-generates vector (bits ``kggg``) at 3:1, and its mismatch limit at ss is the all-propagate vector at 1:5.23, where ``PP_N`` under the heavy load is not below 0.1 VDD at the sample. The figures below are the worst over every legal vector, and over every load case from 1:5 to 5:1 unless the row says otherwise. The AND2 and carry gate columns come from schematic netlists with the template's junctions, because ``ubdiff_and2_1`` is not drawn yet and the drawn carry gate has its own section below.
 
 .. list-table:: ss, 1.08 V, 125 C
    :header-rows: 1
@@ -392,7 +392,7 @@ On the schematic netlists and on the extracted XOR2 every cell is correct in eve
      - 0.913
      - 1.018
 
-The specification rows are a spike of at least 0.5 VDD and a mismatch ratio of at least 5, both met at both corners, and a lowest supply of at most twice the larger threshold, a stretch goal that the extracted XOR2 misses at ss. The carry gate's margin on the mismatch row at ss is thin on its schematic netlist. Extraction took the XOR2 from 10 to 6.49 at ss and from 324 to 483 ps at equal loads, because of the wiring capacitance of the drawn cell (``signoff``'s ``wiring_fF`` figure), and the drawn carry gate lost more than its margin.
+The specification rows are a spike of at least 0.5 VDD and a mismatch ratio of at least 5, both met at both corners with the testbench's ramps, and a lowest supply of at most twice the larger threshold, a stretch goal that the extracted XOR2 misses at ss. The XOR2's mismatch figure at ss holds only for those ramps. When ``ubdiff_phase_1`` at its stated load drives ``CLK`` and ``CLK_N``, the edges are slower, and the extracted XOR2 fails at 1:5 at ss because its falling rail is not below 0.1 VDD by the sample. The carry gate's margin on the mismatch row at ss is thin on its schematic netlist. Extraction took the XOR2 from 10 to 6.49 at ss and from 324 to 483 ps at equal loads, because of the wiring capacitance of the drawn cell (``signoff``'s ``wiring_fF`` figure), and the drawn carry gate lost more than its margin.
 
 The carry gate has two output stages, so its held current is that of two gates. For each of its 81 vectors, the page Carry gate vectors gives the cases wrong, the lowest high rail with its load case and the slowest output at ss and tt. Over its load cases at ss:
 
@@ -435,7 +435,7 @@ The carry gate has two output stages, so its held current is that of two gates. 
 Extracted carry gate
 --------------------
 
-The drawn carry gate runs through the same benches as the XOR2 in every CI run. The spike bench now also runs every vector with the heaviest table load (15 fF) on all four rails, and prints the number of wrong cases beside its figure. At tt every case is right. At ss the cell misses vectors that its schematic netlist passed (review finding R6), so the ``load_mismatch`` row is open for it.
+The drawn carry gate runs through the same benches as the XOR2 in every CI run. The spike bench now also runs every vector with the heaviest table load (15 fF) on all four rails, and prints the number of wrong cases beside its figure. Its figures, too, are with the 30 ps ramps. At tt every case is right. At ss the cell misses vectors that its schematic netlist passed (review finding R6), so the ``load_mismatch`` row is open for it. Under the slower edges of ``ubdiff_phase_1`` at its stated load, more of its vectors miss the sample at ss.
 
 .. list-table:: ``ubdiff_pg8_1``, extracted
    :header-rows: 1
@@ -469,7 +469,7 @@ The drawn carry gate runs through the same benches as the XOR2 in every CI run. 
      - 1.227
      - none: wrong at the corner's own supply
 
-These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten GG should fall and is still above 0.1 VDD at the sample, 1.15 ns after ``CLK`` rises. Each has a kill in a bit above bit 0 and G0 = 1, so XT stays joined through the set G devices to chain nodes that have no path to VSS, the charge-sharing case of the sizing section. A one-off probe of the bench's deck, which was not kept, held ``CLK`` high 4 ns longer for the vector P3..P0 = 0000, G3..G0 = 0111 at ss and saw GG settle high and ``GG_N`` low, the opposite of its function. So these are most likely wrong values and not late ones, but the probe cannot be rerun as it stands.
+These are the 11 vectors that are wrong at ss at 1:1 and 1 fF. In the first ten GG should fall and is still above 0.1 VDD at the sample, 1.15 ns after ``CLK`` rises. Each has a kill in a bit above bit 0 and G0 = 1, so XT stays joined through the set G devices to chain nodes that have no path to VSS, the charge-sharing case of the sizing section. A one-off probe of the bench's deck, which was not kept, held ``CLK`` high 4 ns longer for the vector P3..P0 = 0000, G3..G0 = 0111 at ss and saw GG settle high and ``GG_N`` low, the opposite of its function. The testbench returns the inputs 0.7 ns after ``CLK`` rises, which is inside the carry gate's slow holds (characterisation document, "Results"), so this shows a wrong value only under the testbench's input timing. The probe cannot be rerun as it stands.
 
 .. list-table::
    :header-rows: 1

@@ -75,7 +75,7 @@ The static template uses all four diffusion strips: NMOS and PMOS below VDD for 
 Testbench
 ---------
 
-``benches/phase.py`` runs the extracted cell at both corners with a CK period of 5 ns. This is the period planned for the demonstrator at ss, where three levels of about 0.8 ns each must fit in the high half of the period. PRE is high at the start, is released 0.3 ns after a CK rising edge, is asserted 1.5 ns after a later CK rising edge (while ``CLK`` is high) and is released again 0.1 ns after the next CK falling edge, as design review finding 7 asks. The bench stops with an error on any missing, extra or runt pulse, so each release must leave exactly the expected CK-high phases in precharge.
+``benches/phase.py`` runs the extracted cell at both corners with a CK period of 5 ns. The delay between the demonstrator's levels is not settled, and with it its period, because the carry gate's ``CLK`` to ``GG`` at ss in the slow Liberty (characterisation document, "Results") is longer than the 0.8 ns that a level was planned to take. PRE is high at the start, is released 0.3 ns after a CK rising edge, is asserted 1.5 ns after a later CK rising edge (while ``CLK`` is high) and is released again 0.1 ns after the next CK falling edge, as design review finding 7 asks. The bench stops with an error on any missing, extra or runt pulse, so each release must leave exactly the expected CK-high phases in precharge.
 
 The stated load is that of the first level of ``cla8``, the heaviest generator in the demonstrator. It has 17 dual-rail gates, whose pin capacitances are read from the committed typical Liberty, and 17 input cells on ``CLK_N``.
 
