@@ -392,7 +392,7 @@ These results are with the testbench's 30 ps clock ramps. With them, every cell 
      - 0.913
      - 1.018
 
-The specification rows are a spike of at least 0.5 VDD and a mismatch ratio of at least 5, both met at both corners with the testbench's ramps, and a lowest supply of at most twice the larger threshold, a stretch goal that the extracted XOR2 misses at ss. The XOR2's mismatch figure at ss holds only for those ramps. When ``ubdiff_phase_1`` at its stated load drives ``CLK`` and ``CLK_N``, the edges are slower, and the extracted XOR2 fails at 1:5 at ss because its falling rail is not below 0.1 VDD by the sample. The carry gate's margin on the mismatch row at ss is thin on its schematic netlist. Extraction took the XOR2 from 10 to 6.49 at ss and from 324 to 483 ps at equal loads, because of the wiring capacitance of the drawn cell (``signoff``'s ``wiring_fF`` figure), and the drawn carry gate lost more than its margin.
+The specification rows are a spike of at least 0.5 VDD and a mismatch ratio of at least 5, both met at both corners with the testbench's ramps, and a lowest supply of at most twice the larger threshold, a stretch goal that the extracted XOR2 misses at ss. Under the slower edges of ``ubdiff_phase_1`` at its stated load, the extracted XOR2 fails at 1:5 at ss, because its falling rail is not below 0.1 VDD by the sample. The carry gate's margin on the mismatch row at ss is thin on its schematic netlist. Extraction took the XOR2 from 10 to 6.49 at ss and from 324 to 483 ps at equal loads, because of the wiring capacitance of the drawn cell (``signoff``'s ``wiring_fF`` figure), and the drawn carry gate lost more than its margin.
 
 The carry gate has two output stages, so its held current is that of two gates. For each of its 81 vectors, the page Carry gate vectors gives the cases wrong, the lowest high rail with its load case and the slowest output at ss and tt. Over its load cases at ss:
 
